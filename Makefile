@@ -1,0 +1,47 @@
+PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+VENV := build/venv
+PY := $(VENV)/bin/python
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+CELLS := input_chopper output_chopper
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+LAYOUTS := $(CELLS:%=build/layout/%.gds)
+
+.PHONY: all netlists layouts test pytest signoff pending clean
+
+all: netlists layouts
+
+$(VENV)/ready: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+netlists: $(NETLISTS) build/params.tcl
+
+$(NETLISTS) build/params.tcl &: design/chopper_amp.toml $(CELLS:%=cells/%.spice) $(wildcard titrello/*.py) | $(VENV)/ready
+	$(PY) -m titrello netlist --design design/chopper_amp.toml --build build
+
+layouts: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl build/params.tcl $(wildcard layout/common.tcl)
+	mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../layout/$*.tcl > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
+	test -s $@
+
+test: pending pytest signoff
+
+pytest: all
+	$(PY) -m pytest -q
+
+signoff: all
+	signoff run signoff/chopper_amp.toml
+
+pending:
+	@echo "signoff/pending:"
+	@grep -vE '^\s*(#|$$)' signoff/pending
+
+clean:
+	rm -rf build

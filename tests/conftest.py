@@ -1,0 +1,25 @@
+import re
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+DESIGN = ROOT / "design" / "chopper_amp.toml"
+CASES = ROOT / "tests" / "cases"
+
+
+def edited_design(folder, section, key, value=None):
+    """The committed design with one key of one section replaced, or removed where value is None."""
+    text = DESIGN.read_text()
+    start = text.index(f"[{section}]\n")
+    line = re.compile(rf"^{re.escape(key)} = .*\n", re.MULTILINE).search(text, start)
+    assert line, f"{section}.{key} is not in the design"
+    replacement = "" if value is None else f"{key} = {value}\n"
+    path = Path(folder) / "design.toml"
+    path.write_text(text[:line.start()] + replacement + text[line.end():])
+    return path
+
+
+@pytest.fixture
+def build(tmp_path):
+    return tmp_path / "build"

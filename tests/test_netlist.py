@@ -1,0 +1,125 @@
+import pytest
+
+from conftest import CASES, DESIGN, ROOT, edited_design
+from titrello import cli, netlist
+
+TEMPLATES = ROOT / "cells"
+
+
+def write(design, build):
+    return netlist.write_netlists(design, build, TEMPLATES)
+
+
+def assert_fails(design, build, *words):
+    with pytest.raises(netlist.DesignError) as caught:
+        write(design, build)
+    for word in (str(design),) + words:
+        assert word in str(caught.value)
+    assert not build.exists()
+
+
+def test_committed_design_writes_both_cells_and_params(build):
+    written = write(DESIGN, build)
+    assert {path.name for path in written} == {"input_chopper.spice", "output_chopper.spice", "params.tcl"}
+
+    inputs = (build / "netlist" / "input_chopper.spice").read_text()
+    assert "Xsw1 INP PHI1 OUTP VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 nf=2" in inputs
+    outputs = (build / "netlist" / "output_chopper.spice").read_text()
+    assert "Xtg3p INP PHI2B OUTN VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 nf=24" in outputs
+    params = (build / "params.tcl").read_text()
+    assert "set param(output_chopper.tg4.n.nf) 12\n" in params
+    assert "$" not in inputs + outputs
+
+
+def test_one_switch_differs_from_the_others(tmp_path, build):
+    write(edited_design(tmp_path, "input_chopper.sw1", "l", "7.0"), build)
+    inputs = (build / "netlist" / "input_chopper.spice").read_text().splitlines()
+    assert [line.split()[7] for line in inputs if line.startswith("Xsw")] == ["l=7", "l=0.35", "l=0.35", "l=0.35"]
+    params = (build / "params.tcl").read_text()
+    assert "set param(input_chopper.sw1.l) 7\n" in params
+    assert "set param(input_chopper.sw2.l) 0.35\n" in params
+
+
+def test_length_at_the_limit_passes(tmp_path, build):
+    write(edited_design(tmp_path, "output_chopper.tg2.n", "l", "0.35"), build)
+
+
+@pytest.mark.parametrize("section", ["input_chopper.sw4", "output_chopper.tg1.p"])
+def test_length_just_under_the_limit_fails(tmp_path, build, section):
+    assert_fails(edited_design(tmp_path, section, "l", "0.349"), build, f"{section}.l", "0.35 um minimum")
+
+
+def test_finger_width_at_and_under_the_model_minimum(tmp_path, build):
+    write(edited_design(tmp_path, "input_chopper.sw2", "w", "0.84"), build)
+    assert_fails(edited_design(tmp_path, "input_chopper.sw2", "w", "0.83"), tmp_path / "second",
+                 "input_chopper.sw2.w")
+
+
+@pytest.mark.parametrize("section, key", [
+    ("input_chopper.sw3", "nf"),
+    ("input_chopper.sw1", "device"),
+    ("output_chopper.tg4.p", "w"),
+])
+def test_missing_key_fails(tmp_path, build, section, key):
+    assert_fails(edited_design(tmp_path, section, key), build, f"{section}.{key} is missing")
+
+
+def test_missing_switch_fails(tmp_path, build):
+    text = DESIGN.read_text().replace("[output_chopper.tg4.p]", "[output_chopper.tg5.p]")
+    design = tmp_path / "design.toml"
+    design.write_text(text)
+    assert_fails(design, build, "output_chopper.tg4.p")
+
+
+@pytest.mark.parametrize("key, value", [
+    ("w", '"ten"'), ("l", "nan"), ("l", "true"), ("nf", "2.5"), ("nf", "0"),
+])
+def test_value_that_is_not_a_size_fails(tmp_path, build, key, value):
+    assert_fails(edited_design(tmp_path, "input_chopper.sw2", key, value), build, f"input_chopper.sw2.{key}")
+
+
+@pytest.mark.parametrize("device", ['"nfet_01v8"', '"nokit_nfet"'])
+def test_device_outside_the_four_fails(tmp_path, build, device):
+    assert_fails(edited_design(tmp_path, "input_chopper.sw1", "device", device), build,
+                 "input_chopper.sw1.device", "uses only")
+
+
+def test_device_of_the_wrong_kind_for_its_switch_fails(tmp_path, build):
+    assert_fails(edited_design(tmp_path, "output_chopper.tg3.n", "device", '"pfet_01v8_lvt"'), build,
+                 "output_chopper.tg3.n.device", "must be nfet_01v8_lvt")
+    assert_fails(edited_design(tmp_path, "input_chopper.sw3", "device", '"res_xhigh_po"'), build,
+                 "input_chopper.sw3.device")
+
+
+def test_unknown_key_fails(tmp_path, build):
+    text = DESIGN.read_text().replace("[input_chopper.sw2]\n", "[input_chopper.sw2]\nm = 2\n")
+    design = tmp_path / "design.toml"
+    design.write_text(text)
+    assert_fails(design, build, "input_chopper.sw2.m")
+
+
+def test_garbled_toml_fails(build):
+    assert_fails(CASES / "garbled_design.toml", build, "not valid TOML")
+
+
+def test_missing_file_fails(tmp_path, build):
+    assert_fails(tmp_path / "absent.toml", build, "can't be read")
+
+
+def test_template_placeholder_without_value_fails(tmp_path, build):
+    templates = tmp_path / "cells"
+    templates.mkdir()
+    for cell in netlist.CELLS:
+        (templates / f"{cell}.spice").write_text((TEMPLATES / f"{cell}.spice").read_text())
+    (templates / "output_chopper.spice").write_text("Xtg5n a b c d ${tg5_n_device}\n")
+    with pytest.raises(netlist.DesignError, match="tg5_n_device"):
+        netlist.write_netlists(DESIGN, build, templates)
+    assert not build.exists()
+
+
+def test_command_reports_bad_design_and_exits_non_zero(tmp_path, build, capsys):
+    design = edited_design(tmp_path, "input_chopper.sw4", "l", "0.349")
+    assert cli.main(["netlist", "--design", str(design), "--build", str(build)]) == 2
+    error = capsys.readouterr().err
+    assert str(design) in error and "input_chopper.sw4.l" in error
+    assert not build.exists()

@@ -1,0 +1,5 @@
+import sys
+
+from titrello.cli import main
+
+sys.exit(main())

@@ -1,0 +1,100 @@
+"""Batch ngspice runs, one folder and one thread each."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+MODEL_LIBRARY = PDK_ROOT / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+ERROR = re.compile(r"^\s*(error|fatal)\b|\berror:|could not find a valid modelname|singular matrix"
+                   r"|timestep too small|no convergence|simulation interrupted", re.IGNORECASE)
+
+
+class SimulationError(RuntimeError):
+    """A run that failed, hung or printed no figure."""
+
+
+PASSIVES = {"typical": "nom", "high": "high", "low": "low"}
+
+
+def _library_section(process):
+    text = MODEL_LIBRARY.read_text()
+    match = re.search(rf"^\.lib {re.escape(process)}\n(.*?)^\.endl {re.escape(process)}\b", text,
+                      re.MULTILINE | re.DOTALL)
+    if not match:
+        raise SimulationError(f"{MODEL_LIBRARY}: no section for process {process!r}")
+    return match.group(1).splitlines()
+
+
+def model_lines(process, res="typical", cap="typical"):
+    """The kit's section for a process, with the passives of the corner as in its hh and ll sections."""
+    for kind, value in (("res", res), ("cap", cap)):
+        if value not in PASSIVES:
+            raise SimulationError(f"{kind} corner {value!r} is not one of {', '.join(PASSIVES)}")
+    rescap = f"res_{'typical' if res == 'typical' else res}__cap_{'typical' if cap == 'typical' else cap}"
+    lines = []
+    for line in _library_section(process):
+        line = (line.replace("parameters_res_nom", f"parameters_res_{PASSIVES[res]}")
+                    .replace("parameters_cap_nom", f"parameters_cap_{PASSIVES[cap]}")
+                    .replace("res_typical__cap_typical", rescap))
+        if line.startswith(".include "):
+            line = f".include {MODEL_LIBRARY.parent / line.split(None, 1)[1]}"
+        lines.append(line)
+    return lines
+
+
+def header(corner, netlists=()):
+    """Model, supply and temperature lines for one corner of the specification."""
+    lines = model_lines(corner["process"], corner.get("res", "typical"), corner.get("cap", "typical"))
+    lines += [f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
+    lines += [f".include {Path(path).resolve()}" for path in netlists]
+    return "\n".join(lines) + "\n"
+
+
+def parse_figures(text, source="ngspice output"):
+    """Every 'name = number' line, as lists in printed order."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        name, value = match.groups()
+        if not NUMBER.match(value):
+            raise SimulationError(f"{source}: {name} is printed as {value!r}, not a number")
+        figures.setdefault(name, []).append(float(value))
+    return figures
+
+
+def run(deck, folder, title="titrello run", timeout_s=600):
+    """Runs deck text in folder and returns its figures; raises on any sign of failure."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck_path = folder / "run.sp"
+    deck_path.write_text(f"{title}\n{deck}\n.end\n")
+    # the kit's start-up settings: hsa changes how nf and w combine, by 12 % on a gate at slow_cold
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+
+    try:
+        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, capture_output=True,
+                                text=True, timeout=timeout_s)
+    except FileNotFoundError as error:
+        raise SimulationError("ngspice is not on PATH") from error
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{deck_path}: no result within {timeout_s} s") from error
+
+    output = result.stdout + result.stderr
+    (folder / "run.log").write_text(output)
+    if result.returncode != 0:
+        raise SimulationError(f"{deck_path}: ngspice exited with {result.returncode}")
+    errors = [line for line in output.splitlines() if ERROR.search(line)]
+    if errors:
+        raise SimulationError(f"{deck_path}: {errors[0].strip()}")
+
+    figures = parse_figures(result.stdout, str(deck_path))
+    if not figures:
+        raise SimulationError(f"{deck_path}: no figure was printed")
+    return figures
