@@ -10,9 +10,9 @@ CELLS := input_chopper output_chopper
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/layout/%.gds)
 
-.PHONY: all netlists layouts test pytest signoff pending clean
+.PHONY: all netlists layouts plan test pytest signoff pending clean
 
-all: netlists layouts
+all: netlists layouts plan
 
 $(VENV)/ready: requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -23,6 +23,10 @@ netlists: $(NETLISTS) build/params.tcl
 
 $(NETLISTS) build/params.tcl &: design/chopper_amp.toml $(CELLS:%=cells/%.spice) $(wildcard titrello/*.py) | $(VENV)/ready
 	$(PY) -m titrello netlist --design design/chopper_amp.toml --build build
+
+plan: | $(VENV)/ready
+	$(PY) -m titrello plan --design design/chopper_amp.toml --spec signoff/chopper_amp.limits.toml \
+		--plot --plot-path build/plots/alpha.png
 
 layouts: $(LAYOUTS)
 

@@ -16,7 +16,7 @@ The plan of ``chopper_amp`` was reviewed before any design work, and a second re
      - A PMOS input pair loading the NMOS second stage directly keeps only 20 to 65 mV across the pair at fast_hot with a 0.2 V input common mode, so the first stage loses its gain.
      - blocks gain, thd and bandwidth at fast_hot
      - Folded-cascode first stage with the folding nodes near 0.15 V. The input common mode is limited to 0.1 V to 0.25 V, and ``titrello plan`` checks the pair's window at every corner and both ends of that range.
-     - Open: unit test of the window check (step 2), transfer bench at fast_hot (step 4), crossings at 0.1 V and 0.25 V (step 7).
+     - Window tests of ``tests/test_theory.py``, a case just inside and just past each bound, and the window lines of ``titrello plan``. Open: transfer bench at fast_hot (step 4), crossings at 0.1 V and 0.25 V (step 7).
    * - 2
      - An output transmission gate sized for R_TG,max <= R_LPF/20 reaches about 490 kohm at mid-supply at slow_cold, and THD is -54 to -59 dB, or -50 dB with a 3-sigma OTA offset.
      - blocks thd at slow_cold
@@ -36,12 +36,12 @@ The plan of ``chopper_amp`` was reviewed before any design work, and a second re
      - Benches that start from the static operating point hold the amplified OTA offset in the filter, so a 3-sigma sample reads 366 uV and the transfer bench can read the gain high.
      - false offset failures, a possible false gain pass
      - Transients start with ``.ic`` on the filter nodes at their chopped values, or after a pre-roll of 8 time constants of the slowest filter pole, both computed by titrello.
-     - Open: test of the pre-roll calculation (step 2), offset bench with and without ``.ic`` at one seed (step 4).
+     - Pre-roll test of ``tests/test_theory.py`` and the pre-roll lines of ``titrello plan``. Open: offset bench with and without ``.ic`` at one seed (step 4).
    * - 6
      - The gain set by R2/R1 alone ignores the 1 kohm source and the input switch in series with R1, and comes out at 39.25 to 39.45 dB at typical.
      - blocks gain at typical
      - R1 is about 40 kohm, and R2 is centred between the corner extremes of alpha, switch resistance and loop gain. The resistor's temperature coefficient, which ngspice does not apply, is applied in titrello's budget.
-     - Row ``input_switch`` of ``chopper_switch`` bounds the switch part. Open: unit test of the gain formula (step 2), transfer bench at all corners (step 4).
+     - Row ``input_switch`` of ``chopper_switch`` bounds the switch part, and ``tests/test_theory.py`` checks the gain formula and the centred R2 against a hand calculation. Open: transfer bench at all corners (step 4).
    * - 7
      - A fault patch that reaches the netlist but not the layout leaves the extracted gain at +40 dB, and one shared switch width can't make one switch differ.
      - both faults uncaught
@@ -56,7 +56,7 @@ The plan of ``chopper_amp`` was reviewed before any design work, and a second re
      - ngspice applies no temperature coefficient to res_xhigh_po, so a filter simulated at 400 to 467 Hz at slow_cold is below 400 Hz in silicon, where the resistors are 17 % higher at -40 C.
      - false pass of bandwidth
      - The transfer bench's post script divides the simulated bandwidth by 1 + tc1 (T - 27 C) wherever that lowers it, and prints that as ``bandwidth_hz``. ``titrello size`` uses the same figure.
-     - Open: the transfer bench and a test of the correction with tc1 of both signs (step 4).
+     - ``titrello plan`` applies the coefficient to the filter at every corner (482 Hz at slow_cold). Open: the transfer bench and a test of its correction with tc1 of both signs (step 4).
    * - 10
      - The rejection bench at the corners has identical halves, so CMRR and PSRR read the solver's floor. A switch mismatch that gives the 30 uV offset target moves with the input common mode, about 75 uV/V or 82 dB, and chopping does not remove it.
      - cmrr and psrr pass whatever the circuit does
@@ -66,4 +66,4 @@ The plan of ``chopper_amp`` was reviewed before any design work, and a second re
      - A clock duty cycle d leaves (2d - 1) times the OTA offset at the input. With a 3-sigma offset of 2.1 mV, a 49 % clock adds 42 uV and a 45 % clock adds 210 uV, while every bench uses an ideal clock.
      - a user's clock breaks the offset row
      - The allowed duty error is derived from the 3-sigma OTA offset and stated with the CLK pin in the datasheet. One offset run at that duty with the worst-offset seed confirms it.
-     - Open: the duty bound in ``titrello plan`` (step 2), the offset run at that duty (step 4).
+     - ``titrello plan`` prints the duty bound, 50 +/- 0.71 % for a 3-sigma OTA offset of 2.1 mV. Open: the offset run at that duty (step 4).

@@ -1,19 +1,17 @@
 """The cell bench's figures against plain sweeps of the same devices."""
 
-import tomllib
+import dataclasses
 
 import pytest
 
 from conftest import DESIGN, ROOT
-from titrello import ngspice, netlist
+from titrello import ngspice, netlist, spec
 
-LIMITS = ROOT / "signoff" / "chopper_amp.limits.toml"
 BENCH = ROOT / "benches" / "chopper_switch.sp"
 
 
 def corner(name):
-    with LIMITS.open("rb") as handle:
-        return next(entry for entry in tomllib.load(handle)["corner"] if entry["name"] == name)
+    return dataclasses.asdict(spec.load_spec().corner(name))
 
 
 def sizes():

@@ -102,6 +102,12 @@ def test_garbled_toml_fails(build):
     assert_fails(CASES / "garbled_design.toml", build, "not valid TOML")
 
 
+def test_design_that_is_not_text_fails(tmp_path, build):
+    design = tmp_path / "design.toml"
+    design.write_bytes(b"[input_chopper.sw1]\ndevice = \"nfet\xff\"\n")
+    assert_fails(design, build, "not valid TOML")
+
+
 def test_missing_file_fails(tmp_path, build):
     assert_fails(tmp_path / "absent.toml", build, "can't be read")
 

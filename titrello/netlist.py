@@ -43,7 +43,7 @@ def load_design(path):
             return tomllib.load(handle)
     except OSError as error:
         raise DesignError(f"{path}: can't be read ({error.strerror or error})") from error
-    except tomllib.TOMLDecodeError as error:
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise DesignError(f"{path}: not valid TOML ({error})") from error
 
 

@@ -1,0 +1,183 @@
+"""Budgets of the chopper amplifier from the equations, before any simulation."""
+
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+from titrello import theory
+from titrello.netlist import DesignError, load_design
+
+NUMBERS = ("gain", "bandwidth_hz", "s_bb_nv", "ota_offset_mean_mv", "ota_offset_sigma_mv", "offset_target_uv",
+           "output_swing_v", "signal_v", "res_tc1_per_k", "res_spread", "cap_spread")
+WINDOW = ("v_fold", "v_sg", "v_sd_tail")
+NOMINAL_TEMP = 27.0
+
+
+@dataclass(frozen=True)
+class Line:
+    quantity: str
+    corner: str
+    value: str
+    limit: str
+    margin: str
+
+
+def _number(path, key, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise DesignError(f"{path}: {key} is {value!r}, not a finite number")
+    return float(value)
+
+
+def _table(path, key, value):
+    if not isinstance(value, dict):
+        raise DesignError(f"{path}: {key} is missing or is not a table")
+    return value
+
+
+def load_plan(design_path, corners):
+    """The [clock] and [plan] sections, checked, with a window entry for every corner."""
+    design = load_design(design_path)
+    clock = _table(design_path, "clock", design.get("clock"))
+    plan = _table(design_path, "plan", design.get("plan"))
+
+    checked = {"f_ck_hz": _number(design_path, "clock.f_ck_hz", clock.get("f_ck_hz"))}
+    for key in NUMBERS:
+        checked[key] = _number(design_path, f"plan.{key}", plan.get(key))
+
+    common_mode = plan.get("common_mode_v")
+    if not isinstance(common_mode, list) or len(common_mode) != 2:
+        raise DesignError(f"{design_path}: plan.common_mode_v must be a list of its low and high end")
+    checked["common_mode_v"] = [_number(design_path, "plan.common_mode_v", value) for value in common_mode]
+
+    sections = plan.get("filter")
+    if not isinstance(sections, list) or not sections:
+        raise DesignError(f"{design_path}: plan.filter needs at least one RC section")
+    checked["filter"] = [
+        (_number(design_path, f"plan.filter[{index}].r_ohm", _table(design_path, f"plan.filter[{index}]", section)
+                 .get("r_ohm")),
+         _number(design_path, f"plan.filter[{index}].c_f", section.get("c_f")))
+        for index, section in enumerate(sections)]
+
+    window = _table(design_path, "plan.window", plan.get("window"))
+    checked["window"] = {}
+    for corner in corners:
+        entry = _table(design_path, f"plan.window.{corner.name}", window.get(corner.name))
+        checked["window"][corner.name] = {
+            key: _number(design_path, f"plan.window.{corner.name}.{key}", entry.get(key)) for key in WINDOW}
+    return checked
+
+
+def corner_filter(plan, corner):
+    """Filter sections at a corner: the kit's passive spread and the resistor's temperature coefficient."""
+    spread = {"typical": 0.0, "high": 1.0, "low": -1.0}
+    resistance = (1 + spread[corner.res] * plan["res_spread"]) * (
+        1 + plan["res_tc1_per_k"] * (corner.temp - NOMINAL_TEMP))
+    capacitance = 1 + spread[corner.cap] * plan["cap_spread"]
+    return [(r * resistance, c * capacitance) for r, c in plan["filter"]]
+
+
+def _margin(value, low=None, high=None):
+    """Relative distance inside the nearer bound; negative when a bound is broken."""
+    distances = []
+    if low is not None:
+        distances.append((value - low) / abs(low))
+    if high is not None:
+        distances.append((high - value) / abs(high))
+    return f"{min(distances):+.1%}"
+
+
+def budget(spec, plan):
+    """Lines of the budget table, each with its limit and margin where one applies."""
+    f_ck = plan["f_ck_hz"]
+    bandwidth = plan["bandwidth_hz"]
+    s_bb = (plan["s_bb_nv"] * 1e-9)**2
+    noise_limit = spec.row("noise").max
+    bandwidth_limit = spec.row("bandwidth").min
+    sigma = plan["ota_offset_sigma_mv"] * 1e-3
+    mean = plan["ota_offset_mean_mv"] * 1e-3
+    lines = []
+
+    # gain loss and in-band noise
+    for model, alpha in (("brick wall", theory.alpha_brick_wall(f_ck, bandwidth)),
+                         ("single pole", theory.alpha_single_pole(f_ck, bandwidth))):
+        lines.append(Line(f"alpha, {model}, f_ck/B = {f_ck / bandwidth:g}", "", f"{alpha:.4f}", "",
+                          f"1/alpha - 1 = {1 / alpha - 1:.1%}"))
+        noise = math.sqrt(theory.chopper_noise_psd(s_bb, alpha)) * 1e9
+        lines.append(Line(f"in-band noise, {model}", "", f"{noise:.1f} nV/rtHz", f"<= {noise_limit:g}",
+                          _margin(noise, high=noise_limit)))
+    auto_zero = math.sqrt(theory.auto_zero_noise_psd(s_bb, f_ck, bandwidth)) * 1e9
+    cds = math.sqrt(theory.cds_noise_psd(s_bb, f_ck, bandwidth)) * 1e9
+    lines.append(Line("auto-zero noise, same amplifier", "", f"{auto_zero:.1f} nV/rtHz", "", "for comparison"))
+    lines.append(Line("CDS noise, same amplifier", "", f"{cds:.1f} nV/rtHz", "", "for comparison"))
+
+    # offset and swing
+    offset = theory.output_offset_fraction(plan["gain"], mean, sigma, plan["output_swing_v"])
+    signal = plan["signal_v"] / plan["output_swing_v"]
+    lines.append(Line("output offset, |mean| + 3 sigma", "", f"{offset:.1%} of swing", "", ""))
+    lines.append(Line("offset and signal", "", f"{offset + signal:.1%} of swing", "<= 100%",
+                      _margin(offset + signal, high=1.0)))
+    duty = theory.allowed_duty_error(plan["offset_target_uv"] * 1e-6, abs(mean) + 3 * sigma)
+    lines.append(Line("clock duty cycle for the offset target", "", f"50 +/- {duty:.2%}", "", ""))
+
+    # output filter
+    for corner in spec.corners:
+        sections = corner_filter(plan, corner)
+        poles = ", ".join(f"{pole:.0f}" for pole in theory.ladder_poles(sections))
+        filter_bandwidth = theory.ladder_bandwidth(sections)
+        lines.append(Line(f"filter poles {poles} Hz, bandwidth", corner.name, f"{filter_bandwidth:.0f} Hz",
+                          f">= {bandwidth_limit:g}", _margin(filter_bandwidth, low=bandwidth_limit)))
+        ripple = theory.chopper_ripple(plan["gain"] * (abs(mean) + 3 * sigma), f_ck, sections)
+        lines.append(Line("ripple at f_ck, 3-sigma offset", corner.name, f"{ripple * 1e3:.1f} mV peak", "", ""))
+        lines.append(Line("bench pre-roll, 8 time constants", corner.name,
+                          f"{theory.pre_roll(sections) * 1e3:.2f} ms", "", ""))
+
+    # input pair window
+    window = {corner.name: {"vdd": corner.vdd, "temp": corner.temp, **plan["window"][corner.name]}
+              for corner in spec.corners}
+    cases = theory.input_window(window, plan["common_mode_v"])
+    for corner in spec.corners:
+        worst = next(case for case in cases if case.corner == corner.name)
+        lines.append(Line(f"input window, {worst.bound} at {worst.common_mode:g} V", corner.name,
+                          f"{worst.margin * 1e3:+.0f} mV", ">= 0", "met" if worst.margin >= 0 else "missed"))
+    return lines
+
+
+def render(lines):
+    header = Line("quantity", "corner", "value", "limit", "margin")
+    rows = [header] + lines
+    widths = [max(len(getattr(row, field)) for row in rows) for field in Line.__dataclass_fields__]
+    text = []
+    for index, row in enumerate(rows):
+        cells = [getattr(row, field).ljust(width) for field, width in zip(Line.__dataclass_fields__, widths)]
+        text.append("  ".join(cells).rstrip())
+        if index == 0:
+            text.append("  ".join("-" * width for width in widths))
+    return "\n".join(text) + "\n"
+
+
+def plot_alpha(path):
+    """alpha against f_ck/B for both models."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    import numpy as np
+
+    ratios = np.logspace(-2, 0, 400)
+    brick_wall = [theory.alpha_brick_wall(ratio, 1.0) for ratio in ratios]
+    single_pole = [theory.alpha_single_pole(ratio, 1.0) for ratio in ratios]
+
+    figure, axes = plt.subplots(figsize=(6, 4))
+    axes.semilogx(ratios, brick_wall, label="brick wall, Eq. 1.24", drawstyle="steps-post")
+    axes.semilogx(ratios, single_pole, label="single pole")
+    axes.set_xlabel("f_ck / B")
+    axes.set_ylabel("alpha")
+    axes.set_ylim(0.4, 1.0)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend()
+    figure.tight_layout()
+
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=100, metadata={"Software": "titrello plan --plot"})
+    plt.close(figure)
+    return path

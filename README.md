@@ -6,7 +6,7 @@ titrello sizes chopper-stabilised amplifiers and carries them to a signed-off la
 
 | command | result |
 | --- | --- |
-| `make` | builds every netlist and layout from `design/chopper_amp.toml` into `build/` |
+| `make` | builds every netlist and layout from `design/chopper_amp.toml` into `build/`, and prints the budget of `titrello plan` |
 | `make test` | runs pytest, then `signoff run signoff/chopper_amp.toml`, and prints `signoff/pending` |
 
 Both commands set up what they need on a fresh machine. Python packages go into a virtual environment under `build/venv`.
@@ -24,6 +24,18 @@ The tools below come with the machine and are not installed by the project.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, a row each with its reason. The list is empty only once every row of the specification is met and every cell and fault is built.
 
+## The tool
+
+`python -m titrello COMMAND` runs from the project's root, or `build/venv/bin/python -m titrello` after `make`.
+
+| command | result |
+| --- | --- |
+| `titrello netlist` | `build/netlist/*.spice` and `build/params.tcl` from the design file |
+| `titrello plan` | the budget table and the input-pair window check against the specification, from the equations of the reference and the `[plan]` figures of the design file |
+| `titrello plan --plot` | also `doc/plots/alpha.png`, the gain loss alpha against f_ck/B |
+
+`titrello plan --spec FILE` takes another limits file. A bad design or limits file stops either command with a message that names the file and the key, and a non-zero exit.
+
 ## Sources
 
 | path | content |
@@ -35,6 +47,6 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | `titrello/` | the Python package |
 | `signoff/` | sign-off configuration, the locked specification and the pending list |
 | `tests/` | pytest; `tests/cases/` holds inputs written for the tests |
-| `doc/` | design review table |
+| `doc/` | design review table, plots |
 
 `signoff/chopper_amp.limits.toml` is an exact copy of the locked specification, made with `rsync -rl --exclude pending ../shared/lock/ .` from the project's root. `signoff run` compares the two.
