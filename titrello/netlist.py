@@ -5,6 +5,8 @@ import string
 import tomllib
 from pathlib import Path
 
+from titrello.checks import number
+
 KIT_PREFIX = "sky130_fd_pr__"
 ALLOWED_DEVICES = ("nfet_01v8_lvt", "pfet_01v8_lvt", "res_xhigh_po", "cap_mim_m3_1")
 MOS_DEVICES = ("nfet_01v8_lvt", "pfet_01v8_lvt")
@@ -56,14 +58,6 @@ def _lookup(design, dotted):
     return node
 
 
-def _number(path, key, value):
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise DesignError(f"{path}: {key} is {value!r}, not a number")
-    if not math.isfinite(value):
-        raise DesignError(f"{path}: {key} is {value!r}, not a finite number")
-    return float(value)
-
-
 def check_mos(path, key, entry, expected_device):
     """Checked sizes of one MOS entry, in um."""
     if not isinstance(entry, dict):
@@ -83,8 +77,8 @@ def check_mos(path, key, entry, expected_device):
     if device != expected_device:
         raise DesignError(f"{path}: {key}.device is {device!r}; this switch must be {expected_device}")
 
-    width = _number(path, f"{key}.w", entry["w"])
-    length = _number(path, f"{key}.l", entry["l"])
+    width = number(DesignError, path, f"{key}.w", entry["w"])
+    length = number(DesignError, path, f"{key}.l", entry["l"])
     fingers = entry["nf"]
     if isinstance(fingers, bool) or not isinstance(fingers, int):
         raise DesignError(f"{path}: {key}.nf is {fingers!r}, not a whole number")

@@ -5,6 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from titrello import theory
+from titrello.checks import number
 from titrello.netlist import DesignError, load_design
 
 NUMBERS = ("gain", "bandwidth_hz", "s_bb_nv", "ota_offset_mean_mv", "ota_offset_sigma_mv", "offset_target_uv",
@@ -23,9 +24,7 @@ class Line:
 
 
 def _number(path, key, value):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise DesignError(f"{path}: {key} is {value!r}, not a finite number")
-    return float(value)
+    return number(DesignError, path, key, value)
 
 
 def _table(path, key, value):

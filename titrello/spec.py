@@ -1,9 +1,10 @@
 """The locked specification of the chopper amplifier, checked as it is read."""
 
-import math
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+
+from titrello.checks import number
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "chopper_amp.limits.toml"
@@ -88,11 +89,7 @@ def _read(path):
 
 
 def _number(path, key, value):
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise SpecError(f"{path}: {key} is {value!r}, not a number")
-    if not math.isfinite(value):
-        raise SpecError(f"{path}: {key} is {value!r}, not a finite number")
-    return float(value)
+    return number(SpecError, path, key, value)
 
 
 def _text(path, key, value):

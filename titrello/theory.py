@@ -10,6 +10,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from titrello.checks import is_number
+
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 KELVIN = 273.15
@@ -20,13 +22,13 @@ class TheoryError(ValueError):
 
 
 def _positive(name, value):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+    if not is_number(value) or value <= 0:
         raise TheoryError(f"{name} must be a positive finite number, not {value!r}")
     return float(value)
 
 
 def _finite(name, value):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+    if not is_number(value):
         raise TheoryError(f"{name} must be a finite number, not {value!r}")
     return float(value)
 
