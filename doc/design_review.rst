@@ -66,4 +66,4 @@ The plan of ``chopper_amp`` was reviewed before any design work, and a second re
      - A clock duty cycle d leaves (2d - 1) times the OTA offset at the input. With a 3-sigma offset of 2.1 mV, a 49 % clock adds 42 uV and a 45 % clock adds 210 uV, while every bench uses an ideal clock.
      - a user's clock breaks the offset row
      - The allowed duty error is derived from the 3-sigma OTA offset and stated with the CLK pin in the datasheet. One offset run at that duty with the worst-offset seed confirms it.
-     - ``titrello plan`` prints the duty bound, 50 +/- 0.71 % for a 3-sigma OTA offset of 2.1 mV. Open: the offset run at that duty (step 4).
+     - ``titrello plan`` prints the duty bound, 50 +/- 0.71 % for a 3-sigma OTA offset of 2.1 mV. ``tests/test_duty_cycle.py`` drives the drawn output chopper at typical with 210 mV of OTA output offset and a 49 % or 51 % clock, and the mean output (-4.20 mV and +4.20 mV) agrees with (2d - 1) times the offset. Open: the offset run of the whole amplifier at the duty bound (step 4).

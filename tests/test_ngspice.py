@@ -8,6 +8,17 @@ def test_figures_are_parsed_in_order():
     assert ngspice.parse_figures(text) == {"r": [316.8, 410.0], "gain_db": [-40.0]}
 
 
+def test_meas_results_are_figures():
+    text = ("mean_v              =  -4.195513e-03 from=  0.000000e+00 to=  1.000000e-03\n"
+            "rise = 2.5e-04 targ= 3.1e-04 trig= 6.0e-05\n"
+            "vout = 0.6 at= 1.0e-03\n")
+    assert ngspice.parse_figures(text) == {"mean_v": [-4.195513e-03], "rise": [2.5e-04], "vout": [0.6]}
+
+
+def test_line_with_other_words_after_the_value_is_not_a_figure():
+    assert ngspice.parse_figures("TEMP = 27.000000 and TNOM = 27.000000\n") == {}
+
+
 @pytest.mark.parametrize("value", ["nan", "1.2.3", "12kohm", "inf"])
 def test_garbled_figure_fails(value):
     with pytest.raises(ngspice.SimulationError, match="not a number"):

@@ -8,7 +8,8 @@ from pathlib import Path
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 MODEL_LIBRARY = PDK_ROOT / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+# a meas result trails the window it was taken over, as in "gain = 1.2e+01 from= 0 to= 1e-03"
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)(?:\s+(?:from|to|at|targ|trig)=.*)?\s*$")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 ERROR = re.compile(r"^\s*(error|fatal)\b|\berror:|could not find a valid modelname|singular matrix"
                    r"|timestep too small|no convergence|simulation interrupted", re.IGNORECASE)
