@@ -3,6 +3,8 @@ from pathlib import Path
 
 import pytest
 
+from titrello import netlist
+
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "design" / "chopper_amp.toml"
 CASES = ROOT / "tests" / "cases"
@@ -18,6 +20,14 @@ def edited_design(folder, section, key, value=None):
     path = Path(folder) / "design.toml"
     path.write_text(text[:line.start()] + replacement + text[line.end():])
     return path
+
+
+@pytest.fixture(scope="session")
+def cells(tmp_path_factory):
+    """Schematic netlists of the committed design."""
+    build = tmp_path_factory.mktemp("build")
+    netlist.write_netlists(DESIGN, build, ROOT / "cells")
+    return {cell: build / "netlist" / f"{cell}.spice" for cell in netlist.CELLS}
 
 
 @pytest.fixture

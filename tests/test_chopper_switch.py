@@ -1,7 +1,5 @@
 """The cell bench's figures against plain sweeps of the same devices."""
 
-import dataclasses
-
 import pytest
 
 from conftest import DESIGN, ROOT
@@ -11,7 +9,7 @@ BENCH = ROOT / "benches" / "chopper_switch.sp"
 
 
 def corner(name):
-    return dataclasses.asdict(spec.load_spec().corner(name))
+    return spec.load_spec().corner(name)
 
 
 def sizes():
@@ -22,16 +20,9 @@ def device(name, drain, gate, source, bulk, entry):
     return f"{name} {drain} {gate} {source} {bulk} {entry['device']} w={entry['w']} l={entry['l']} nf={entry['nf']}"
 
 
-@pytest.fixture(scope="module")
-def cells(tmp_path_factory):
-    build = tmp_path_factory.mktemp("build")
-    netlist.write_netlists(DESIGN, build, ROOT / "cells")
-    return [build / "netlist" / f"{cell}.spice" for cell in netlist.CELLS]
-
-
 def bench(name, cells, folder):
     body = BENCH.read_text().split("\n", 1)[1].replace("\n.end\n", "\n")
-    return ngspice.run(ngspice.header(corner(name), cells) + body, folder)
+    return ngspice.run(ngspice.header(corner(name), cells.values()) + body, folder)
 
 
 def test_input_switch_against_a_drain_sweep(cells, tmp_path):

@@ -1,20 +1,17 @@
 """The output chopper demodulating a constant OTA offset with an uneven clock."""
 
-import dataclasses
-
 import pytest
 
-from conftest import DESIGN, ROOT
-from titrello import netlist, ngspice, spec, theory
+from titrello import ngspice, spec, theory
 
 F_CK = 10e3
 OFFSET = 0.21
 
 
-def clock(name, level_high, duty, inverted=False):
+def clock(name, phase, duty, inverted=False):
     period = 1 / F_CK
     low, high = ("{vdd}", "0") if inverted else ("0", "{vdd}")
-    if level_high == "phase2":
+    if phase == "phase2":
         delay = duty * period
         width = (1 - duty) * period
     else:
@@ -23,10 +20,9 @@ def clock(name, level_high, duty, inverted=False):
 
 
 @pytest.mark.parametrize("duty", [0.49, 0.51])
-def test_demodulated_offset_follows_the_duty_cycle(tmp_path, duty):
-    netlist.write_netlists(DESIGN, tmp_path / "build", ROOT / "cells")
-    corner = dataclasses.asdict(spec.load_spec().corner("typical"))
-    deck = ngspice.header(corner, [tmp_path / "build" / "netlist" / "output_chopper.spice"]) + "\n".join([
+def test_demodulated_offset_follows_the_duty_cycle(tmp_path, cells, duty):
+    corner = spec.load_spec().corner("typical")
+    deck = ngspice.header(corner, [cells["output_chopper"]]) + "\n".join([
         "vdd vdd 0 {vdd}",
         f"vinp inp 0 {0.6 + OFFSET / 2}",
         f"vinn inn 0 {0.6 - OFFSET / 2}",

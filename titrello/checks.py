@@ -1,9 +1,23 @@
 import math
+import tomllib
 
 
 def is_number(value):
     """A finite int or float; bools and NaN are not numbers here."""
     return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value)
+
+
+def read_toml(error, path):
+    """The parsed file, or error naming it when it can't be read or parsed."""
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except OSError as failure:
+        raise error(f"{path}: can't be read ({failure.strerror or failure})") from failure
+    except UnicodeDecodeError as failure:
+        raise error(f"{path}: not valid TOML, can't be read as UTF-8 ({failure.reason})") from failure
+    except tomllib.TOMLDecodeError as failure:
+        raise error(f"{path}: not valid TOML ({failure})") from failure
 
 
 def number(error, path, key, value):

@@ -2,10 +2,9 @@
 
 import math
 import string
-import tomllib
 from pathlib import Path
 
-from titrello.checks import number
+from titrello.checks import number, read_toml
 
 KIT_PREFIX = "sky130_fd_pr__"
 ALLOWED_DEVICES = ("nfet_01v8_lvt", "pfet_01v8_lvt", "res_xhigh_po", "cap_mim_m3_1")
@@ -39,14 +38,7 @@ class DesignError(ValueError):
 
 
 def load_design(path):
-    path = Path(path)
-    try:
-        with path.open("rb") as handle:
-            return tomllib.load(handle)
-    except OSError as error:
-        raise DesignError(f"{path}: can't be read ({error.strerror or error})") from error
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise DesignError(f"{path}: not valid TOML ({error})") from error
+    return read_toml(DesignError, Path(path))
 
 
 def _lookup(design, dotted):

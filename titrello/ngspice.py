@@ -50,8 +50,8 @@ def model_lines(process, res="typical", cap="typical"):
 
 def header(corner, netlists=()):
     """Model, supply and temperature lines for one corner of the specification."""
-    lines = model_lines(corner["process"], corner.get("res", "typical"), corner.get("cap", "typical"))
-    lines += [f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
+    lines = model_lines(corner.process, corner.res, corner.cap)
+    lines += [f".temp {corner.temp}", f".param vdd={corner.vdd}"]
     lines += [f".include {Path(path).resolve()}" for path in netlists]
     return "\n".join(lines) + "\n"
 

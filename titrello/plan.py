@@ -94,6 +94,7 @@ def budget(spec, plan):
     bandwidth_limit = spec.row("bandwidth").min
     sigma = plan["ota_offset_sigma_mv"] * 1e-3
     mean = plan["ota_offset_mean_mv"] * 1e-3
+    offset_3sigma = abs(mean) + 3 * sigma
     lines = []
 
     # gain loss and in-band noise
@@ -115,7 +116,7 @@ def budget(spec, plan):
     lines.append(Line("output offset, |mean| + 3 sigma", "", f"{offset:.1%} of swing", "", ""))
     lines.append(Line("offset and signal", "", f"{offset + signal:.1%} of swing", "<= 100%",
                       _margin(offset + signal, high=1.0)))
-    duty = theory.allowed_duty_error(plan["offset_target_uv"] * 1e-6, abs(mean) + 3 * sigma)
+    duty = theory.allowed_duty_error(plan["offset_target_uv"] * 1e-6, offset_3sigma)
     lines.append(Line("clock duty cycle for the offset target", "", f"50 +/- {duty:.2%}", "", ""))
 
     # output filter
@@ -125,7 +126,7 @@ def budget(spec, plan):
         filter_bandwidth = theory.ladder_bandwidth(sections)
         lines.append(Line(f"filter poles {poles} Hz, bandwidth", corner.name, f"{filter_bandwidth:.0f} Hz",
                           f">= {bandwidth_limit:g}", _margin(filter_bandwidth, low=bandwidth_limit)))
-        ripple = theory.chopper_ripple(plan["gain"] * (abs(mean) + 3 * sigma), f_ck, sections)
+        ripple = theory.chopper_ripple(plan["gain"] * offset_3sigma, f_ck, sections)
         lines.append(Line("ripple at f_ck, 3-sigma offset", corner.name, f"{ripple * 1e3:.1f} mV peak", "", ""))
         lines.append(Line("bench pre-roll, 8 time constants", corner.name,
                           f"{theory.pre_roll(sections) * 1e3:.2f} ms", "", ""))

@@ -1,10 +1,9 @@
 """The locked specification of the chopper amplifier, checked as it is read."""
 
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from titrello.checks import number
+from titrello.checks import number, read_toml
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "chopper_amp.limits.toml"
@@ -76,18 +75,6 @@ class Specification:
         raise SpecError(f"{self.path}: spec row {name!r} is not defined")
 
 
-def _read(path):
-    try:
-        with path.open("rb") as handle:
-            return tomllib.load(handle)
-    except OSError as error:
-        raise SpecError(f"{path}: can't be read ({error.strerror or error})") from error
-    except UnicodeDecodeError as error:
-        raise SpecError(f"{path}: can't be read as UTF-8 ({error.reason})") from error
-    except tomllib.TOMLDecodeError as error:
-        raise SpecError(f"{path}: not valid TOML ({error})") from error
-
-
 def _number(path, key, value):
     return number(SpecError, path, key, value)
 
@@ -105,10 +92,10 @@ def _tables(path, document, key):
     return tables
 
 
-def _corner(path, number, entry):
+def _corner(path, index, entry):
     if "name" not in entry:
-        raise SpecError(f"{path}: corner #{number} has no name")
-    where = f"corner.{_text(path, f'corner #{number}.name', entry['name'])}"
+        raise SpecError(f"{path}: corner #{index} has no name")
+    where = f"corner.{_text(path, f'corner #{index}.name', entry['name'])}"
 
     unknown = sorted(set(entry) - set(CORNER_KEYS))
     if unknown:
@@ -133,10 +120,10 @@ def _corner(path, number, entry):
     )
 
 
-def _row(path, number, entry, corner_names):
+def _row(path, index, entry, corner_names):
     if "name" not in entry:
-        raise SpecError(f"{path}: spec row #{number} has no name")
-    name = _text(path, f"spec row #{number}.name", entry["name"])
+        raise SpecError(f"{path}: spec row #{index} has no name")
+    name = _text(path, f"spec row #{index}.name", entry["name"])
     where = f"spec.{name}"
     if "figure" not in entry:
         raise SpecError(f"{path}: {where}.figure is missing")
@@ -194,17 +181,17 @@ def _unique(path, table, names):
 
 def load_spec(path=LIMITS):
     path = Path(path)
-    document = _read(path)
+    document = read_toml(SpecError, path)
 
-    corners = tuple(_corner(path, number, entry)
-                    for number, entry in enumerate(_tables(path, document, "corner"), start=1))
+    corners = tuple(_corner(path, index, entry)
+                    for index, entry in enumerate(_tables(path, document, "corner"), start=1))
     if not corners:
         raise SpecError(f"{path}: no corner is defined")
     _unique(path, "corner", (corner.name for corner in corners))
 
     names = {corner.name for corner in corners}
-    rows = tuple(_row(path, number, entry, names)
-                 for number, entry in enumerate(_tables(path, document, "spec"), start=1))
+    rows = tuple(_row(path, index, entry, names)
+                 for index, entry in enumerate(_tables(path, document, "spec"), start=1))
     _unique(path, "spec row", (row.name for row in rows))
 
     for key in ("kind", "kit"):
