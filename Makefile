@@ -6,9 +6,10 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-CELLS := input_chopper output_chopper
+CELLS := input_chopper output_chopper ota bias
+DRAWN := input_chopper output_chopper
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-LAYOUTS := $(CELLS:%=build/layout/%.gds)
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
 .PHONY: all netlists layouts plan test pytest signoff pending clean
 

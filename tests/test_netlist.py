@@ -18,9 +18,10 @@ def assert_fails(design, build, *words):
     assert not build.exists()
 
 
-def test_committed_design_writes_both_cells_and_params(build):
+def test_committed_design_writes_every_cell_and_params(build):
     written = write(DESIGN, build)
-    assert {path.name for path in written} == {"input_chopper.spice", "output_chopper.spice", "params.tcl"}
+    assert {path.name for path in written} == {"input_chopper.spice", "output_chopper.spice", "ota.spice",
+                                               "bias.spice", "params.tcl"}
 
     inputs = (build / "netlist" / "input_chopper.spice").read_text()
     assert "Xsw1 INP PHI1 OUTP VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 nf=2" in inputs

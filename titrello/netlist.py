@@ -10,10 +10,16 @@ KIT_PREFIX = "sky130_fd_pr__"
 ALLOWED_DEVICES = ("nfet_01v8_lvt", "pfet_01v8_lvt", "res_xhigh_po", "cap_mim_m3_1")
 MOS_DEVICES = ("nfet_01v8_lvt", "pfet_01v8_lvt")
 MOS_KEYS = ("device", "w", "l", "nf")
+PASSIVE_KEYS = ("device", "w", "l")
 
 MIN_LENGTH_UM = 0.35
 MIN_FINGER_WIDTH_UM = 0.42
 GRID_UM = 0.005
+
+# PMOS that carry a bias current or block near VDD leak at fast_hot when shorter
+MIN_BLOCKING_PMOS_LENGTH_UM = 1.0
+MIN_RESISTOR_WIDTH_UM = 0.35
+MIN_CAPACITOR_SIDE_UM = 2.0
 
 # every switch instance has its own entry, so one can differ from the rest
 SWITCHES = {
@@ -30,7 +36,57 @@ SWITCHES = {
     },
 }
 
-CELLS = tuple(SWITCHES)
+# matched halves of the OTA share one entry
+AMPLIFIERS = {
+    "ota": {
+        "pair": "pfet_01v8_lvt",
+        "tail": "pfet_01v8_lvt",
+        "steer": "pfet_01v8_lvt",
+        "sink": "nfet_01v8_lvt",
+        "casn": "nfet_01v8_lvt",
+        "casp": "pfet_01v8_lvt",
+        "load": "pfet_01v8_lvt",
+        "drive": "nfet_01v8_lvt",
+        "source": "pfet_01v8_lvt",
+        "miller": "cap_mim_m3_1",
+        "sense": "res_xhigh_po",
+        "divide": "res_xhigh_po",
+        "sensecap": "cap_mim_m3_1",
+        "dividecap": "cap_mim_m3_1",
+        "cmtail": "pfet_01v8_lvt",
+        "cmpair": "pfet_01v8_lvt",
+        "cmload": "nfet_01v8_lvt",
+        "cmmirror": "nfet_01v8_lvt",
+        "cmcas": "nfet_01v8_lvt",
+        "steerdiode": "pfet_01v8_lvt",
+        "trimtail": "pfet_01v8_lvt",
+        "trimpair": "pfet_01v8_lvt",
+        "trimload": "nfet_01v8_lvt",
+        "trimcap": "cap_mim_m3_1",
+        "trim": "nfet_01v8_lvt",
+    },
+    "bias": {
+        "ref": "nfet_01v8_lvt",
+        "pdiode": "pfet_01v8_lvt",
+        "pcasres": "res_xhigh_po",
+        "pcasdiode": "pfet_01v8_lvt",
+        "ncasdiode": "nfet_01v8_lvt",
+        "ncasres": "res_xhigh_po",
+        "sinkdiode": "nfet_01v8_lvt",
+        "reftop": "res_xhigh_po",
+        "refbottom": "res_xhigh_po",
+    },
+}
+
+BLOCKING_PMOS = {
+    "ota": ("tail", "steer", "steerdiode", "casp", "load", "source", "cmtail", "trimtail"),
+    "bias": ("pdiode", "pcasdiode"),
+}
+
+# where the input pair's bulk may be tied, and the net that stands for each choice
+PAIR_BULK = {"vdd": "VDD", "source": "tail"}
+
+CELLS = (*SWITCHES, *AMPLIFIERS)
 
 
 class DesignError(ValueError):
@@ -50,7 +106,7 @@ def _lookup(design, dotted):
     return node
 
 
-def check_mos(path, key, entry, expected_device):
+def check_mos(path, key, entry, expected_device, min_length=MIN_LENGTH_UM):
     """Checked sizes of one MOS entry, in um."""
     if not isinstance(entry, dict):
         raise DesignError(f"{path}: {key} is missing or is not a table")
@@ -67,7 +123,7 @@ def check_mos(path, key, entry, expected_device):
         raise DesignError(
             f"{path}: {key}.device is {device!r}; the block uses only {', '.join(ALLOWED_DEVICES)}")
     if device != expected_device:
-        raise DesignError(f"{path}: {key}.device is {device!r}; this switch must be {expected_device}")
+        raise DesignError(f"{path}: {key}.device is {device!r}; this device must be {expected_device}")
 
     width = number(DesignError, path, f"{key}.w", entry["w"])
     length = number(DesignError, path, f"{key}.l", entry["l"])
@@ -78,10 +134,7 @@ def check_mos(path, key, entry, expected_device):
         raise DesignError(f"{path}: {key}.nf is {fingers}, at least 1 is needed")
 
     # compare on the 5 nm grid so that 0.35 passes and 0.349 fails whatever the float rounding
-    if round(length / GRID_UM, 6) < round(MIN_LENGTH_UM / GRID_UM):
-        raise DesignError(f"{path}: {key}.l is {length} um, under the {MIN_LENGTH_UM} um minimum")
-    if not math.isclose(length / GRID_UM, round(length / GRID_UM), abs_tol=1e-6):
-        raise DesignError(f"{path}: {key}.l is {length} um, off the {GRID_UM} um grid")
+    _on_grid(path, f"{key}.l", length, min_length)
 
     finger = width / fingers
     if round(finger / GRID_UM, 6) < round(MIN_FINGER_WIDTH_UM / GRID_UM):
@@ -94,6 +147,55 @@ def check_mos(path, key, entry, expected_device):
     return {"device": KIT_PREFIX + device, "w": width, "l": length, "nf": fingers}
 
 
+def _on_grid(path, key, value, minimum):
+    # compare on the 5 nm grid so that 0.35 passes and 0.349 fails whatever the float rounding
+    if round(value / GRID_UM, 6) < round(minimum / GRID_UM):
+        raise DesignError(f"{path}: {key} is {value} um, under the {minimum} um minimum")
+    if not math.isclose(value / GRID_UM, round(value / GRID_UM), abs_tol=1e-6):
+        raise DesignError(f"{path}: {key} is {value} um, off the {GRID_UM} um grid")
+
+
+def check_passive(path, key, entry, expected_device):
+    """Checked sizes of one resistor or capacitor entry, in um."""
+    if not isinstance(entry, dict):
+        raise DesignError(f"{path}: {key} is missing or is not a table")
+    for name in PASSIVE_KEYS:
+        if name not in entry:
+            raise DesignError(f"{path}: {key}.{name} is missing")
+    unknown = sorted(set(entry) - set(PASSIVE_KEYS))
+    if unknown:
+        raise DesignError(f"{path}: {key}.{unknown[0]} is not a known key")
+    if entry["device"] != expected_device:
+        raise DesignError(f"{path}: {key}.device is {entry['device']!r}; this device must be {expected_device}")
+
+    width = number(DesignError, path, f"{key}.w", entry["w"])
+    length = number(DesignError, path, f"{key}.l", entry["l"])
+    minimum = MIN_RESISTOR_WIDTH_UM if expected_device == "res_xhigh_po" else MIN_CAPACITOR_SIDE_UM
+    _on_grid(path, f"{key}.w", width, minimum)
+    _on_grid(path, f"{key}.l", length, minimum)
+    return {"device": KIT_PREFIX + expected_device, "w": width, "l": length}
+
+
+def check_amplifier(design, path, cell):
+    """Every device of the OTA or the bias, checked, with the OTA's bulk choice."""
+    checked = {}
+    for name, device in AMPLIFIERS[cell].items():
+        key = f"{cell}.{name}"
+        entry = _lookup(design, key)
+        if device in MOS_DEVICES:
+            blocking = name in BLOCKING_PMOS[cell]
+            checked[name] = check_mos(path, key, entry, device,
+                                      MIN_BLOCKING_PMOS_LENGTH_UM if blocking else MIN_LENGTH_UM)
+        else:
+            checked[name] = check_passive(path, key, entry, device)
+    if cell == "ota":
+        bulk = _lookup(design, "ota.pair_bulk")
+        if bulk not in PAIR_BULK:
+            raise DesignError(f"{path}: ota.pair_bulk is {bulk!r}, not one of {', '.join(PAIR_BULK)}")
+        checked["pair_bulk"] = bulk
+    return checked
+
+
 def check_design(design, path):
     """Every switch of both choppers, checked, keyed by cell and instance."""
     if not isinstance(design, dict):
@@ -104,6 +206,8 @@ def check_design(design, path):
             instance: check_mos(path, f"{cell}.{instance}", _lookup(design, f"{cell}.{instance}"), device)
             for instance, device in switches.items()
         }
+    for cell in AMPLIFIERS:
+        checked[cell] = check_amplifier(design, path, cell)
     return checked
 
 
@@ -114,6 +218,9 @@ def _format(value):
 def render_cell(cell, sizes, template_dir):
     values = {}
     for instance, entry in sizes.items():
+        if instance == "pair_bulk":
+            values["pair_bulk"] = PAIR_BULK[entry]
+            continue
         stem = instance.replace(".", "_")
         for name, value in entry.items():
             values[f"{stem}_{name}"] = _format(value)
@@ -132,6 +239,9 @@ def render_params(checked, design_path):
     lines = [f"# generated by titrello netlist from {design_path}"]
     for cell, sizes in checked.items():
         for instance, entry in sizes.items():
+            if instance == "pair_bulk":
+                lines.append(f"set param({cell}.pair_bulk) {entry}")
+                continue
             for name, value in entry.items():
                 lines.append(f"set param({cell}.{instance}.{name}) {_format(value)}")
     return "\n".join(lines) + "\n"

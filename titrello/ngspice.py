@@ -99,3 +99,61 @@ def run(deck, folder, title="titrello run", timeout_s=600):
     if not figures:
         raise SimulationError(f"{deck_path}: no figure was printed")
     return figures
+
+
+def read_raw(path):
+    """Vectors of an ASCII rawfile written by 'write', keyed by name; complex where the plot is."""
+    import numpy as np
+
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise SimulationError(f"{path}: can't be read ({error.strerror or error})") from error
+
+    header = {}
+    names = []
+    row = 0
+    while row < len(lines) and lines[row] != "Values:":
+        line = lines[row]
+        if line == "Variables:":
+            row += 1
+            while row < len(lines) and lines[row].startswith("\t"):
+                fields = lines[row].split()
+                if len(fields) < 2:
+                    raise SimulationError(f"{path}: garbled variable line {lines[row]!r}")
+                names.append(fields[1])
+                row += 1
+            continue
+        key, _, value = line.partition(":")
+        header[key] = value.strip()
+        row += 1
+    if row == len(lines) or not names:
+        raise SimulationError(f"{path}: not an ASCII rawfile with values")
+
+    try:
+        points = int(header["No. Points"])
+    except (KeyError, ValueError) as error:
+        raise SimulationError(f"{path}: no point count") from error
+    is_complex = "complex" in header.get("Flags", "")
+    tokens = " ".join(lines[row + 1:]).split()
+    if len(tokens) != points * (len(names) + 1):
+        raise SimulationError(f"{path}: {len(tokens)} values where {points} points of {len(names)} vectors belong")
+
+    data = np.zeros((points, len(names)), dtype=complex if is_complex else float)
+    try:
+        for point in range(points):
+            start = point * (len(names) + 1)
+            if int(tokens[start]) != point:
+                raise SimulationError(f"{path}: point {point} is numbered {tokens[start]}")
+            for column, token in enumerate(tokens[start + 1:start + 1 + len(names)]):
+                if is_complex:
+                    real, _, imaginary = token.partition(",")
+                    data[point, column] = complex(float(real), float(imaginary))
+                else:
+                    data[point, column] = float(token)
+    except ValueError as error:
+        raise SimulationError(f"{path}: garbled value ({error})") from error
+    if not np.all(np.isfinite(data)):
+        raise SimulationError(f"{path}: a value is not finite")
+    return {name: data[:, column] for column, name in enumerate(names)}

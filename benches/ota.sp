@@ -1,0 +1,107 @@
+ota in the block's feedback loop, chopper held in phase 1
+* the post script titrello.otabench reads the raw files written here and prints the figures
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+viref vref 0 {vdd}
+iref vref iref 1u
+xbias iref vbp vbpc vbn vbnc vcmref vdd vss bias
+
+* source: 0.2 V common mode, 1 kohm per input, a slow ramp for the swing run
+vcm cm 0 0.2
+vinp sp cm dc 0 ac 0.5 pwl(0 0 2m 12m 6m -12m)
+vinn cm sn dc 0 ac 0.5
+rsp sp a 1k
+rsn sn b 1k
+xsw a b c d vdd vss vss input_chopper
+
+* R1 of 40 kohm and R2 of 4 Mohm
+xr1p c ginn vss sky130_fd_pr__res_xhigh_po w=1 l=19
+xr1n d ginp vss sky130_fd_pr__res_xhigh_po w=1 l=19
+xr2p fbp ginn vss sky130_fd_pr__res_xhigh_po w=0.35 l=540
+xr2n fbn ginp vss sky130_fd_pr__res_xhigh_po w=0.35 l=540
+
+* vtest refers noise and offset to the OTA's input
+vtest ginp otainp dc 0 ac 0
+xota otainp ginn ota_outp ota_outn senp senn vbp vbpc vbn vbnc vcmref vdd vss ota
+
+* loop-gain probes: differential at R2, common mode at the sense inputs
+vdp fbp ota_outp dc 0 ac 0
+idp 0 fbp dc 0 ac 0
+vdn fbn ota_outn dc 0 ac 0
+idn 0 fbn dc 0 ac 0
+vcp senp ota_outp dc 0 ac 0
+icp 0 senp dc 0 ac 0
+vcn senn ota_outn dc 0 ac 0
+icn 0 senn dc 0 ac 0
+
+* output chopper and the filter's first resistor, which ends at the filter capacitor's AC ground
+xoc ota_outp ota_outn fp fn vdd vss vss vdd vdd vss output_chopper
+xrfp fp lp vss sky130_fd_pr__res_xhigh_po w=0.35 l=1356
+xrfn fn ln vss sky130_fd_pr__res_xhigh_po w=0.35 l=1356
+vlp lp 0 {vdd/2}
+vln ln 0 {vdd/2}
+
+* start the operating point near the right one, because the loops also admit false ones
+.nodeset v(ota_outp)={vdd/2} v(ota_outn)={vdd/2} v(xota.xp)={0.4*vdd} v(xota.xn)={0.4*vdd}
++ v(xota.fp)={0.23*vdd} v(xota.fn)={0.23*vdd} v(xota.tail)={0.6*vdd} v(xota.vtc)={0.5*vdd} v(xota.cms)={vdd/16}
+
+.control
+set filetype=ascii
+
+op
+let supply = (-i(vdd) - i(viref))*1e6
+echo "supply_current_ua = $&supply"
+write op.raw v(ota_outp) v(ota_outn) v(xota.tail) v(xota.fp) v(xota.xp)
+
+* closed loop
+ac dec 40 1 100meg
+write closed.raw v(ota_outp) v(ota_outn) v(otainp) v(ginn)
+alter vinp acmag=0
+alter vinn acmag=0
+
+* differential loop gain, voltage then current injection
+alter vdp acmag=1
+alter vdn acmag=1
+alter @vdn[acphase]=180
+ac dec 40 10 100meg
+write loop_dm_v.raw v(fbp) v(fbn) i(vdp) i(vdn)
+alter vdp acmag=0
+alter vdn acmag=0
+alter idp acmag=1
+alter idn acmag=1
+alter @idn[acphase]=180
+ac dec 40 10 100meg
+write loop_dm_i.raw v(fbp) v(fbn) i(vdp) i(vdn)
+alter idp acmag=0
+alter idn acmag=0
+
+* common-mode loop gain
+alter vcp acmag=1
+alter vcn acmag=1
+ac dec 40 10 100meg
+write loop_cm_v.raw v(senp) v(senn) i(vcp) i(vcn)
+alter vcp acmag=0
+alter vcn acmag=0
+alter icp acmag=1
+alter icn acmag=1
+ac dec 40 10 100meg
+write loop_cm_i.raw v(senp) v(senn) i(vcp) i(vcn)
+alter icp acmag=0
+alter icn acmag=0
+
+* gain from the OTA's input to its output, and the noise referred there
+alter vtest acmag=1
+ac dec 40 1 1meg
+write refer.raw v(ota_outp) v(ota_outn)
+noise v(ota_outp,ota_outn) vtest dec 20 10 200k 1
+setplot previous
+write noise.raw all
+
+* swing: a slow ramp of the input, so that each point starts from the last
+option reltol=1e-5
+tran 2u 6m 0 2u
+write swing.raw v(ota_outp) v(ota_outn) v(sp) v(sn)
+.endc
+
+.end
