@@ -27,3 +27,17 @@ def number(error, path, key, value):
     if not math.isfinite(value):
         raise error(f"{path}: {key} is {value!r}, not a finite number")
     return float(value)
+
+
+def finite(error, name, value):
+    """value as a float, or error naming it."""
+    if not is_number(value):
+        raise error(f"{name} must be a finite number, not {value!r}")
+    return float(value)
+
+
+def positive(error, name, value):
+    """value as a float above zero, or error naming it."""
+    if not is_number(value) or value <= 0:
+        raise error(f"{name} must be a positive finite number, not {value!r}")
+    return float(value)
