@@ -46,6 +46,10 @@ vln ln 0 {vdd/2}
 .nodeset v(ota_outp)={vdd/2} v(ota_outn)={vdd/2} v(xota.xp)={0.4*vdd} v(xota.xn)={0.4*vdd}
 + v(xota.fp)={0.23*vdd} v(xota.fn)={0.23*vdd} v(xota.tail)={0.6*vdd} v(xota.vtc)={0.5*vdd} v(xota.cms)={vdd/16}
 
+* gmin stepping from the start: a plain Newton start from the nodesets settles on a false point
+* (sense node near 1.6 kV) at ss with low passives
+.option noopiter
+
 .control
 set filetype=ascii
 

@@ -1,5 +1,9 @@
+import re
+
+import numpy as np
 import pytest
 
+from conftest import CASES
 from titrello import ngspice
 
 
@@ -67,3 +71,74 @@ def test_passive_corner_follows_res_and_cap():
 def test_unknown_corner_fails(process, res):
     with pytest.raises(ngspice.SimulationError):
         ngspice.model_lines(process, res)
+
+
+RAW = CASES / "raw"
+
+
+def test_real_rawfile_is_read():
+    vectors = ngspice.read_raw(RAW / "real.raw")
+    assert list(vectors) == ["time", "v(in)", "v(out)"]
+    assert vectors["time"].dtype == float
+    assert list(vectors["v(out)"]) == [0.0, 0.5, 0.75, 0.875]
+    assert list(vectors["time"]) == [0.0, 1e-3, 2e-3, 3e-3]
+
+
+def test_complex_rawfile_is_read():
+    vectors = ngspice.read_raw(RAW / "complex.raw")
+    frequency = vectors["frequency"]
+    assert vectors["v(out)"].dtype == complex
+    assert list(frequency.real) == [10.0, 100.0, 1000.0] and not frequency.imag.any()
+    assert vectors["v(out)"] == pytest.approx(1 / (1 + 1j * frequency / 100), rel=1e-12)
+    assert vectors["i(vin)"][1] == -5e-4 - 5e-4j
+
+
+def test_rawfiles_written_by_ngspice_are_read(tmp_path):
+    deck = ("v1 a 0 dc 1 ac 1\nr1 a b 1k\nc1 b 0 1u\n.control\nset filetype=ascii\n"
+            "op\nwrite op.raw v(a) v(b)\nac dec 10 10 1k\nwrite ac.raw v(b) i(v1)\necho \"done = 1\"\n.endc")
+    ngspice.run(deck, tmp_path)
+
+    point = ngspice.read_raw(tmp_path / "op.raw")
+    assert point["v(b)"] == pytest.approx([1.0])
+
+    sweep = ngspice.read_raw(tmp_path / "ac.raw")
+    frequency = sweep["frequency"].real
+    assert len(frequency) == 21
+    expected = 1 / (1 + 2j * np.pi * frequency * 1e-3)
+    assert sweep["v(b)"] == pytest.approx(expected, rel=1e-9)
+    assert sweep["i(v1)"] == pytest.approx(-(1 - expected) / 1e3, rel=1e-9)
+
+
+@pytest.mark.parametrize("name, words", [
+    ("truncated.raw", "values where 3 points"),
+    ("point_count.raw", "values where 5 points"),
+    ("garbled_real.raw", "garbled value"),
+    ("garbled_complex.raw", "garbled value"),
+    ("misnumbered.raw", "point 2 is numbered 1"),
+    ("nan_real.raw", "not finite"),
+    ("inf_complex.raw", "not finite"),
+    ("no_points.raw", "no points"),
+])
+def test_broken_rawfile_fails(name, words):
+    with pytest.raises(ngspice.SimulationError, match=re.escape(words)) as caught:
+        ngspice.read_raw(RAW / name)
+    assert name in str(caught.value)
+
+
+def test_missing_rawfile_fails(tmp_path):
+    with pytest.raises(ngspice.SimulationError, match="absent.raw: can't be read"):
+        ngspice.read_raw(tmp_path / "absent.raw")
+
+
+def test_binary_rawfile_fails(tmp_path):
+    deck = "v1 a 0 1\nr1 a 0 1k\n.control\nset filetype=binary\nop\nwrite op.raw v(a)\necho \"done = 1\"\n.endc"
+    ngspice.run(deck, tmp_path)
+    with pytest.raises(ngspice.SimulationError, match="op.raw: not an ASCII rawfile"):
+        ngspice.read_raw(tmp_path / "op.raw")
+
+
+def test_text_that_is_not_a_rawfile_fails(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text("Circuit: titrello run\nDoing analysis at TEMP = 27.000000\n")
+    with pytest.raises(ngspice.SimulationError, match="not an ASCII rawfile"):
+        ngspice.read_raw(path)

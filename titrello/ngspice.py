@@ -110,6 +110,8 @@ def read_raw(path):
         lines = path.read_text().splitlines()
     except OSError as error:
         raise SimulationError(f"{path}: can't be read ({error.strerror or error})") from error
+    except UnicodeDecodeError as error:
+        raise SimulationError(f"{path}: not an ASCII rawfile ({error.reason})") from error
 
     header = {}
     names = []
@@ -135,6 +137,8 @@ def read_raw(path):
         points = int(header["No. Points"])
     except (KeyError, ValueError) as error:
         raise SimulationError(f"{path}: no point count") from error
+    if points < 1:
+        raise SimulationError(f"{path}: no points")
     is_complex = "complex" in header.get("Flags", "")
     tokens = " ".join(lines[row + 1:]).split()
     if len(tokens) != points * (len(names) + 1):

@@ -23,7 +23,8 @@ GROUP_FREQUENCIES_HZ = (10.0, 50e3)
 # noise sources of one device carry these suffixes; the device's total has none
 SOURCE_SUFFIX = re.compile(r"(\.(1overf|id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rg|rs)|_1overf|_thermal)$")
 
-# device groups, by the instance path that the contribution's name carries
+# device groups, by the instance path that the contribution's name carries; ngspice gives the body
+# of res_xhigh_po no thermal noise, so the resistor group holds only the kit resistors' heads and the source
 GROUPS = (
     ("pair", r"xota\.xpair"),
     ("sinks", r"xota\.xsink"),
@@ -32,7 +33,7 @@ GROUPS = (
     ("second_stage", r"xota\.x(drive|source)"),
     ("cmfb", r"xota\.x(tail|steer|cm|sense|divide|trim)"),
     ("bias", r"xbias\."),
-    ("resistors", r"\.x(r1|r2|rf)[pn]\.|\.rs[pn]$"),
+    ("resistors", r"\.x(r1|r2|rf)[pn]\.|(^|\.)rs[pn]$"),
     ("switches", r"\.x(sw|oc)\."),
 )
 OTA_GROUPS = ("pair", "sinks", "cascodes", "cascode_sources", "second_stage", "cmfb", "bias")
@@ -189,10 +190,12 @@ def figures(folder, vdd):
     # offset, referred through the gain from the OTA's input
     refer = read_raw(folder / "refer.raw")
     referral = _differential(refer, "v(ota_outp)", "v(ota_outn)")[0]
+    out["noise_gain"] = float(abs(referral))
     out["input_offset_mv"] = (outp - outn) / float(np.real(referral)) * 1e3
 
     # noise
-    noise_frequency, groups = group_densities(read_raw(folder / "noise.raw"))
+    noise = read_raw(folder / "noise.raw")
+    noise_frequency, groups = group_densities(noise)
     white, corner = ota_noise(noise_frequency, groups)
     out["input_noise_nv"] = white * 1e9
     out["flicker_corner_khz"] = corner / 1e3

@@ -1,0 +1,62 @@
+ota in the block's loop, small differential and common-mode steps
+* the loop of benches/ota.sp with stepped sources, chopper held in phase 1
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+viref vref 0 {vdd}
+iref vref iref 1u
+xbias iref vbp vbpc vbn vbnc vcmref vdd vss bias
+
+* differential step of 0.1 mV at 21 us, about 10 mV at the outputs
+vcm cm 0 0.2
+vinp sp cm dc 0 pwl(0 0 21u 0 21.01u 50u)
+vinn cm sn dc 0 pwl(0 0 21u 0 21.01u 50u)
+rsp sp a 1k
+rsn sn b 1k
+xsw a b c d vdd vss vss input_chopper
+
+* feedback network
+xr1p c ginn vss sky130_fd_pr__res_xhigh_po w=1 l=19
+xr1n d ginp vss sky130_fd_pr__res_xhigh_po w=1 l=19
+xr2p fbp ginn vss sky130_fd_pr__res_xhigh_po w=0.35 l=540
+xr2n fbn ginp vss sky130_fd_pr__res_xhigh_po w=0.35 l=540
+
+* common-mode step of 1 mV at 1 us at the OTA's reference, about 8 mV at the outputs
+* the reference is stepped, not the outputs driven, because the margin relation holds for tracking and not for a rejected load
+vcmstep vcmota vcmref dc 0 pwl(0 0 1u 0 1.01u 1m)
+vtest ginp otainp dc 0 ac 0
+xota otainp ginn ota_outp ota_outn senp senn vbp vbpc vbn vbnc vcmota vdd vss ota
+
+* loop-gain probes of the bench, idle here
+vdp fbp ota_outp dc 0 ac 0
+idp 0 fbp dc 0 ac 0
+vdn fbn ota_outn dc 0 ac 0
+idn 0 fbn dc 0 ac 0
+vcp senp ota_outp dc 0 ac 0
+icp 0 senp dc 0 ac 0
+vcn senn ota_outn dc 0 ac 0
+icn 0 senn dc 0 ac 0
+
+* output chopper and filter resistor
+xoc ota_outp ota_outn fp fn vdd vss vss vdd vdd vss output_chopper
+xrfp fp lp vss sky130_fd_pr__res_xhigh_po w=0.35 l=1356
+xrfn fn ln vss sky130_fd_pr__res_xhigh_po w=0.35 l=1356
+vlp lp 0 {vdd/2}
+vln ln 0 {vdd/2}
+
+.nodeset v(ota_outp)={vdd/2} v(ota_outn)={vdd/2} v(xota.xp)={0.4*vdd} v(xota.xn)={0.4*vdd}
++ v(xota.fp)={0.23*vdd} v(xota.fn)={0.23*vdd} v(xota.tail)={0.6*vdd} v(xota.vtc)={0.5*vdd} v(xota.cms)={vdd/16}
+.option noopiter
+
+.control
+set filetype=ascii
+
+* the default reltol lets the error control allow about 0.6 mV at outputs near 0.6 V
+option reltol=1e-5
+tran 10n 81u 0 10n
+write step.raw v(ota_outp) v(ota_outn)
+let points = length(time)
+echo "step_points = $&points"
+.endc
+
+.end
