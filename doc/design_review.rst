@@ -1,7 +1,9 @@
 Design review
 =============
 
-The plan of ``chopper_amp`` was reviewed before any design work, and a second review of the plan followed. Each row below is a failing case found there, the fix that the design carries, and the test or run that covers it. A test marked open is not written yet, and the step of the plan that writes it is named.
+The plan of ``chopper_amp`` was reviewed before any design work, and a second review of the plan followed. Rows 12 and 13 were found when the first two steps were read against the kit's model files, and rows 14 to 18 when the OTA's own rows were checked against the budgets before the OTA step. Each row below is a failing case found there, the fix that the design carries, and the test or run that covers it. A test marked open is not written yet, and the step of the plan that writes it is named.
+
+Simulated figures of the OTA come from ``signoff sim signoff/chopper_amp.toml ota --schematic`` at the three corners of the specification, on the design written by ``titrello size --seed 1 --evaluations 288 --population 24``. The crossings figures come from ``titrello crossings`` on the same design.
 
 .. list-table::
    :header-rows: 1
@@ -15,13 +17,13 @@ The plan of ``chopper_amp`` was reviewed before any design work, and a second re
    * - 1
      - A PMOS input pair loading the NMOS second stage directly keeps only 20 to 65 mV across the pair at fast_hot with a 0.2 V input common mode, so the first stage loses its gain.
      - blocks gain, thd and bandwidth at fast_hot
-     - Folded-cascode first stage with the folding nodes near 0.15 V. The input common mode is limited to 0.1 V to 0.25 V, and ``titrello plan`` checks the pair's window at every corner and both ends of that range.
-     - Window tests of ``tests/test_theory.py``, a case just inside and just past each bound, and the window lines of ``titrello plan``. Open: transfer bench at fast_hot (step 4), crossings at 0.1 V and 0.25 V (step 7).
+     - Folded-cascode first stage. The NMOS cascode bias holds the folding nodes near 0.28 V. The input common mode is limited to 0.1 V to 0.25 V, and ``titrello plan`` checks the pair's window at every corner and both ends of that range.
+     - Window tests of ``tests/test_theory.py``, a case just inside and just past each bound, and the window lines of ``titrello plan``. Note that those lines still take V_fold = 0.15 V from the design file. With 0.28 V and the assumed V_SG of 0.3 V, the pair drain misses by 17 mV at fast_hot and 0.1 V. The OTA bench ``benches/ota.sp`` holds the OTA's rows at all three corners in signoff. The sized design gives an open-loop gain of 81.7 dB at fast_hot and 100.8 and 103.4 dB at typical and slow_cold, a loop phase margin of 82 to 83 degrees and a closed-loop bandwidth of 108.6 to 111.6 kHz. ``titrello size`` and ``titrello plan`` hold the pair's window at both ends of the range (row 16). Open: transfer bench at fast_hot (step 4), a bench run at 0.1 V and 0.25 V (step 7).
    * - 2
      - An output transmission gate sized for R_TG,max <= R_LPF/20 reaches about 490 kohm at mid-supply at slow_cold, and THD is -54 to -59 dB, or -50 dB with a 3-sigma OTA offset.
      - blocks thd at slow_cold
      - The gate is sized for R_TG,max <= R_LPF/100 at slow_cold. It is n 60/0.35 and p 120/0.5 in 5 um fingers, which peaks at 74 kohm in the schematic. THD with a 3-sigma offset becomes an objective of ``titrello size``.
-     - Row ``output_gate`` of the cell bench ``chopper_switch`` at all corners on the extracted cell. Open: rows thd and thd_mismatch, a kept deck of the gate and filter at slow_cold (step 4), crossings with the worst-offset seeds (step 7).
+     - Row ``output_gate`` of the cell bench ``chopper_switch`` at all corners on the extracted cell. The OTA bench loads the OTA with the output chopper and the filter's first resistor. Open: rows thd and thd_mismatch, a kept deck of the gate and filter at slow_cold (step 4), crossings with the worst-offset seeds (step 7).
    * - 3
      - The fault ``inflated_input_switch`` drawn as a wider switch shifts the offset by at most 68 uV, and its extra charge pulls the other way, so the offset row would not fail.
      - an uncaught fault fails CI
@@ -41,7 +43,7 @@ The plan of ``chopper_amp`` was reviewed before any design work, and a second re
      - The gain set by R2/R1 alone ignores the 1 kohm source and the input switch in series with R1, and comes out at 39.25 to 39.45 dB at typical.
      - blocks gain at typical
      - R1 is about 40 kohm, and R2 is centred between the corner extremes of alpha, switch resistance and loop gain. The resistor's temperature coefficient, which ngspice does not apply, is applied in titrello's budget.
-     - Row ``input_switch`` of ``chopper_switch`` bounds the switch part, and ``tests/test_theory.py`` checks the gain formula and the centred R2 against a hand calculation. Open: transfer bench at all corners (step 4).
+     - Row ``input_switch`` of ``chopper_switch`` bounds the switch part, and ``tests/test_theory.py`` checks the gain formula and the centred R2 against a hand calculation. The gain resistors of the OTA bench are the nominal 40 kohm and 4 Mohm, not the centred R2. Open: transfer bench at all corners (step 4).
    * - 7
      - A fault patch that reaches the netlist but not the layout leaves the extracted gain at +40 dB, and one shared switch width can't make one switch differ.
      - both faults uncaught
@@ -55,8 +57,8 @@ The plan of ``chopper_amp`` was reviewed before any design work, and a second re
    * - 9
      - ngspice applies no temperature coefficient to res_xhigh_po, so a filter simulated at 400 to 467 Hz at slow_cold is below 400 Hz in silicon, where the resistors are 17 % higher at -40 C.
      - false pass of bandwidth
-     - The transfer bench's post script divides the simulated bandwidth by 1 + tc1 (T - 27 C) wherever that lowers it, and prints that as ``bandwidth_hz``. ``titrello size`` uses the same figure.
-     - ``titrello plan`` applies the coefficient to the filter at every corner (482 Hz at slow_cold). Open: the transfer bench and a test of its correction with tc1 of both signs (step 4).
+     - The transfer bench's post script divides the simulated bandwidth by the kit's factor 1 + tc1 (T - 25 C) + tc2 (T - 25 C)^2 of row 12 wherever that lowers it, and prints that as ``bandwidth_hz``. ``titrello size`` uses the same figure.
+     - ``titrello plan`` applies the factor to the filter at every corner (480 Hz at slow_cold). Open: the transfer bench and a test of its correction with tc1 of both signs (step 4).
    * - 10
      - The rejection bench at the corners has identical halves, so CMRR and PSRR read the solver's floor. A switch mismatch that gives the 30 uV offset target moves with the input common mode, about 75 uV/V or 82 dB, and chopping does not remove it.
      - cmrr and psrr pass whatever the circuit does
@@ -67,3 +69,53 @@ The plan of ``chopper_amp`` was reviewed before any design work, and a second re
      - a user's clock breaks the offset row
      - The allowed duty error is derived from the 3-sigma OTA offset and stated with the CLK pin in the datasheet. One offset run at that duty with the worst-offset seed confirms it.
      - ``titrello plan`` prints the duty bound, 50 +/- 0.71 % for a 3-sigma OTA offset of 2.1 mV. ``tests/test_duty_cycle.py`` drives the drawn output chopper at typical with 210 mV of OTA output offset and a 49 % or 51 % clock, and the mean output (-4.20 mV and +4.20 mV) agrees with (2d - 1) times the offset. Open: the offset run of the whole amplifier at the duty bound (step 4).
+   * - 12
+     - The plan's temperature coefficient of res_xhigh_po, -2.5e-3 per K, was chosen by hand, so every corrected bandwidth and gain figure rested on a number with no source. The kit's model gives the body tc1 = -1.47e-3 - 5e-7 R_s, where R_s is the sheet resistance (2000 ohm per square nominal, 2300 high, 1700 low), and tc2 = 2.7e-6 per K^2 about a tnom of 25 C. At nominal R_s that is tc1 = -2.47e-3 per K, so the body is 17.2 % higher at -40 C and 22 % lower at 125 C. The reading of tc1 as -1.47e-3 per K, and the 11 % at -40 C that follows from it, leaves out the R_s term.
+     - figures without a source
+     - ``design/chopper_amp.toml`` carries the kit's tc1 at nominal R_s, tc2 and tnom. ``titrello plan`` scales the filter resistors about the kit's tnom, because ngspice gives every res_xhigh_po body its value at tnom whatever the temperature. The passive corner stays with the plan's resistor spread. With the high R_s of slow_cold, the kit's tc1 is -2.62e-3 per K and the rise at -40 C is 18.2 %, so the plan's resistors there are 0.8 % low. The correction of row 9 is unchanged.
+     - ``tests/test_kit.py`` evaluates the model and the sheet resistance from the kit's files and fails when the design file's coefficients differ from them, with cases for the old -2.5e-3, a wrong tc2, a wrong tnom and missing or garbled kit files. ``tests/test_plan.py`` checks the filter at each corner against a hand calculation.
+   * - 13
+     - With a fixed IREF, gm in weak inversion falls as 1/T, and with the Miller capacitor's spread B was expected to move about 15 % each way between slow_cold and fast_hot. At B = 10 f_ck that moves 1/alpha by 0.19 dB, and a B of 70 to 145 kHz moves it by 0.44 dB, against a gain window of 0.5 dB that also holds the switch, loop-gain and resistor terms.
+     - threatens gain at slow_cold and fast_hot
+     - The sized OTA keeps the spread of alpha within 0.15 dB by a wider B or a lower f_ck, and ``titrello size`` prints alpha at each corner from the simulated B. Row 17 corrects the expected spread.
+     - OTA row ``ota_bandwidth`` (B of at least 100 kHz) at all three corners. ``titrello size`` holds the spread of alpha within 0.15 dB, and ``tests/test_sizing.py`` has a case just past that bound. The sized design gives B = 111.6, 108.6 and 109.1 kHz at typical, slow_cold and fast_hot, a spread of alpha of 0.015 dB. Open: transfer bench at all corners (step 4).
+   * - 14
+     - The OTA's white-noise row of 25 nV/rtHz can't be met within 40 uA. At 4 uA per input device the pair alone gives 16.2, 12.6 and 21.7 nV/rtHz at typical, slow_cold and fast_hot. The folding sinks, held under 0.13 V of V_DS,sat by V_fold = 0.15 V, give 1.7 pA/rtHz each whatever their size, about 4.5 times the pair's noise power, so the OTA reaches about 39 and 50 nV/rtHz. The budget gave the pair and folding devices about half of that, and its 8 uA for the first stage left out the folding current.
+     - an OTA row out of reach, noise budget wrong
+     - OTA row of at most 40 nV/rtHz white, with 8 uA per input device. The budget is 54 nV/rtHz at 27 C and 64 nV/rtHz at 125 C against the 80 nV/rtHz of the specification, with 16 uA in the first stage and 4 uA of folding current.
+     - OTA row ``ota_input_noise`` at all three corners. The sized design, at 5 uA per input device, gives 26.9, 23.0 and 32.3 nV/rtHz at typical, slow_cold and fast_hot. The OTA bench also prints the input-referred noise of each device group at 10 Hz and 50 kHz, and at 50 kHz and typical the folding sinks give 21.3 nV/rtHz against 13.7 nV/rtHz for the pair. Open: the noise bench (step 4).
+   * - 15
+     - The plan's pair mismatch of 1.5 mV for two 20/2 devices is wrong for pfet_01v8_lvt. 40 to 60 tt_mm seeds give 2.3 to 2.7 mV (A_VT near 16 mV um), and 200/2 input devices (400 um2) alone give 0.82 mV. The sinks' mismatch reaches the input multiplied by gm_n/gm_p, about 1.5, so the planned OTA reaches about 1.4 mV against its 0.7 mV row. At 10 Hz a 20/2 sink gives 1050 nV/rtHz referred to the input, far above the pair, which puts the flicker corner well above f_ck/2.
+     - OTA offset and flicker rows missed, output swing and thd_mismatch at risk
+     - Input devices near 1000 um2 and sinks of 700 to 1000 um2, about 4000 um2 in all and inside the area budget. The plan's kit facts are corrected.
+     - OTA rows ``ota_offset`` (sigma over 30 tt_mm seeds at typical, at most 0.7 mV) and ``ota_flicker_corner`` (at most 2.5 kHz). The sized design, with input devices of 606/3.45 (2090 um2 each) and sinks of 22.75/15.5, gives a sigma of 0.630 mV and flicker corners of 1.39, 1.64 and 1.08 kHz at typical, slow_cold and fast_hot. At 10 Hz and typical the sinks give 461 nV/rtHz referred to the input against 87 nV/rtHz for the pair. ``tests/test_devices.py`` holds the device tables' mismatch figure against a direct tt_mm pair run of 20 seeds at a third size. The sizer's estimate for the sized design is 0.544 mV, 14 % under the sigma of the 30 samples, and the design of an earlier full run of this step read 0.503 mV against 0.585 mV. The guard of 15 % under the row therefore covers the scatter of 30 samples but not also an estimate that runs low. Open: the share that the estimate leaves out. It counts the pair, the sinks and the PMOS loads only.
+   * - 16
+     - The window check used assumed V_SG values of 0.45, 0.6 and 0.3 V. A 200/2 device at 4 uA gives 0.41, 0.66 and 0.11 V with its bulk at the source, and 0.52, 0.70 and 0.31 V with its bulk at VDD. With the bulk at VDD the tail keeps 0.18 V at slow_cold and 0.2 V common mode, and with the bulk at the source the pair keeps 74 mV at fast_hot and 0.1 V. Neither covers 0.1 V to 0.25 V at V_fold = 0.15 V.
+     - the check passes a pair that leaves saturation at an end of the range
+     - V_SG is taken from the device tables at the candidate's size and current. W/L, the bulk, V_fold and the tail's V_SD are sizing variables held by the window, and an end that no size reaches becomes a listed crossings case.
+     - Window tests of ``tests/test_theory.py``, a case just inside and just past each bound. ``tests/test_devices.py`` holds a table value of V_SG against a direct ``.op`` of one device within 2 %. ``titrello plan`` takes V_SG from the tables at the sized pair and both ends of the range, with V_fold and the tail's V_SD,sat simulated. ``titrello size`` holds the pair's headroom at 0.1 V and the tail's at 0.25 V at every corner, from headrooms simulated at 0.2 V and moved by the full change of the common mode, and ``tests/test_sizing.py`` has a case just inside and just past each. Open: a bench run at 0.1 V and 0.25 V (step 7).
+   * - 17
+     - The gain-bandwidth figures were optimistic, and row 13 left out the capacitor corner. gm at 4 uA is 60, 71 and 83 uS at fast_hot, typical and slow_cold, not 70 to 115 uS, and the feedback factor is about 1/108, so a Miller capacitor of 1.1 pF gives B = 91 kHz at fast_hot with low C, under 10 f_ck. The MIM corner moves the same way as gm (high C at slow_cold), so over the three corners B moves by about 9 % (0.05 dB of alpha) and not 15 % each way. The crossings with ss and low passives and with ff and high passives move B by a factor of 1.7, or 0.24 dB at a lowest B of 10 f_ck. This corrects the gain-bandwidth check of the first review and row 13.
+     - OTA bandwidth row missed at fast_hot, spread of alpha misjudged
+     - Miller capacitor of at most about 0.95 pF nominal at 4 uA per input device. The loop crosses over near B, so the non-dominant poles need only a few times B. The alpha spread of 0.15 dB holds at the three corners, and the crossings run states the spread there.
+     - OTA rows ``ota_bandwidth``, ``ota_loop_phase_margin`` and ``ota_cmfb_phase_margin`` (at least 60 degrees each) at all three corners. The sized design gives B = 108.6 to 111.6 kHz, a loop phase margin of 82 to 83 degrees and a CMFB margin of 67.7 to 70.2 degrees. ``tests/test_ota_checks.py`` compares both margins with the overshoot of a small step at typical, and the Tian loop gain with an open-loop ``.ac`` times the feedback factor by hand. ``titrello crossings`` gives B = 135.2 kHz with ss and low passives and 89.6 kHz with ff and high passives, so the spread of alpha is 0.22 dB over the corners and crossings against 0.015 dB over the corners. B falls under 10 f_ck at the ff and high crossing. Open: the sf and fs crossings and the transfer bench at the crossings (step 7).
+   * - 18
+     - The swing row of 0.51 V counted a 0.3 V signal and 100 times a 3-sigma offset. The OTA output carries 0.3 V/alpha (0.32 V) of signal, and the offset sees the noise gain 1 + R2/R1eff of about 108, so 3 sigma of 0.7 mV is 0.23 V and 0.55 V is needed. An OTA that just meets 0.51 V can fail thd_mismatch at slow_cold with the 3-sigma seeds.
+     - thd_mismatch missed while the OTA row passes
+     - The swing row is 0.55 V, computed by titrello from alpha, the noise gain and the offset sigma.
+     - OTA row ``ota_output_swing`` (at least 0.55 V) at all three corners. ``titrello.theory`` computes the swing from alpha, the noise gain and the offset sigma, and ``tests/test_sizing.py`` holds it against a hand calculation. ``titrello size`` takes the larger of the row and that swing at each corner. The sized design gives 0.946, 0.881 and 0.698 V at typical, slow_cold and fast_hot.
+   * - 19
+     - ngspice 45 gives the body of res_xhigh_po no thermal noise, and only the contacts of each instance are noisy. A 40 kohm R1 (w = 1, l = 19) reads 1.6 nV/rtHz against the 25.8 nV/rtHz of 4kTR. Every ``.noise`` run of the amplifier leaves out the noise of R1, R2 and the filter, and the 40 kohm pair alone adds about 36 nV/rtHz at the input.
+     - noise row passes on a false figure
+     - The noise bench adds the resistors' thermal noise by calculation from their simulated resistance. The OTA's own noise figures are not affected, because R1 and R2 are outside the OTA.
+     - ``tests/test_kit.py`` runs ``.noise`` on one 40 kohm instance and fails when the body becomes noisy, so that the added term is not counted twice. Open: the noise bench (step 4), listed as ``titrello:case:resistor_noise``.
+   * - 20
+     - The slow integrating path of the CMFB pulls the phase of the common-mode loop to -155 to -170 degrees between 1 and 10 kHz. A common-mode loop that crosses unity below about 150 kHz can overshoot a step far more than its phase margin at the crossing predicts, so a 60 degree margin does not bound the common-mode step by itself. In an earlier sizing run of this step, a candidate with a 71 degree margin at 130 kHz overshot by 9.5 % against 0.9 % predicted.
+     - the CMFB row can pass a common-mode loop that rings
+     - The common-mode loop of the sized design crosses at 280, 248 and 181 kHz at typical, slow_cold and fast_hot. The step of the common-mode loop is compared with its margin at typical.
+     - ``tests/test_ota_checks.py`` compares the overshoot of a 1 mV step of VCMREF with the overshoot predicted from the margin, within 5 points. Open: the same comparison at slow_cold and fast_hot, and a constraint of ``titrello size`` on the phase of the common-mode loop below its crossing.
+   * - 21
+     - The output common mode of the sized OTA moves with mismatch by 30 mV (sigma of 30 samples at typical, from -67 to +76 mV), while its nominal error is under 21 mV at every corner. The sense divider of 1/8 multiplies the offset of both common-mode amplifiers by 8. At typical the swing of the worst sample falls from 0.946 to 0.80 V. The same drop at fast_hot, where the nominal swing is 0.698 V, would leave about 0.55 V. No mismatch run was made there.
+     - swing and thd_mismatch at risk at fast_hot with mismatch
+     - None yet. Larger devices in the slow path (16/16 pair, 8/16 loads) cut the sigma from 33 to 22 mV in one trial run on the design of an earlier full sizing run of this step, but they lowered its CMFB margin at fast_hot from 69 to 63 degrees, and one sample stayed at -92 mV, at the end of the slow path's range.
+     - Open: a mismatch run of the swing at fast_hot, and a bound on the common-mode error under mismatch in ``titrello size``, listed as ``titrello:case:cm_mismatch``.

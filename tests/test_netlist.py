@@ -130,3 +130,91 @@ def test_command_reports_bad_design_and_exits_non_zero(tmp_path, build, capsys):
     error = capsys.readouterr().err
     assert str(design) in error and "input_chopper.sw4.l" in error
     assert not build.exists()
+
+
+def test_committed_design_writes_the_ota_and_bias(build):
+    write(DESIGN, build)
+    sizes = netlist.check_design(netlist.load_design(DESIGN), DESIGN)
+    ota = (build / "netlist" / "ota.spice").read_text()
+    bias = (build / "netlist" / "bias.spice").read_text()
+    pair, miller, reftop = sizes["ota"]["pair"], sizes["ota"]["miller"], sizes["bias"]["reftop"]
+    assert (f"Xpair1 fp INP tail VDD sky130_fd_pr__pfet_01v8_lvt w={pair['w']:g} l={pair['l']:g} "
+            f"nf={pair['nf']}\n") in ota
+    assert f"Xmiller2 xn OUTN sky130_fd_pr__cap_mim_m3_1 w={miller['w']:g} l={miller['l']:g}\n" in ota
+    assert f"Xreftop VDD VCMREF VSS sky130_fd_pr__res_xhigh_po w=0.35 l={reftop['l']:g}\n" in bias
+    assert "Xpcopy2 VBN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1\n" in bias
+    assert "$" not in ota + bias
+    params = (build / "params.tcl").read_text()
+    assert "set param(ota.pair_bulk) vdd\n" in params
+    assert f"set param(bias.ncasres.l) {sizes['bias']['ncasres']['l']:g}\n" in params
+
+
+@pytest.mark.parametrize("choice, net", [('"source"', "tail"), ('"vdd"', "VDD")])
+def test_pair_bulk_choice_sets_the_pair_bulk(tmp_path, build, choice, net):
+    write(edited_design(tmp_path, "ota", "pair_bulk", choice), build)
+    ota = (build / "netlist" / "ota.spice").read_text().splitlines()
+    assert [line.split()[4] for line in ota if line.startswith("Xpair")] == [net, net]
+
+
+@pytest.mark.parametrize("choice", ['"VDD"', '"tail"', '"vss"', "1", '["vdd"]', None])
+def test_other_pair_bulk_fails(tmp_path, build, choice):
+    assert_fails(edited_design(tmp_path, "ota", "pair_bulk", choice), build, "ota.pair_bulk")
+
+
+@pytest.mark.parametrize("section", ["ota.tail", "ota.trimtail", "bias.pdiode", "bias.pcasdiode"])
+def test_blocking_pmos_length_at_and_under_one_micron(tmp_path, build, section):
+    write(edited_design(tmp_path, section, "l", "1.0"), build)
+    assert_fails(edited_design(tmp_path, section, "l", "0.995"), tmp_path / "second",
+                 f"{section}.l", "1.0 um minimum")
+
+
+@pytest.mark.parametrize("section", ["ota.pair", "ota.cmpair", "ota.casn"])
+def test_other_transistor_length_at_and_under_the_model_minimum(tmp_path, build, section):
+    write(edited_design(tmp_path, section, "l", "0.35"), build)
+    assert_fails(edited_design(tmp_path, section, "l", "0.345"), tmp_path / "second",
+                 f"{section}.l", "0.35 um minimum")
+
+
+@pytest.mark.parametrize("section, key", [("ota.sense", "w"), ("bias.reftop", "w"), ("bias.ncasres", "l")])
+def test_resistor_side_at_and_under_the_minimum(tmp_path, build, section, key):
+    write(edited_design(tmp_path, section, key, "0.35"), build)
+    assert_fails(edited_design(tmp_path, section, key, "0.345"), tmp_path / "second",
+                 f"{section}.{key}", "0.35 um minimum")
+
+
+@pytest.mark.parametrize("section, key", [("ota.miller", "w"), ("ota.miller", "l"), ("ota.trimcap", "w")])
+def test_capacitor_side_at_and_under_the_minimum(tmp_path, build, section, key):
+    write(edited_design(tmp_path, section, key, "2.0"), build)
+    assert_fails(edited_design(tmp_path, section, key, "1.995"), tmp_path / "second",
+                 f"{section}.{key}", "2.0 um minimum")
+
+
+def test_passive_off_the_grid_fails(tmp_path, build):
+    assert_fails(edited_design(tmp_path, "ota.sensecap", "w", "6.002"), build, "ota.sensecap.w", "grid")
+
+
+def test_unknown_key_in_a_passive_fails(tmp_path, build):
+    text = DESIGN.read_text().replace("[ota.miller]\n", "[ota.miller]\nnf = 1\n")
+    design = tmp_path / "design.toml"
+    design.write_text(text)
+    assert_fails(design, build, "ota.miller.nf is not a known key")
+
+
+@pytest.mark.parametrize("section, key", [("ota.sensecap", "l"), ("bias.pcasres", "device")])
+def test_missing_key_in_a_passive_fails(tmp_path, build, section, key):
+    assert_fails(edited_design(tmp_path, section, key), build, f"{section}.{key} is missing")
+
+
+@pytest.mark.parametrize("section, device, expected", [
+    ("ota.sense", '"nfet_01v8_lvt"', "res_xhigh_po"),
+    ("ota.miller", '"pfet_01v8_lvt"', "cap_mim_m3_1"),
+    ("bias.reftop", '"cap_mim_m3_1"', "res_xhigh_po"),
+    ("ota.pair", '"cap_mim_m3_1"', "pfet_01v8_lvt"),
+])
+def test_device_of_the_wrong_kind_for_its_entry_fails(tmp_path, build, section, device, expected):
+    assert_fails(edited_design(tmp_path, section, "device", device), build,
+                 f"{section}.device", f"must be {expected}")
+
+
+def test_passive_size_that_is_not_a_number_fails(tmp_path, build):
+    assert_fails(edited_design(tmp_path, "bias.ncasres", "l", '"38"'), build, "bias.ncasres.l", "not a number")

@@ -27,9 +27,9 @@ def test_plan_prints_every_line_with_its_margin(capsys):
 
 
 def test_filter_at_slow_cold_by_hand():
-    # R x 1.15 x (1 + 2.5e-3 x 67) = 1.342625, C x 1.115
+    # R x 1.15 x (1 + 2.47e-3 x 65 + 2.7e-6 x 65^2) = 1.15 x 1.1719575 = 1.347751125, C x 1.115
     sections = plan.corner_filter(assumed(), SPEC.corner("slow_cold"))
-    assert sections[0][0] == pytest.approx(10e6 * 1.342625)
+    assert sections[0][0] == pytest.approx(10e6 * 1.347751125)
     assert sections[1][1] == pytest.approx(5e-12 * 1.115)
 
     r1, c1 = sections[0]
@@ -38,6 +38,24 @@ def test_filter_at_slow_cold_by_hand():
     a = r1 * c1 * r2 * c2
     slow = (b - math.sqrt(b * b - 4 * a)) / (2 * a) / (2 * math.pi)
     assert theory.ladder_poles(sections)[0] == pytest.approx(slow)
+
+
+def test_filter_at_typical_and_fast_hot_by_hand():
+    # typical: 1 - 2.47e-3 x 2 + 2.7e-6 x 2^2 = 0.9950708, about 25 C and not 27 C
+    # fast_hot: 0.85 x (1 - 2.47e-3 x 100 + 2.7e-6 x 100^2) = 0.85 x 0.78 = 0.663, C x 0.885
+    typical = plan.corner_filter(assumed(), SPEC.corner("typical"))
+    assert typical[0][0] == pytest.approx(10e6 * 0.9950708)
+    assert typical[0][1] == pytest.approx(15e-12)
+    fast_hot = plan.corner_filter(assumed(), SPEC.corner("fast_hot"))
+    assert fast_hot[1][0] == pytest.approx(10e6 * 0.663)
+    assert fast_hot[1][1] == pytest.approx(5e-12 * 0.885)
+
+
+def test_second_order_term_counts(tmp_path):
+    # tc2 of 1e-5 instead of 2.7e-6 adds 7.3e-6 x 65^2 = 0.0308425 at slow_cold
+    design = edited_design(tmp_path, "plan", "res_tc2_per_k2", "1e-5")
+    sections = plan.corner_filter(assumed(design), SPEC.corner("slow_cold"))
+    assert sections[0][0] == pytest.approx(10e6 * 1.15 * (1.1719575 + 0.0308425))
 
 
 def test_hot_resistors_fall_and_cold_ones_rise():
@@ -53,7 +71,11 @@ def test_bandwidth_just_under_the_limit_is_a_negative_margin():
 
 
 def test_window_miss_is_printed(tmp_path):
-    design = edited_design(tmp_path, "plan.window.slow_cold", "v_sg", "0.7")
+    # without an OTA pair or simulated figures the plan takes the assumed window entries
+    edited = edited_design(tmp_path, "plan.window.slow_cold", "v_sg", "0.7").read_text()
+    edited = edited[:edited.index("[plan.simulated]")]
+    design = tmp_path / "no_pair.toml"
+    design.write_text(edited.replace("[ota.pair]", "[ota.unused]"))
     lines = plan.budget(SPEC, assumed(design))
     window = [line for line in lines if line.quantity.startswith("input window")]
     assert [line.margin for line in window] == ["met", "missed", "met"]
@@ -65,6 +87,8 @@ def test_window_miss_is_printed(tmp_path):
     ("plan.window.fast_hot", "v_sg", None, "plan.window.fast_hot.v_sg"),
     ("clock", "f_ck_hz", "nan", "clock.f_ck_hz"),
     ("plan", "common_mode_v", "[0.1]", "plan.common_mode_v"),
+    ("plan", "res_tc2_per_k2", None, "plan.res_tc2_per_k2"),
+    ("plan", "res_tc_nominal_c", '"25 C"', "plan.res_tc_nominal_c"),
 ])
 def test_bad_plan_input_fails(tmp_path, capsys, section, key, value, words):
     design = edited_design(tmp_path, section, key, value)
@@ -89,3 +113,65 @@ def test_bad_spec_fails(tmp_path, capsys):
 def test_plot_is_written(tmp_path):
     path = plan.plot_alpha(tmp_path / "plots" / "alpha.png")
     assert path.read_bytes().startswith(b"\x89PNG")
+
+
+def without_simulated():
+    """The committed design with its [plan.simulated] section left out."""
+    kept, skipping = [], False
+    for line in DESIGN.read_text().splitlines(keepends=True):
+        if line.startswith("["):
+            skipping = line.startswith("[plan.simulated]")
+        if not skipping:
+            kept.append(line)
+    return "".join(kept)
+
+
+def test_simulated_figures_take_the_place_of_assumptions(tmp_path):
+    simulated = ("\n[plan.simulated]\nbandwidth_hz_typical = 150000.0\nbandwidth_hz_slow_cold = 120000.0\n"
+                 "bandwidth_hz_fast_hot = 130000.0\nota_offset_sigma_mv = 0.5\nv_fold_typical = 0.28\n"
+                 "v_fold_slow_cold = 0.3\nv_fold_fast_hot = 0.25\nota_noise_nv_typical = 21.0\n")
+    design = tmp_path / "design.toml"
+    design.write_text(without_simulated() + simulated)
+    lines = plan.budget(SPEC, assumed(design))
+    quantities = [line.quantity for line in lines]
+    assert "alpha, brick wall, f_ck/B = 0.0833, B simulated at slow_cold" in quantities
+    assert any(line.endswith("sigma from the device tables") for line in quantities)
+    assert [line.corner for line in lines if line.quantity == "OTA white noise, simulated"] == ["typical"]
+    window = [line.quantity for line in lines if line.quantity.startswith("input window")]
+    assert all("V_fold simulated" in line and "V_SG from the device tables" in line for line in window)
+
+
+def test_without_simulated_figures_the_plan_says_assumed(tmp_path):
+    design = tmp_path / "design.toml"
+    design.write_text(without_simulated())
+    quantities = [line.quantity for line in plan.budget(SPEC, assumed(design))]
+    assert any(line.endswith("B assumed") for line in quantities)
+    assert any(line.endswith("sigma assumed") for line in quantities)
+
+
+def test_bandwidth_of_one_corner_alone_is_not_taken(tmp_path):
+    design = tmp_path / "design.toml"
+    design.write_text(without_simulated() + "\n[plan.simulated]\nbandwidth_hz_typical = 150000.0\n")
+    assert any(line.quantity.endswith("B assumed") for line in plan.budget(SPEC, assumed(design)))
+
+
+def test_garbled_simulated_figure_fails(tmp_path, capsys):
+    design = tmp_path / "design.toml"
+    design.write_text(without_simulated() + '\n[plan.simulated]\nbandwidth_hz_typical = "fast"\n')
+    assert cli.main(["plan", "--design", str(design)]) == 2
+    assert "plan.simulated.bandwidth_hz_typical" in capsys.readouterr().err
+
+
+def window_line(tmp_path, name, v_sd_tail):
+    design = tmp_path / f"{name}.toml"
+    design.write_text(without_simulated() + f"\n[plan.simulated]\nv_sd_tail_slow_cold = {v_sd_tail}\n")
+    lines = [line for line in plan.budget(SPEC, assumed(design))
+             if line.quantity.startswith("input window") and line.corner == "slow_cold"]
+    assert len(lines) == 1
+    return lines[0]
+
+
+def test_simulated_tail_voltage_moves_the_tail_bound_by_itself(tmp_path):
+    wide, wider = window_line(tmp_path, "wide", 0.5), window_line(tmp_path, "wider", 0.6)
+    assert "tail" in wide.quantity and "V_SD,tail simulated" in wide.quantity
+    assert int(wide.value.split()[0]) - int(wider.value.split()[0]) == 100

@@ -1,8 +1,12 @@
 import argparse
+import os
 import sys
 from pathlib import Path
 
 from titrello import netlist, plan, spec, theory
+from titrello.devices import DeviceError
+from titrello.ngspice import SimulationError
+from titrello.sizing import SizingError
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "design" / "chopper_amp.toml"
@@ -24,6 +28,22 @@ def _plan(args):
     return 0
 
 
+def _size(args):
+    from titrello import sizing
+
+    command = f"titrello size --seed {args.seed} --evaluations {args.evaluations} --population {args.population}"
+    sizing.size(args.design, args.spec, args.config, args.seed, args.evaluations, args.population, args.workers,
+                args.work, command)
+    return 0
+
+
+def _crossings(args):
+    from titrello import sizing
+
+    sizing.crossings(args.design, args.spec, args.workers, args.work)
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="titrello", description="Sizing of chopper-stabilised amplifiers.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -41,9 +61,30 @@ def main(argv=None):
     make_plan.add_argument("--plot-path", default=ROOT / "doc" / "plots" / "alpha.png", type=Path)
     make_plan.set_defaults(run=_plan)
 
+    make_size = commands.add_parser("size", help="size the OTA and the bias over the corners")
+    make_size.add_argument("--design", default=DESIGN, type=Path)
+    make_size.add_argument("--spec", default=spec.LIMITS, type=Path)
+    make_size.add_argument("--config", default=ROOT / "signoff" / "chopper_amp.toml", type=Path)
+    make_size.add_argument("--seed", default=1, type=int)
+    make_size.add_argument("--evaluations", default=288, type=int, help="candidates in all, each at every corner")
+    make_size.add_argument("--population", default=24, type=int)
+    make_size.add_argument("--workers", default=os.cpu_count() or 1, type=int, help="ngspice runs at once")
+    make_size.add_argument("--work", default=ROOT / "build" / "size", type=Path)
+    make_size.set_defaults(run=_size)
+
+    make_crossings = commands.add_parser("crossings", help="B and alpha of the OTA at the corners and the "
+                                                          "crossings of process and passives")
+    make_crossings.add_argument("--design", default=DESIGN, type=Path)
+    make_crossings.add_argument("--spec", default=spec.LIMITS, type=Path)
+    make_crossings.add_argument("--workers", default=os.cpu_count() or 1, type=int)
+    make_crossings.add_argument("--work", default=ROOT / "build" / "crossings", type=Path)
+    make_crossings.set_defaults(run=_crossings)
+
+    argv = sys.argv[1:] if argv is None else list(argv)
     args = parser.parse_args(argv)
+    errors = (netlist.DesignError, spec.SpecError, theory.TheoryError, SimulationError, SizingError, DeviceError)
     try:
         return args.run(args)
-    except (netlist.DesignError, spec.SpecError, theory.TheoryError) as error:
+    except errors as error:
         print(f"titrello: {error}", file=sys.stderr)
         return 2

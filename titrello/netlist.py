@@ -190,7 +190,7 @@ def check_amplifier(design, path, cell):
             checked[name] = check_passive(path, key, entry, device)
     if cell == "ota":
         bulk = _lookup(design, "ota.pair_bulk")
-        if bulk not in PAIR_BULK:
+        if not isinstance(bulk, str) or bulk not in PAIR_BULK:
             raise DesignError(f"{path}: ota.pair_bulk is {bulk!r}, not one of {', '.join(PAIR_BULK)}")
         checked["pair_bulk"] = bulk
     return checked

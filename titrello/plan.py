@@ -4,14 +4,14 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from titrello import theory
+from titrello import kit, theory
 from titrello.checks import number
 from titrello.netlist import DesignError, load_design
 
 NUMBERS = ("gain", "bandwidth_hz", "s_bb_nv", "ota_offset_mean_mv", "ota_offset_sigma_mv", "offset_target_uv",
-           "output_swing_v", "signal_v", "res_tc1_per_k", "res_spread", "cap_spread")
+           "output_swing_v", "signal_v", "res_tc1_per_k", "res_tc2_per_k2", "res_tc_nominal_c", "res_spread",
+           "cap_spread")
 WINDOW = ("v_fold", "v_sg", "v_sd_tail")
-NOMINAL_TEMP = 27.0
 
 
 @dataclass(frozen=True)
@@ -57,6 +57,13 @@ def load_plan(design_path, corners):
          _number(design_path, f"plan.filter[{index}].c_f", section.get("c_f")))
         for index, section in enumerate(sections)]
 
+    simulated = plan.get("simulated", {})
+    if not isinstance(simulated, dict):
+        raise DesignError(f"{design_path}: plan.simulated is not a table")
+    checked["simulated"] = {key: _number(design_path, f"plan.simulated.{key}", value)
+                            for key, value in simulated.items()}
+    checked["pair"] = _pair(design, design_path)
+
     window = _table(design_path, "plan.window", plan.get("window"))
     checked["window"] = {}
     for corner in corners:
@@ -66,11 +73,41 @@ def load_plan(design_path, corners):
     return checked
 
 
+def _pair(design, path):
+    """Size, current and bulk of the input pair where the design has an OTA, else None."""
+    ota = design.get("ota")
+    if not isinstance(ota, dict) or "pair" not in ota:
+        return None
+    pair = _table(path, "ota.pair", ota["pair"])
+    bulk = ota.get("pair_bulk")
+    if bulk not in ("vdd", "source"):
+        raise DesignError(f"{path}: ota.pair_bulk is {bulk!r}, not vdd or source")
+    return {"w": _number(path, "ota.pair.w", pair.get("w")), "l": _number(path, "ota.pair.l", pair.get("l")),
+            "current": _number(path, "ota.pair_current_ua", ota.get("pair_current_ua")) * 1e-6, "bulk": bulk}
+
+
+def pair_source_gate(pair, corner, common_mode, v_fold):
+    """V_SG of the input pair from the device tables, at its size and current; with the bulk at VDD the
+    body bias depends on V_SG itself, so the source voltage is found by a few fixed-point steps."""
+    from titrello import devices
+
+    v_sg = 0.5
+    for _ in range(8):
+        source = common_mode + v_sg
+        v_bs = corner.vdd - source if pair["bulk"] == "vdd" else 0.0
+        v_sg = devices.gate_source_voltage("pfet_01v8_lvt", corner, pair["l"], pair["w"], pair["current"],
+                                           max(source - v_fold, 0.05), v_bs)
+    return v_sg
+
+
 def corner_filter(plan, corner):
-    """Filter sections at a corner: the kit's passive spread and the resistor's temperature coefficient."""
+    """Filter sections at a corner: the kit's passive spread and the resistor's temperature coefficients."""
     spread = {"typical": 0.0, "high": 1.0, "low": -1.0}
-    resistance = (1 + spread[corner.res] * plan["res_spread"]) * (
-        1 + plan["res_tc1_per_k"] * (corner.temp - NOMINAL_TEMP))
+
+    # the filter's R is the kit's value at its tnom, which ngspice gives at every temperature, so the
+    # factor is taken about tnom (25 C) and is 0.995 at 27 C rather than 1
+    coefficients = kit.Coefficients(plan["res_tc1_per_k"], plan["res_tc2_per_k2"], plan["res_tc_nominal_c"])
+    resistance = (1 + spread[corner.res] * plan["res_spread"]) * coefficients.factor(corner.temp)
     capacitance = 1 + spread[corner.cap] * plan["cap_spread"]
     return [(r * resistance, c * capacitance) for r, c in plan["filter"]]
 
@@ -88,11 +125,20 @@ def _margin(value, low=None, high=None):
 def budget(spec, plan):
     """Lines of the budget table, each with its limit and margin where one applies."""
     f_ck = plan["f_ck_hz"]
-    bandwidth = plan["bandwidth_hz"]
+    simulated = plan["simulated"]
+    bandwidths = {corner.name: simulated.get(f"bandwidth_hz_{corner.name}") for corner in spec.corners}
+    if all(value is not None for value in bandwidths.values()):
+        lowest = min(bandwidths, key=lambda name: (bandwidths[name], name))
+        bandwidth, bandwidth_source = bandwidths[lowest], f"B simulated at {lowest}"
+    else:
+        bandwidth, bandwidth_source = plan["bandwidth_hz"], "B assumed"
     s_bb = (plan["s_bb_nv"] * 1e-9)**2
     noise_limit = spec.row("noise").max
     bandwidth_limit = spec.row("bandwidth").min
-    sigma = plan["ota_offset_sigma_mv"] * 1e-3
+    if "ota_offset_sigma_mv" in simulated:
+        sigma, sigma_source = simulated["ota_offset_sigma_mv"] * 1e-3, "sigma from the device tables"
+    else:
+        sigma, sigma_source = plan["ota_offset_sigma_mv"] * 1e-3, "sigma assumed"
     mean = plan["ota_offset_mean_mv"] * 1e-3
     offset_3sigma = abs(mean) + 3 * sigma
     lines = []
@@ -100,11 +146,15 @@ def budget(spec, plan):
     # gain loss and in-band noise
     for model, alpha in (("brick wall", theory.alpha_brick_wall(f_ck, bandwidth)),
                          ("single pole", theory.alpha_single_pole(f_ck, bandwidth))):
-        lines.append(Line(f"alpha, {model}, f_ck/B = {f_ck / bandwidth:g}", "", f"{alpha:.4f}", "",
+        lines.append(Line(f"alpha, {model}, f_ck/B = {f_ck / bandwidth:.3g}, {bandwidth_source}", "", f"{alpha:.4f}", "",
                           f"1/alpha - 1 = {1 / alpha - 1:.1%}"))
         noise = math.sqrt(theory.chopper_noise_psd(s_bb, alpha)) * 1e9
-        lines.append(Line(f"in-band noise, {model}", "", f"{noise:.1f} nV/rtHz", f"<= {noise_limit:g}",
+        lines.append(Line(f"in-band noise, {model}, S_BB assumed", "", f"{noise:.1f} nV/rtHz", f"<= {noise_limit:g}",
                           _margin(noise, high=noise_limit)))
+    for corner in spec.corners:
+        if f"ota_noise_nv_{corner.name}" in simulated:
+            lines.append(Line("OTA white noise, simulated", corner.name,
+                              f"{simulated[f'ota_noise_nv_{corner.name}']:.1f} nV/rtHz", "", ""))
     auto_zero = math.sqrt(theory.auto_zero_noise_psd(s_bb, f_ck, bandwidth)) * 1e9
     cds = math.sqrt(theory.cds_noise_psd(s_bb, f_ck, bandwidth)) * 1e9
     lines.append(Line("auto-zero noise, same amplifier", "", f"{auto_zero:.1f} nV/rtHz", "", "for comparison"))
@@ -113,7 +163,7 @@ def budget(spec, plan):
     # offset and swing
     offset = theory.output_offset_fraction(plan["gain"], mean, sigma, plan["output_swing_v"])
     signal = plan["signal_v"] / plan["output_swing_v"]
-    lines.append(Line("output offset, |mean| + 3 sigma", "", f"{offset:.1%} of swing", "", ""))
+    lines.append(Line(f"output offset, |mean| + 3 sigma, {sigma_source}", "", f"{offset:.1%} of swing", "", ""))
     lines.append(Line("offset and signal", "", f"{offset + signal:.1%} of swing", "<= 100%",
                       _margin(offset + signal, high=1.0)))
     duty = theory.allowed_duty_error(plan["offset_target_uv"] * 1e-6, offset_3sigma)
@@ -131,14 +181,29 @@ def budget(spec, plan):
         lines.append(Line("bench pre-roll, 8 time constants", corner.name,
                           f"{theory.pre_roll(sections) * 1e3:.2f} ms", "", ""))
 
-    # input pair window
-    window = {corner.name: {"vdd": corner.vdd, "temp": corner.temp, **plan["window"][corner.name]}
-              for corner in spec.corners}
-    cases = theory.input_window(window, plan["common_mode_v"])
+    # input pair window, at each end of the common-mode range because V_SG moves with the body bias
+    cases = []
     for corner in spec.corners:
-        worst = next(case for case in cases if case.corner == corner.name)
-        lines.append(Line(f"input window, {worst.bound} at {worst.common_mode:g} V", corner.name,
-                          f"{worst.margin * 1e3:+.0f} mV", ">= 0", "met" if worst.margin >= 0 else "missed"))
+        entry = dict(plan["window"][corner.name])
+        sources = []
+        if f"v_fold_{corner.name}" in simulated:
+            entry["v_fold"] = simulated[f"v_fold_{corner.name}"]
+            sources.append("V_fold simulated")
+        if f"v_sd_tail_{corner.name}" in simulated:
+            entry["v_sd_tail"] = simulated[f"v_sd_tail_{corner.name}"]
+            sources.append("V_SD,tail simulated")
+        for common_mode in plan["common_mode_v"]:
+            if plan["pair"] is not None:
+                entry["v_sg"] = pair_source_gate(plan["pair"], corner, common_mode, entry["v_fold"])
+            window = {corner.name: {"vdd": corner.vdd, "temp": corner.temp, **entry}}
+            cases += [(case, sources + ["V_SG from the device tables" if plan["pair"] else "V_SG assumed"])
+                      for case in theory.input_window(window, (common_mode, common_mode))]
+    for corner in spec.corners:
+        worst, sources = min(((case, sources) for case, sources in cases if case.corner == corner.name),
+                             key=lambda item: item[0].margin)
+        lines.append(Line(f"input window, {worst.bound} at {worst.common_mode:g} V, {', '.join(sources)}",
+                          corner.name, f"{worst.margin * 1e3:+.0f} mV", ">= 0",
+                          "met" if worst.margin >= 0 else "missed"))
     return lines
 
 

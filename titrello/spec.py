@@ -205,3 +205,18 @@ def load_spec(path=LIMITS):
         corners=corners,
         rows=rows,
     )
+
+
+def own_rows(config_path, prefix=""):
+    """The [[spec]] rows of a sign-off configuration whose names start with prefix, checked as the
+    specification's are; the configuration's other keys are left to signoff."""
+    config_path = Path(config_path)
+    document = read_toml(SpecError, config_path)
+    corner_names = {corner.name for corner in load_spec().corners}
+    rows = [_row(config_path, index, entry, corner_names)
+            for index, entry in enumerate(_tables(config_path, document, "spec"), start=1)
+            if isinstance(entry.get("name"), str) and entry["name"].startswith(prefix)]
+    if not rows:
+        raise SpecError(f"{config_path}: no spec row starts with {prefix!r}")
+    _unique(config_path, "spec row", [row.name for row in rows])
+    return tuple(rows)

@@ -10,6 +10,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from titrello import checks
 from titrello.checks import is_number
 
 BOLTZMANN = 1.380649e-23
@@ -22,15 +23,11 @@ class TheoryError(ValueError):
 
 
 def _positive(name, value):
-    if not is_number(value) or value <= 0:
-        raise TheoryError(f"{name} must be a positive finite number, not {value!r}")
-    return float(value)
+    return checks.positive(TheoryError, name, value)
 
 
 def _finite(name, value):
-    if not is_number(value):
-        raise TheoryError(f"{name} must be a finite number, not {value!r}")
-    return float(value)
+    return checks.finite(TheoryError, name, value)
 
 
 # square-wave modulation
@@ -150,6 +147,13 @@ def output_offset_fraction(gain, offset_mean, offset_sigma, swing, sigmas=3.0):
     offset = abs(_finite("offset mean", offset_mean)) + _nonnegative("offset sigma", offset_sigma) * _nonnegative(
         "sigmas", sigmas)
     return gain * offset / _positive("swing", swing)
+
+
+def required_output_swing(signal_peak, alpha, noise_gain, offset_sigma, sigmas=3.0):
+    """Differential output peak the OTA must hold: the signal before gain loss, signal/alpha, and the
+    offset times the noise gain 1 + R2/R1eff, which the output carries on top of it (section 1.4)."""
+    return (_positive("signal peak", signal_peak) / _positive("alpha", alpha)
+            + _gain(noise_gain) * _nonnegative("offset sigma", offset_sigma) * _nonnegative("sigmas", sigmas))
 
 
 def _gain(gain):

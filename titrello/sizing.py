@@ -1,0 +1,609 @@
+"""Sizing of the OTA and its bias by differential evolution over the corners of the specification."""
+
+import math
+import os
+import re
+import shutil
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from titrello import netlist, ngspice, otabench, spec, theory
+from titrello.checks import read_toml
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCH = ROOT / "benches" / "ota.sp"
+CONFIG = ROOT / "signoff" / "chopper_amp.toml"
+GENERATOR = "titrello size"
+
+# the sigma of 30 samples scatters by about 13 %, so the table estimate is held this far under the row
+OFFSET_GUARD = 0.85
+ALPHA_SPREAD_DB = 0.15
+CM_ERROR_MV = 50.0
+PENALTY = 1000.0
+
+# input common mode of benches/ota.sp; the window checks shift its headrooms to the ends of the range
+BENCH_COMMON_MODE_V = 0.2
+
+# fixed parts of the design: unit devices of the mirrors and the common-mode network
+PMOS_UNIT = {"w": 16.0, "l": 4.0}
+STEER_UNIT = {"w": 4.0, "l": 2.0}
+NMOS_CASCODE = {"w": 10.0, "l": 1.0}
+PMOS_CASCODE = {"w": 4.0, "l": 2.0}
+FIXED_TAIL_UA = 4
+TOP_BRANCH_UA = 2
+SENSE_UNIT_UM = 34.0
+FINGER_TARGET_UM = 50.0
+
+
+@dataclass(frozen=True)
+class Variable:
+    name: str
+    low: float
+    high: float
+    integer: bool = False
+    about: str = ""
+
+
+VARIABLES = (
+    Variable("pair_current_ua", 5, 10, True, "current of each input device"),
+    Variable("pair_w", 300.0, 1200.0, False, "width of each input device"),
+    Variable("pair_l", 1.0, 4.0, False, "length of the input devices"),
+    Variable("sink_finger_w", 1.5, 6.0, False, "finger width of the folding sinks, 1 uA a finger"),
+    Variable("sink_l", 4.0, 20.0, False, "length of the folding sinks"),
+    Variable("fold_res_l", 25.0, 50.0, False, "length of the resistor that sets the folding nodes"),
+    Variable("stage2_current_ua", 2, 5, True, "current of each second-stage branch"),
+    Variable("drive_w", 3.0, 20.0, False, "width of the second-stage NMOS, at 1 um"),
+    Variable("miller_side", 15.0, 40.0, False, "side of each Miller capacitor"),
+    Variable("cmpair_w", 10.0, 80.0, False, "width of the common-mode amplifier's pair, at 2 um"),
+    Variable("trimcap_side", 30.0, 80.0, False, "side of the slow common-mode path's capacitor"),
+)
+
+
+class SizingError(RuntimeError):
+    """A sizing run that can't go on."""
+
+
+def _grid(value, step=0.05):
+    return round(round(value / step) * step, 4)
+
+
+def _mos(device, width, length, fingers):
+    finger = _grid(width / fingers)
+    return {"device": device, "w": round(finger * fingers, 4), "l": _grid(length), "nf": int(fingers)}
+
+
+def _passive(device, width, length):
+    return {"device": device, "w": width, "l": _grid(length)}
+
+
+def entries(values):
+    """Design entries of the OTA and the bias for one set of sizing variables."""
+    n, p = "nfet_01v8_lvt", "pfet_01v8_lvt"
+    res, cap = "res_xhigh_po", "cap_mim_m3_1"
+    pair_ua = int(values["pair_current_ua"])
+    stage2_ua = int(values["stage2_current_ua"])
+    unit_w, unit_l = PMOS_UNIT["w"], PMOS_UNIT["l"]
+    sink_w = _grid(values["sink_finger_w"])
+    pair_fingers = max(1, round(values["pair_w"] / FINGER_TARGET_UM))
+    cmpair_fingers = max(1, math.ceil(values["cmpair_w"] / 20.0))
+    divide_side = _grid(math.sqrt(14 * 36.0))
+    ota = {
+        "pair": _mos(p, values["pair_w"], values["pair_l"], pair_fingers),
+        "tail": _mos(p, FIXED_TAIL_UA * unit_w, unit_l, FIXED_TAIL_UA),
+        "steer": _mos(p, (2 * pair_ua - FIXED_TAIL_UA) * STEER_UNIT["w"], STEER_UNIT["l"],
+                      2 * pair_ua - FIXED_TAIL_UA),
+        "sink": _mos(n, (pair_ua + TOP_BRANCH_UA) * sink_w, values["sink_l"], pair_ua + TOP_BRANCH_UA),
+        "casn": _mos(n, TOP_BRANCH_UA * NMOS_CASCODE["w"], NMOS_CASCODE["l"], TOP_BRANCH_UA),
+        "casp": _mos(p, TOP_BRANCH_UA * PMOS_CASCODE["w"], PMOS_CASCODE["l"], TOP_BRANCH_UA),
+        "load": _mos(p, TOP_BRANCH_UA * unit_w, unit_l, TOP_BRANCH_UA),
+        "drive": _mos(n, values["drive_w"], 1.0, max(1, math.ceil(values["drive_w"] / 10.0))),
+        "source": _mos(p, stage2_ua * unit_w, unit_l, stage2_ua),
+        "miller": _passive(cap, _grid(values["miller_side"]), values["miller_side"]),
+        "sense": _passive(res, 0.35, 14 * SENSE_UNIT_UM),
+        "divide": _passive(res, 0.35, SENSE_UNIT_UM),
+        "sensecap": _passive(cap, 6.0, 6.0),
+        "dividecap": _passive(cap, divide_side, divide_side),
+        "cmtail": _mos(p, 2 * unit_w, unit_l, 2),
+        "cmpair": _mos(p, values["cmpair_w"], 2.0, cmpair_fingers),
+        "cmload": _mos(n, 8.0, 4.0, 1),
+        "cmmirror": _mos(n, 7.2, 4.0, 1),
+        "cmcas": _mos(n, NMOS_CASCODE["w"], NMOS_CASCODE["l"], 1),
+        "steerdiode": _mos(p, STEER_UNIT["w"], STEER_UNIT["l"], 1),
+        "trimtail": _mos(p, 3.2, unit_l, 1),
+        "trimpair": _mos(p, 8.0, 8.0, 1),
+        "trimload": _mos(n, 2.0, 4.0, 1),
+        "trimcap": _passive(cap, _grid(values["trimcap_side"]), values["trimcap_side"]),
+        "trim": _mos(n, 2.0, 4.0, 1),
+    }
+    bias = {
+        "ref": _mos(n, 4.0, 12.0, 1),
+        "pdiode": _mos(p, unit_w, unit_l, 1),
+        "pcasres": _passive(res, 0.35, 40.0),
+        "pcasdiode": _mos(p, PMOS_CASCODE["w"], PMOS_CASCODE["l"], 1),
+        "ncasdiode": _mos(n, NMOS_CASCODE["w"], NMOS_CASCODE["l"], 1),
+        "ncasres": _passive(res, 0.35, values["fold_res_l"]),
+        "sinkdiode": _mos(n, sink_w, values["sink_l"], 1),
+        "reftop": _passive(res, 0.35, 15 * SENSE_UNIT_UM),
+        "refbottom": _passive(res, 0.35, SENSE_UNIT_UM),
+    }
+    return {"ota": ota, "bias": bias, "pair_current_ua": pair_ua}
+
+
+# design file
+
+def _format(value):
+    if isinstance(value, str):
+        return f'"{value}"'
+    if isinstance(value, int):
+        return str(value)
+    return repr(float(value))
+
+
+def _section(name, table):
+    lines = [f"[{name}]"] + [f"{key} = {_format(value)}" for key, value in table.items()]
+    return "\n".join(lines) + "\n"
+
+
+SIZED_SECTION = re.compile(r"^\[(ota|bias|plan\.simulated)[\].]")
+
+
+def render_design(base_text, sized, simulated, command):
+    """The design file with its sized sections replaced and a first line naming the generator."""
+    kept = []
+    skipping = False
+    for line in base_text.splitlines(keepends=True):
+        if line.startswith("["):
+            skipping = bool(SIZED_SECTION.match(line))
+        if not skipping:
+            kept.append(line)
+    while kept and kept[0].startswith("#") and ("titrello size" in kept[0] or "Chosen by hand" in kept[0]):
+        kept.pop(0)
+    body = "".join(kept).rstrip("\n") + "\n"
+
+    header = {"pair_bulk": "vdd", "pair_current_ua": int(sized["pair_current_ua"])}
+    parts = [f"# generated by {command}\n", body, "\n", _section("ota", header)]
+    for cell in ("ota", "bias"):
+        for name, entry in sized[cell].items():
+            parts += ["\n", _section(f"{cell}.{name}", entry)]
+    parts += ["\n# figures of the sized design that `titrello plan` takes in place of its assumptions\n",
+              _section("plan.simulated", simulated)]
+    return "".join(parts)
+
+
+def write_design(path, text):
+    """Writes beside the design file and renames, so that a failure leaves it as it was."""
+    path = Path(path)
+    partial = path.with_name(path.name + ".partial")
+    partial.write_text(text)
+    os.replace(partial, path)
+
+
+# evaluation
+
+PROBE = """
+op
+let gm_pair = @m.xota.xpair1.msky130_fd_pr__pfet_01v8_lvt[gm]
+let gm_sink = @m.xota.xsink1.msky130_fd_pr__nfet_01v8_lvt[gm]
+let gm_load = @m.xota.xload1.msky130_fd_pr__pfet_01v8_lvt[gm]
+let vsg_pair = v(xota.tail) - v(otainp)
+let v_fold = v(xota.fp)
+let pair_headroom = v(xota.tail) - v(xota.fp) - abs(@m.xota.xpair1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let steer_headroom = v(vdd) - v(xota.tail) - abs(@m.xota.xsteer.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let sink_headroom = v(xota.fp) - abs(@m.xota.xsink1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let v_sd_tail = abs(@m.xota.xsteer.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+echo "gm_pair = $&gm_pair"
+echo "gm_sink = $&gm_sink"
+echo "gm_load = $&gm_load"
+echo "vsg_pair = $&vsg_pair"
+echo "v_fold = $&v_fold"
+echo "pair_headroom = $&pair_headroom"
+echo "steer_headroom = $&steer_headroom"
+echo "sink_headroom = $&sink_headroom"
+echo "v_sd_tail = $&v_sd_tail"
+"""
+
+
+def bench_body(bench=BENCH):
+    """The bench deck without its title and .end, with the sizer's operating-point probe added."""
+    text = Path(bench).read_text()
+    body = text.split("\n", 1)[1]
+    body = body[:body.rindex(".end")]
+    if ".endc" not in body:
+        raise SizingError(f"{bench}: no .control block to add the probe to")
+    head, _, tail = body.rpartition(".endc")
+    return head + PROBE + ".endc" + tail
+
+
+@dataclass
+class Evaluation:
+    values: dict
+    figures: dict
+    offset_sigma_mv: float
+    checks: list
+    cost: float
+    problems: tuple = ()
+
+    @property
+    def feasible(self):
+        return all(check.met for check in self.checks)
+
+
+@dataclass(frozen=True)
+class Check:
+    name: str
+    value: float
+    limit: float
+    sense: str
+    corner: str
+
+    @property
+    def met(self):
+        return self.value >= self.limit if self.sense == "min" else self.value <= self.limit
+
+    @property
+    def violation(self):
+        scale = max(abs(self.limit), 1e-9)
+        excess = self.limit - self.value if self.sense == "min" else self.value - self.limit
+        return max(0.0, excess / scale)
+
+
+def worst(per_corner, name, sense):
+    """The corner and value that are worst for a lower (min) or upper (max) bound."""
+    values = {corner: figures[name] for corner, figures in per_corner.items()}
+    for corner, value in values.items():
+        if value is None or not math.isfinite(value):
+            raise SizingError(f"{name} at {corner} is {value}")
+    pick = min if sense == "min" else max
+    corner = pick(values, key=lambda key: (values[key], key))
+    return corner, values[corner]
+
+
+def alpha_spread_db(f_ck, bandwidths_hz):
+    """Spread of the single-pole gain loss over the corners, in dB."""
+    alphas = [theory.alpha_single_pole(f_ck, bandwidth) for bandwidth in bandwidths_hz]
+    return 20 * math.log10(max(alphas) / min(alphas))
+
+
+def checks(per_corner, offset_sigma_mv, rows, f_ck, signal_v, common_mode_v):
+    """Every constraint at its worst corner: the OTA's rows and the sizer's own bounds.
+
+    The pair and tail headrooms are simulated at the bench's common mode and moved by the distance
+    to each end of common_mode_v. With the bulk at VDD, V_SG rises as the common mode falls, so the
+    shift is slightly pessimistic at both ends.
+    """
+    found = []
+    for row in rows:
+        figure = row.figure.split(".", 1)[1]
+        if row.samples:
+            limit = row.max * OFFSET_GUARD
+            found.append(Check(row.name, offset_sigma_mv, limit, "max", "estimate"))
+            continue
+        for sense, limit in (("min", row.min), ("max", row.max)):
+            if limit is None:
+                continue
+            if figure == "output_swing_v":
+                limit = max(limit, max(required_swing(figures, f_ck, signal_v, offset_sigma_mv)
+                                       for figures in per_corner.values()))
+            corner, value = worst(per_corner, figure, sense)
+            found.append(Check(row.name, value, limit, sense, corner))
+
+    spread = alpha_spread_db(f_ck, [figures["closed_loop_bandwidth_khz"] * 1e3 for figures in per_corner.values()])
+    found.append(Check("alpha_spread_db", spread, ALPHA_SPREAD_DB, "max", "all"))
+    corner, value = worst({name: {"cm": abs(figures["output_cm_error_mv"])} for name, figures in per_corner.items()},
+                          "cm", "max")
+    found.append(Check("output_cm_error_mv", value, CM_ERROR_MV, "max", corner))
+    low, high = common_mode_v
+    if low > BENCH_COMMON_MODE_V or high < BENCH_COMMON_MODE_V:
+        raise SizingError(f"the common-mode range {low:g} to {high:g} V does not hold the bench's "
+                          f"{BENCH_COMMON_MODE_V:g} V")
+    for headroom, shift, label in (("pair_headroom", BENCH_COMMON_MODE_V - low, f"pair_headroom_at_{low:g}v"),
+                                   ("steer_headroom", high - BENCH_COMMON_MODE_V, f"tail_headroom_at_{high:g}v"),
+                                   ("sink_headroom", 0.0, "sink_headroom")):
+        corner, value = worst(per_corner, headroom, "min")
+        found.append(Check(label, value - shift, 0.0, "min", corner))
+    return found
+
+
+def required_swing(figures, f_ck, signal_v, offset_sigma_mv):
+    alpha = theory.alpha_single_pole(f_ck, figures["closed_loop_bandwidth_khz"] * 1e3)
+    return theory.required_output_swing(signal_v, alpha, figures["noise_gain"], offset_sigma_mv * 1e-3)
+
+
+def cost_of(per_corner, found):
+    _, supply = worst(per_corner, "supply_current_ua", "max")
+    return supply + PENALTY * sum(check.violation for check in found)
+
+
+def offset_estimate(per_corner, sized):
+    from titrello import devices
+
+    figures = per_corner["typical"] if "typical" in per_corner else next(iter(per_corner.values()))
+    ota = sized["ota"]
+    parts = [
+        ("pfet_01v8_lvt", ota["pair"]["w"], ota["pair"]["l"], 1.0),
+        ("nfet_01v8_lvt", ota["sink"]["w"], ota["sink"]["l"], figures["gm_sink"] / figures["gm_pair"]),
+        ("pfet_01v8_lvt", ota["load"]["w"], ota["load"]["l"], figures["gm_load"] / figures["gm_pair"]),
+    ]
+    return devices.offset_sigma_mv(parts)
+
+
+# numerical failures of a candidate's own circuit; any other error of a run stops the search
+CANDIDATE_FAILURE = re.compile(r"out of range for|timestep too small|no convergence|singular matrix", re.IGNORECASE)
+
+
+def candidate_failure(message):
+    """True where a run failed on the candidate's numerics, so the candidate is infeasible."""
+    return bool(CANDIDATE_FAILURE.search(message))
+
+
+class Runner:
+    """Runs the bench of one candidate at every corner, one folder and one ngspice thread a run."""
+
+    def __init__(self, specification, rows, workdir, pool, base_design, f_ck, signal_v, common_mode_v):
+        self.spec = specification
+        self.rows = rows
+        self.workdir = Path(workdir)
+        self.pool = pool
+        self.base = read_toml(SizingError, base_design)
+        self.body = bench_body()
+        self.f_ck = f_ck
+        self.signal_v = signal_v
+        self.common_mode_v = common_mode_v
+        self.count = 0
+
+    def _netlists(self, folder, sized):
+        design = dict(self.base)
+        design["ota"] = {"pair_bulk": "vdd", **sized["ota"]}
+        design["bias"] = sized["bias"]
+        checked = netlist.check_design(design, folder / "design")
+        paths = {}
+        for cell in netlist.CELLS:
+            path = folder / f"{cell}.spice"
+            path.write_text(netlist.render_cell(cell, checked[cell], ROOT / "cells"))
+            paths[cell] = path
+        return list(paths.values())
+
+    def _corner(self, job):
+        folder, netlists, corner = job
+        run_folder = folder / corner.name
+        try:
+            figures = ngspice.run(ngspice.header(corner, netlists) + self.body, run_folder)
+        except ngspice.SimulationError as error:
+            if not candidate_failure(str(error)):
+                raise
+            return corner.name, None, str(error)
+        probe = {name: values[-1] for name, values in figures.items()}
+        try:
+            measured = otabench.figures(run_folder, corner.vdd)
+        except ngspice.SimulationError as error:
+            # a candidate whose loop never crosses unity has no margin; it is infeasible, not a tool failure
+            return corner.name, None, str(error)
+        return corner.name, {**probe, **measured}, None
+
+    def evaluate_many(self, population):
+        jobs, folders = [], []
+        for values in population:
+            self.count += 1
+            folder = self.workdir / f"candidate{self.count:05d}"
+            if folder.exists():
+                shutil.rmtree(folder)
+            folder.mkdir(parents=True)
+            sized = entries(values)
+            netlists = self._netlists(folder, sized)
+            folders.append((folder, sized, values))
+            jobs += [(folder, netlists, corner) for corner in self.spec.corners]
+
+        results = list(self.pool.map(self._corner, jobs))
+        evaluations = []
+        for index, (folder, sized, values) in enumerate(folders):
+            per_corner, problems = {}, []
+            for name, figures, problem in results[index * len(self.spec.corners):(index + 1) * len(self.spec.corners)]:
+                per_corner[name] = figures
+                if problem:
+                    problems.append(f"{name}: {problem}")
+            if problems:
+                evaluations.append(Evaluation(values, per_corner, math.nan, [], PENALTY * 100 + len(problems),
+                                              tuple(problems)))
+                continue
+            sigma = offset_estimate(per_corner, sized)
+            found = checks(per_corner, sigma, self.rows, self.f_ck, self.signal_v, self.common_mode_v)
+            evaluations.append(Evaluation(values, per_corner, sigma, found, cost_of(per_corner, found)))
+        return evaluations
+
+
+def crossing_corners(specification):
+    """The three corners and the two crossings of process and passives that move B the most."""
+    slow, fast = specification.corner("slow_cold"), specification.corner("fast_hot")
+    return (*specification.corners,
+            spec.Corner("ss_low_passives", "ss", slow.vdd, slow.temp, "low", "low"),
+            spec.Corner("ff_high_passives", "ff", fast.vdd, fast.temp, "high", "high"))
+
+
+def crossings(design_path, limits_path, workers, workdir, out=sys.stdout):
+    """B and alpha of the design's OTA at the corners and the crossings, and the spread of alpha."""
+    specification = spec.load_spec(limits_path)
+    design = read_toml(SizingError, design_path)
+    f_ck = float(design["clock"]["f_ck_hz"])
+    folder = Path(workdir)
+    if folder.exists():
+        shutil.rmtree(folder)
+    written = netlist.write_netlists(design_path, folder, ROOT / "cells")
+    netlists = [path for path in written if path.suffix == ".spice"]
+    body = bench_body()
+    corners = crossing_corners(specification)
+
+    def one(corner):
+        run_folder = folder / corner.name
+        ngspice.run(ngspice.header(corner, netlists) + body, run_folder)
+        return corner.name, otabench.figures(run_folder, corner.vdd)
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        results = dict(pool.map(one, corners))
+    alphas = {}
+    for name, figures in results.items():
+        bandwidth = figures["closed_loop_bandwidth_khz"] * 1e3
+        alphas[name] = theory.alpha_single_pole(f_ck, bandwidth)
+        print(f"{name:18s} B {bandwidth / 1e3:7.1f} kHz  alpha {alphas[name]:.4f}  "
+              f"loop margin {figures['loop_phase_margin_deg']:5.1f} deg  CMFB margin "
+              f"{figures['cmfb_phase_margin_deg']:5.1f} deg", file=out)
+    corner_names = [corner.name for corner in specification.corners]
+    for label, names in (("corners", corner_names), ("corners and crossings", list(alphas))):
+        values = [alphas[name] for name in names]
+        print(f"spread of alpha over the {label}: {20 * math.log10(max(values) / min(values)):.3f} dB", file=out)
+    return results
+
+
+def vector_to_values(vector):
+    values = {}
+    for variable, value in zip(VARIABLES, vector):
+        values[variable.name] = int(round(value)) if variable.integer else float(value)
+    return values
+
+
+def values_to_vector(values):
+    return np.array([float(values[variable.name]) for variable in VARIABLES])
+
+
+def starting_point(corner):
+    """A first candidate from the gm/Id tables: the pair for its share of the offset, the Miller
+    capacitor for a bandwidth of 150 kHz with the loop's feedback factor, the sinks near a gm/Id of 10."""
+    from titrello import devices
+
+    pair_ua, pair_l = 8, 2.5
+    coefficient = devices.mismatch_coefficient("pfet_01v8_lvt")
+    pair_w = min(max((coefficient / 0.4)**2 / pair_l, VARIABLES[1].low), VARIABLES[1].high)
+    gm = devices.transconductance("pfet_01v8_lvt", corner, pair_l, pair_w, pair_ua * 1e-6, 0.4, 0.3)
+    feedback = 1 / 97.0
+    miller_f = gm * feedback / (2 * math.pi * 150e3)
+    side = min(max(math.sqrt(miller_f / 2.0e-15), VARIABLES[8].low), VARIABLES[8].high)
+
+    sink_l, sink_ua = 10.0, pair_ua + TOP_BRANCH_UA
+    finger = VARIABLES[3].low
+    while finger < VARIABLES[3].high:
+        ratio = devices.transconductance("nfet_01v8_lvt", corner, sink_l, finger * sink_ua, sink_ua * 1e-6,
+                                         0.28, 0.0) / (sink_ua * 1e-6)
+        if ratio >= 10.0:
+            break
+        finger += 0.25
+    return {"pair_current_ua": pair_ua, "pair_w": pair_w, "pair_l": pair_l, "sink_finger_w": finger,
+            "sink_l": sink_l, "fold_res_l": 38.0, "stage2_current_ua": 3, "drive_w": 10.0, "miller_side": side,
+            "cmpair_w": 40.0, "trimcap_side": 60.0}
+
+
+def initial_population(size, seed, first):
+    """first, then a seeded Latin hypercube over the bounds."""
+    generator = np.random.default_rng(seed)
+    rows = [values_to_vector(first)]
+    count = size - 1
+    columns = []
+    for variable in VARIABLES:
+        cells = (generator.permutation(count) + generator.random(count)) / count
+        columns.append(variable.low + cells * (variable.high - variable.low))
+    rows += list(np.array(columns).T)
+    population = np.array(rows)
+    for column, variable in enumerate(VARIABLES):
+        population[:, column] = np.clip(population[:, column], variable.low, variable.high)
+        if variable.integer:
+            population[:, column] = np.round(population[:, column])
+    return population
+
+
+def simulated_figures(best, f_ck):
+    simulated = {}
+    for corner, figures in best.figures.items():
+        simulated[f"bandwidth_hz_{corner}"] = round(figures["closed_loop_bandwidth_khz"] * 1e3, 1)
+        simulated[f"alpha_{corner}"] = round(theory.alpha_single_pole(f_ck, figures["closed_loop_bandwidth_khz"] * 1e3), 5)
+        simulated[f"ota_noise_nv_{corner}"] = round(figures["input_noise_nv"], 2)
+        simulated[f"v_sg_{corner}"] = round(figures["vsg_pair"], 4)
+        simulated[f"v_fold_{corner}"] = round(figures["v_fold"], 4)
+        simulated[f"v_sd_tail_{corner}"] = round(figures["v_sd_tail"], 4)
+    simulated["ota_offset_sigma_mv"] = round(best.offset_sigma_mv, 4)
+    return simulated
+
+
+def describe(evaluation):
+    lines = []
+    for check in evaluation.checks:
+        bound = ">=" if check.sense == "min" else "<="
+        lines.append(f"  {check.name:26s} {check.value:10.4g} {bound} {check.limit:<8.4g} {check.corner:10s} "
+                     f"{'met' if check.met else 'MISSED'}")
+    return "\n".join(lines)
+
+
+def size(design_path, limits_path, config_path, seed, evaluations, population, workers, workdir, command,
+         out=sys.stdout):
+    """Runs the search and rewrites the design file; returns the best evaluation."""
+    specification = spec.load_spec(limits_path)
+    rows = spec.own_rows(config_path, prefix="ota_")
+    design = read_toml(SizingError, design_path)
+    try:
+        f_ck = float(design["clock"]["f_ck_hz"])
+        signal_v = float(design["plan"]["signal_v"])
+        common_mode_v = tuple(float(value) for value in design["plan"]["common_mode_v"])
+        if len(common_mode_v) != 2:
+            raise ValueError
+    except (KeyError, TypeError, ValueError) as error:
+        raise SizingError(f"{design_path}: clock.f_ck_hz, plan.signal_v or plan.common_mode_v is missing "
+                          f"or not a number") from error
+    if population < 5 or evaluations % population:
+        raise SizingError(f"evaluations ({evaluations}) must be a multiple of a population of at least 5 ({population})")
+    generations = evaluations // population
+
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    first = starting_point(specification.corner("typical") if any(
+        corner.name == "typical" for corner in specification.corners) else specification.corners[0])
+    start = initial_population(population, seed, first)
+
+    from scipy.optimize import differential_evolution
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        runner = Runner(specification, rows, workdir, pool, design_path, f_ck, signal_v, common_mode_v)
+        seen = []
+
+        def batch(function, vectors):
+            results = runner.evaluate_many([vector_to_values(vector) for vector in vectors])
+            seen.extend(results)
+            best = min(seen, key=lambda result: result.cost)
+            print(f"generation {runner.count // population}/{generations}: {runner.count} evaluations, best cost "
+                  f"{best.cost:.4g}, {'feasible' if best.feasible else 'infeasible'}", file=out, flush=True)
+            return [result.cost for result in results]
+
+        def objective(vector):
+            raise SizingError("the objective runs only in batches")
+
+        differential_evolution(objective, [(variable.low, variable.high) for variable in VARIABLES],
+                               init=start, maxiter=generations - 1, popsize=1, seed=seed, polish=False,
+                               updating="deferred", workers=lambda function, vectors: batch(function, vectors),
+                               integrality=[variable.integer for variable in VARIABLES], tol=0, atol=0,
+                               mutation=(0.5, 1.0), recombination=0.7)
+
+    if runner.count != evaluations:
+        raise SizingError(f"the search ran {runner.count} evaluations where {evaluations} were asked for")
+    best = min(seen, key=lambda result: (result.cost, runner_order(seen, result)))
+    if not best.checks:
+        raise SizingError("no candidate of the search could be measured at every corner")
+
+    unmeasured = [result for result in seen if result.problems]
+    if unmeasured:
+        print(f"{len(unmeasured)} of {len(seen)} candidates failed to simulate at a corner and count as "
+              f"infeasible; the first: {unmeasured[0].problems[0]}", file=out)
+    print("best candidate:", file=out)
+    for variable in VARIABLES:
+        print(f"  {variable.name:26s} {best.values[variable.name]:10.4g}", file=out)
+    print(describe(best), file=out)
+    for corner, figures in best.figures.items():
+        alpha = theory.alpha_single_pole(f_ck, figures["closed_loop_bandwidth_khz"] * 1e3)
+        print(f"  alpha at {corner}: {alpha:.4f} from B = {figures['closed_loop_bandwidth_khz']:.1f} kHz", file=out)
+
+    text = render_design(Path(design_path).read_text(), entries(best.values), simulated_figures(best, f_ck), command)
+    write_design(design_path, text)
+    return best
+
+
+def runner_order(seen, result):
+    return seen.index(result)

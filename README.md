@@ -31,19 +31,27 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | command | result |
 | --- | --- |
 | `titrello netlist` | `build/netlist/*.spice` and `build/params.tcl` from the design file |
-| `titrello plan` | the budget table and the input-pair window check against the specification, from the equations of the reference and the `[plan]` figures of the design file |
+| `titrello plan` | the budget table and the input-pair window check against the specification, from the equations of the reference, the `[plan]` figures of the design file and, where the design has them, the simulated figures of `[plan.simulated]`; each line says which it used |
 | `titrello plan --plot` | also `doc/plots/alpha.png`, the gain loss alpha against f_ck/B |
+| `titrello size` | sizes the OTA and the bias by differential evolution over the three corners and rewrites `design/chopper_amp.toml` |
+| `titrello crossings` | B, alpha and both loop margins of the OTA at the three corners and at ss with low passives and ff with high passives, and the spread of alpha over each set |
 
-`titrello plan --spec FILE` takes another limits file. A bad design or limits file stops either command with a message that names the file and the key, and a non-zero exit.
+`titrello plan --spec FILE` takes another limits file. A bad design or limits file stops every command with a message that names the file and the key, and a non-zero exit.
+
+`titrello size --seed N --evaluations E --population P` runs E candidates in generations of P (E a multiple of P, P at least 5), each through `benches/ota.sp` at every corner, with `--workers` ngspice runs at once in their own folders under `build/size`. The cost is the largest supply current over the corners; the constraints are the OTA's rows of `signoff/chopper_amp.toml` at their worst corner, a spread of alpha of at most 0.15 dB, an output common mode within 50 mV of VDD/2, and saturated sinks, a saturated pair at the low end and a saturated tail at the high end of the input common-mode range of `[plan]`. The bench runs at 0.2 V, and the pair and tail headrooms are moved to each end by the full change of the common mode. The offset row is held by an estimate from the device tables, 15 % under its limit because the sigma of 30 samples scatters by about 13 %. The same seed and count give the same file. The first line of the design file names the command that wrote it, and the switches and `[plan]` are kept as they were. A candidate whose run fails numerically (time step too small, no convergence, a value out of range) counts as infeasible, and the summary gives their number. Any other failed run stops the search with the run's deck named and leaves the design file as it was.
+
+## Device tables
+
+`titrello.devices` sweeps one nfet_01v8_lvt and one pfet_01v8_lvt finger of 10 um with ngspice at each corner and length in use, and caches the tables in `build/devices/`, keyed by the kit library, the device, the corner and the lengths. The tables are read through the `Lookup` class of pygmid; pygmid's own sweep drives Spectre only, so the ngspice sweep and a range check (pygmid extrapolates past its grid without warning) are written in titrello. The mismatch coefficient of each device is fitted from diode-connected pairs in the kit's tt_mm section at two areas and 40 fixed seeds, and the sizer estimates a candidate's offset from it. Fingers under about 7 um fall in other model bins than the 10 um reference, and there the tables can be off by a few percent.
 
 ## Sources
 
 | path | content |
 | --- | --- |
-| `design/chopper_amp.toml` | device sizes, one entry for each switch instance |
+| `design/chopper_amp.toml` | device sizes, one entry for each switch instance and for each matched group of the OTA and the bias |
 | `cells/` | SPICE templates of the cells |
 | `layout/` | Magic scripts, one for each cell |
-| `benches/` | ngspice testbenches |
+| `benches/` | ngspice testbenches; `ota.sp` holds the OTA and the bias in the block's loop, and `titrello.otabench` is its post script |
 | `titrello/` | the Python package |
 | `signoff/` | sign-off configuration, the locked specification and the pending list |
 | `tests/` | pytest; `tests/cases/` holds inputs written for the tests |
