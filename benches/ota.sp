@@ -42,13 +42,14 @@ xrfn fn ln vss sky130_fd_pr__res_xhigh_po w=0.35 l=1356
 vlp lp 0 {vdd/2}
 vln ln 0 {vdd/2}
 
-* start the operating point near the right one, because the loops also admit false ones
+* start the operating point near the right one, because the loops also admit false ones; with fewer
+* nodes set, Newton settles on a point with the sense node near 1.6 kV at ss with low passives, and gmin
+* or source stepping lands on false points on some mismatch samples
 .nodeset v(ota_outp)={vdd/2} v(ota_outn)={vdd/2} v(xota.xp)={0.4*vdd} v(xota.xn)={0.4*vdd}
 + v(xota.fp)={0.23*vdd} v(xota.fn)={0.23*vdd} v(xota.tail)={0.6*vdd} v(xota.vtc)={0.5*vdd} v(xota.cms)={vdd/16}
-
-* gmin stepping from the start: a plain Newton start from the nodesets settles on a false point
-* (sense node near 1.6 kV) at ss with low passives
-.option noopiter
++ v(xota.yp)={0.76*vdd} v(xota.yn)={0.76*vdd} v(xota.etail)={0.53*vdd} v(xota.ea)={0.39*vdd} v(xota.eb)={0.39*vdd}
++ v(xota.xc)={0.24*vdd} v(xota.stail)={0.58*vdd} v(xota.sd)={0.37*vdd} v(xota.sint)={0.4*vdd}
++ v(iref)={0.48*vdd} v(vbp)={0.55*vdd} v(vbpc)={0.22*vdd} v(vbn)={0.52*vdd} v(vbnc)={0.65*vdd} v(vcmref)={vdd/16}
 
 .control
 set filetype=ascii
@@ -103,7 +104,9 @@ setplot previous
 write noise.raw all
 
 * swing: a slow ramp of the input, so that each point starts from the last
-option reltol=1e-5
+* reltol of 1e-4 gives the same swing as 1e-5 at the three corners; at 1e-5 the gmin stepping of the
+* transient's operating point overflows the resistor body's expression on some mismatch samples
+option reltol=1e-4
 tran 2u 6m 0 2u
 write swing.raw v(ota_outp) v(ota_outn) v(sp) v(sn)
 .endc

@@ -18,7 +18,7 @@ Simulated figures of the OTA come from ``signoff sim signoff/chopper_amp.toml ot
      - A PMOS input pair loading the NMOS second stage directly keeps only 20 to 65 mV across the pair at fast_hot with a 0.2 V input common mode, so the first stage loses its gain.
      - blocks gain, thd and bandwidth at fast_hot
      - Folded-cascode first stage. The NMOS cascode bias holds the folding nodes near 0.28 V. The input common mode is limited to 0.1 V to 0.25 V, and ``titrello plan`` checks the pair's window at every corner and both ends of that range.
-     - Window tests of ``tests/test_theory.py``, a case just inside and just past each bound, and the window lines of ``titrello plan``. Note that those lines still take V_fold = 0.15 V from the design file. With 0.28 V and the assumed V_SG of 0.3 V, the pair drain misses by 17 mV at fast_hot and 0.1 V. The OTA bench ``benches/ota.sp`` holds the OTA's rows at all three corners in signoff. The sized design gives an open-loop gain of 81.7 dB at fast_hot and 100.8 and 103.4 dB at typical and slow_cold, a loop phase margin of 82 to 83 degrees and a closed-loop bandwidth of 108.6 to 111.6 kHz. ``titrello size`` and ``titrello plan`` hold the pair's window at both ends of the range (row 16). Open: transfer bench at fast_hot (step 4), a bench run at 0.1 V and 0.25 V (step 7).
+     - Window tests of ``tests/test_theory.py``, a case just inside and just past each bound, and the window lines of ``titrello plan``. Note that those lines still take V_fold = 0.15 V from the design file. With 0.28 V and the assumed V_SG of 0.3 V, the pair drain misses by 17 mV at fast_hot and 0.1 V. The OTA bench ``benches/ota.sp`` holds the OTA's rows at all three corners in signoff. The sized design gives an open-loop gain of 81.9 dB at fast_hot and 101.2 and 103.6 dB at typical and slow_cold, a loop phase margin of 76 to 77 degrees and a closed-loop bandwidth of 140.0 to 146.0 kHz. ``titrello size`` and ``titrello plan`` hold the pair's window at both ends of the range (row 16). Open: transfer bench at fast_hot (step 4), a bench run at 0.1 V and 0.25 V (step 7).
    * - 2
      - An output transmission gate sized for R_TG,max <= R_LPF/20 reaches about 490 kohm at mid-supply at slow_cold, and THD is -54 to -59 dB, or -50 dB with a 3-sigma OTA offset.
      - blocks thd at slow_cold
@@ -78,17 +78,17 @@ Simulated figures of the OTA come from ``signoff sim signoff/chopper_amp.toml ot
      - With a fixed IREF, gm in weak inversion falls as 1/T, and with the Miller capacitor's spread B was expected to move about 15 % each way between slow_cold and fast_hot. At B = 10 f_ck that moves 1/alpha by 0.19 dB, and a B of 70 to 145 kHz moves it by 0.44 dB, against a gain window of 0.5 dB that also holds the switch, loop-gain and resistor terms.
      - threatens gain at slow_cold and fast_hot
      - The sized OTA keeps the spread of alpha within 0.15 dB by a wider B or a lower f_ck, and ``titrello size`` prints alpha at each corner from the simulated B. Row 17 corrects the expected spread.
-     - OTA row ``ota_bandwidth`` (B of at least 100 kHz) at all three corners. ``titrello size`` holds the spread of alpha within 0.15 dB, and ``tests/test_sizing.py`` has a case just past that bound. The sized design gives B = 111.6, 108.6 and 109.1 kHz at typical, slow_cold and fast_hot, a spread of alpha of 0.015 dB. Open: transfer bench at all corners (step 4).
+     - OTA row ``ota_bandwidth`` (B of at least 100 kHz) at all three corners. ``titrello size`` holds the spread of alpha within 0.15 dB, and ``tests/test_sizing.py`` has a case just past that bound. The sized design gives B = 144.7, 140.0 and 146.0 kHz at typical, slow_cold and fast_hot, a spread of alpha of 0.017 dB. Open: transfer bench at all corners (step 4).
    * - 14
      - The OTA's white-noise row of 25 nV/rtHz can't be met within 40 uA. At 4 uA per input device the pair alone gives 16.2, 12.6 and 21.7 nV/rtHz at typical, slow_cold and fast_hot. The folding sinks, held under 0.13 V of V_DS,sat by V_fold = 0.15 V, give 1.7 pA/rtHz each whatever their size, about 4.5 times the pair's noise power, so the OTA reaches about 39 and 50 nV/rtHz. The budget gave the pair and folding devices about half of that, and its 8 uA for the first stage left out the folding current.
      - an OTA row out of reach, noise budget wrong
      - OTA row of at most 40 nV/rtHz white, with 8 uA per input device. The budget is 54 nV/rtHz at 27 C and 64 nV/rtHz at 125 C against the 80 nV/rtHz of the specification, with 16 uA in the first stage and 4 uA of folding current.
-     - OTA row ``ota_input_noise`` at all three corners. The sized design, at 5 uA per input device, gives 26.9, 23.0 and 32.3 nV/rtHz at typical, slow_cold and fast_hot. The OTA bench also prints the input-referred noise of each device group at 10 Hz and 50 kHz, and at 50 kHz and typical the folding sinks give 21.3 nV/rtHz against 13.7 nV/rtHz for the pair. Open: the noise bench (step 4).
+     - OTA row ``ota_input_noise`` at all three corners. The sized design, at 6 uA per input device, gives 24.8, 21.3 and 29.6 nV/rtHz at typical, slow_cold and fast_hot. The OTA bench also prints the input-referred noise of each device group at 10 Hz and 50 kHz, and at 50 kHz and typical the folding sinks give 20.2 nV/rtHz against 12.2 nV/rtHz for the pair. Open: the noise bench (step 4).
    * - 15
      - The plan's pair mismatch of 1.5 mV for two 20/2 devices is wrong for pfet_01v8_lvt. 40 to 60 tt_mm seeds give 2.3 to 2.7 mV (A_VT near 16 mV um), and 200/2 input devices (400 um2) alone give 0.82 mV. The sinks' mismatch reaches the input multiplied by gm_n/gm_p, about 1.5, so the planned OTA reaches about 1.4 mV against its 0.7 mV row. At 10 Hz a 20/2 sink gives 1050 nV/rtHz referred to the input, far above the pair, which puts the flicker corner well above f_ck/2.
      - OTA offset and flicker rows missed, output swing and thd_mismatch at risk
      - Input devices near 1000 um2 and sinks of 700 to 1000 um2, about 4000 um2 in all and inside the area budget. The plan's kit facts are corrected.
-     - OTA rows ``ota_offset`` (sigma over 30 tt_mm seeds at typical, at most 0.7 mV) and ``ota_flicker_corner`` (at most 2.5 kHz). The sized design, with input devices of 606/3.45 (2090 um2 each) and sinks of 22.75/15.5, gives a sigma of 0.630 mV and flicker corners of 1.39, 1.64 and 1.08 kHz at typical, slow_cold and fast_hot. At 10 Hz and typical the sinks give 461 nV/rtHz referred to the input against 87 nV/rtHz for the pair. ``tests/test_devices.py`` holds the device tables' mismatch figure against a direct tt_mm pair run of 20 seeds at a third size. The sizer's estimate for the sized design is 0.544 mV, 14 % under the sigma of the 30 samples, and the design of an earlier full run of this step read 0.503 mV against 0.585 mV. The guard of 15 % under the row therefore covers the scatter of 30 samples but not also an estimate that runs low. Open: the share that the estimate leaves out. It counts the pair, the sinks and the PMOS loads only.
+     - OTA rows ``ota_offset`` (sigma over 30 tt_mm seeds at typical, at most 0.7 mV) and ``ota_flicker_corner`` (at most 2.5 kHz). The sized design, with input devices of 949/3.75 (3560 um2 each) and sinks of 32.4/13.35, gives a sigma of 0.545 mV and flicker corners of 1.17, 1.38 and 0.91 kHz at typical, slow_cold and fast_hot. At 10 Hz and typical the sinks give 391 nV/rtHz referred to the input against 67 nV/rtHz for the pair. ``tests/test_devices.py`` holds the device tables' mismatch figure against a direct tt_mm pair run of 20 seeds at a third size. At the level of the OTA the estimate runs low. On the designs of three earlier full sizing runs of this step it read 0.503, 0.544 and 0.589 mV against 30-sample sigmas of 0.585, 0.630 and 0.686 mV, 14 to 16 % low each time. ``titrello size`` therefore raises the estimate by 16 % before the guard of 15 % under the row, and for the committed design the raw estimate of 0.467 mV stands against 0.545 mV. Open: the share that the estimate leaves out. It counts the pair, the sinks and the PMOS loads only.
    * - 16
      - The window check used assumed V_SG values of 0.45, 0.6 and 0.3 V. A 200/2 device at 4 uA gives 0.41, 0.66 and 0.11 V with its bulk at the source, and 0.52, 0.70 and 0.31 V with its bulk at VDD. With the bulk at VDD the tail keeps 0.18 V at slow_cold and 0.2 V common mode, and with the bulk at the source the pair keeps 74 mV at fast_hot and 0.1 V. Neither covers 0.1 V to 0.25 V at V_fold = 0.15 V.
      - the check passes a pair that leaves saturation at an end of the range
@@ -98,12 +98,12 @@ Simulated figures of the OTA come from ``signoff sim signoff/chopper_amp.toml ot
      - The gain-bandwidth figures were optimistic, and row 13 left out the capacitor corner. gm at 4 uA is 60, 71 and 83 uS at fast_hot, typical and slow_cold, not 70 to 115 uS, and the feedback factor is about 1/108, so a Miller capacitor of 1.1 pF gives B = 91 kHz at fast_hot with low C, under 10 f_ck. The MIM corner moves the same way as gm (high C at slow_cold), so over the three corners B moves by about 9 % (0.05 dB of alpha) and not 15 % each way. The crossings with ss and low passives and with ff and high passives move B by a factor of 1.7, or 0.24 dB at a lowest B of 10 f_ck. This corrects the gain-bandwidth check of the first review and row 13.
      - OTA bandwidth row missed at fast_hot, spread of alpha misjudged
      - Miller capacitor of at most about 0.95 pF nominal at 4 uA per input device. The loop crosses over near B, so the non-dominant poles need only a few times B. The alpha spread of 0.15 dB holds at the three corners, and the crossings run states the spread there.
-     - OTA rows ``ota_bandwidth``, ``ota_loop_phase_margin`` and ``ota_cmfb_phase_margin`` (at least 60 degrees each) at all three corners. The sized design gives B = 108.6 to 111.6 kHz, a loop phase margin of 82 to 83 degrees and a CMFB margin of 67.7 to 70.2 degrees. ``tests/test_ota_checks.py`` compares both margins with the overshoot of a small step at typical, and the Tian loop gain with an open-loop ``.ac`` times the feedback factor by hand. ``titrello crossings`` gives B = 135.2 kHz with ss and low passives and 89.6 kHz with ff and high passives, so the spread of alpha is 0.22 dB over the corners and crossings against 0.015 dB over the corners. B falls under 10 f_ck at the ff and high crossing. Open: the sf and fs crossings and the transfer bench at the crossings (step 7).
+     - OTA rows ``ota_bandwidth``, ``ota_loop_phase_margin`` and ``ota_cmfb_phase_margin`` (at least 60 degrees each) at all three corners. The sized design gives B = 140.0 to 146.0 kHz, a loop phase margin of 76 to 77 degrees and a CMFB margin of 64.3 to 67.6 degrees. ``tests/test_ota_checks.py`` compares both margins with the overshoot of a small step at typical, and the Tian loop gain with an open-loop ``.ac`` times the feedback factor by hand. ``titrello crossings`` gives B = 174.5 kHz with ss and low passives and 114.4 kHz with ff and high passives, so the spread of alpha is 0.174 dB over the corners and crossings against 0.017 dB over the corners. Open: the sf and fs crossings and the transfer bench at the crossings (step 7).
    * - 18
      - The swing row of 0.51 V counted a 0.3 V signal and 100 times a 3-sigma offset. The OTA output carries 0.3 V/alpha (0.32 V) of signal, and the offset sees the noise gain 1 + R2/R1eff of about 108, so 3 sigma of 0.7 mV is 0.23 V and 0.55 V is needed. An OTA that just meets 0.51 V can fail thd_mismatch at slow_cold with the 3-sigma seeds.
      - thd_mismatch missed while the OTA row passes
      - The swing row is 0.55 V, computed by titrello from alpha, the noise gain and the offset sigma.
-     - OTA row ``ota_output_swing`` (at least 0.55 V) at all three corners. ``titrello.theory`` computes the swing from alpha, the noise gain and the offset sigma, and ``tests/test_sizing.py`` holds it against a hand calculation. ``titrello size`` takes the larger of the row and that swing at each corner. The sized design gives 0.946, 0.881 and 0.698 V at typical, slow_cold and fast_hot.
+     - OTA row ``ota_output_swing`` (at least 0.55 V) at all three corners. ``titrello.theory`` computes the swing from alpha, the noise gain and the offset sigma, and ``tests/test_sizing.py`` holds it against a hand calculation. ``titrello size`` takes the larger of the row and that swing at each corner. The sized design gives 0.956, 0.881 and 0.679 V at typical, slow_cold and fast_hot.
    * - 19
      - ngspice 45 gives the body of res_xhigh_po no thermal noise, and only the contacts of each instance are noisy. A 40 kohm R1 (w = 1, l = 19) reads 1.6 nV/rtHz against the 25.8 nV/rtHz of 4kTR. Every ``.noise`` run of the amplifier leaves out the noise of R1, R2 and the filter, and the 40 kohm pair alone adds about 36 nV/rtHz at the input.
      - noise row passes on a false figure
@@ -112,10 +112,10 @@ Simulated figures of the OTA come from ``signoff sim signoff/chopper_amp.toml ot
    * - 20
      - The slow integrating path of the CMFB pulls the phase of the common-mode loop to -155 to -170 degrees between 1 and 10 kHz. A common-mode loop that crosses unity below about 150 kHz can overshoot a step far more than its phase margin at the crossing predicts, so a 60 degree margin does not bound the common-mode step by itself. In an earlier sizing run of this step, a candidate with a 71 degree margin at 130 kHz overshot by 9.5 % against 0.9 % predicted.
      - the CMFB row can pass a common-mode loop that rings
-     - The common-mode loop of the sized design crosses at 280, 248 and 181 kHz at typical, slow_cold and fast_hot. The step of the common-mode loop is compared with its margin at typical.
+     - The common-mode loop of the sized design crosses at 348, 309 and 236 kHz at typical, slow_cold and fast_hot. The step of the common-mode loop is compared with its margin at typical.
      - ``tests/test_ota_checks.py`` compares the overshoot of a 1 mV step of VCMREF with the overshoot predicted from the margin, within 5 points. Open: the same comparison at slow_cold and fast_hot, and a constraint of ``titrello size`` on the phase of the common-mode loop below its crossing.
    * - 21
-     - The output common mode of the sized OTA moves with mismatch by 30 mV (sigma of 30 samples at typical, from -67 to +76 mV), while its nominal error is under 21 mV at every corner. The sense divider of 1/8 multiplies the offset of both common-mode amplifiers by 8. At typical the swing of the worst sample falls from 0.946 to 0.80 V. The same drop at fast_hot, where the nominal swing is 0.698 V, would leave about 0.55 V. No mismatch run was made there.
+     - The output common mode of the sized OTA moves with mismatch by 28 mV (sigma of 30 samples at typical, from -43 to +76 mV), while its nominal error is under 15 mV at every corner. The sense divider of 1/8 multiplies the offset of both common-mode amplifiers by 8. At typical the swing of the worst sample falls from 0.956 to 0.816 V. The same drop at fast_hot, where the nominal swing is 0.679 V, would leave about 0.54 V, under the row. No mismatch run was made there.
      - swing and thd_mismatch at risk at fast_hot with mismatch
      - None yet. Larger devices in the slow path (16/16 pair, 8/16 loads) cut the sigma from 33 to 22 mV in one trial run on the design of an earlier full sizing run of this step, but they lowered its CMFB margin at fast_hot from 69 to 63 degrees, and one sample stayed at -92 mV, at the end of the slow path's range.
      - Open: a mismatch run of the swing at fast_hot, and a bound on the common-mode error under mismatch in ``titrello size``, listed as ``titrello:case:cm_mismatch``.

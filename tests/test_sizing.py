@@ -61,7 +61,7 @@ def test_candidate_just_past_a_limit_fails_and_just_inside_passes(row, figure, i
 
 
 def test_offset_estimate_is_held_under_the_row_by_the_guard():
-    limit = 0.7 * sizing.OFFSET_GUARD
+    limit = 0.7 * sizing.OFFSET_GUARD / sizing.OFFSET_ESTIMATE_LOW_BY
     assert found(corners(), limit - 1e-4)["ota_offset"].met
     assert not found(corners(), limit + 1e-4)["ota_offset"].met
 

@@ -19,8 +19,11 @@ BENCH = ROOT / "benches" / "ota.sp"
 CONFIG = ROOT / "signoff" / "chopper_amp.toml"
 GENERATOR = "titrello size"
 
-# the sigma of 30 samples scatters by about 13 %, so the table estimate is held this far under the row
+# the sigma of 30 samples scatters by about 13 %, so the table estimate is held this far under the row;
+# the estimate also leaves out part of the OTA's mismatch and read 14 to 16 % under the 30-sample sigma
+# on three sized designs, so it is raised by that much first
 OFFSET_GUARD = 0.85
+OFFSET_ESTIMATE_LOW_BY = 1.16
 ALPHA_SPREAD_DB = 0.15
 CM_ERROR_MV = 50.0
 PENALTY = 1000.0
@@ -280,7 +283,7 @@ def checks(per_corner, offset_sigma_mv, rows, f_ck, signal_v, common_mode_v):
         figure = row.figure.split(".", 1)[1]
         if row.samples:
             limit = row.max * OFFSET_GUARD
-            found.append(Check(row.name, offset_sigma_mv, limit, "max", "estimate"))
+            found.append(Check(row.name, offset_sigma_mv * OFFSET_ESTIMATE_LOW_BY, limit, "max", "estimate"))
             continue
         for sense, limit in (("min", row.min), ("max", row.max)):
             if limit is None:
@@ -521,7 +524,7 @@ def simulated_figures(best, f_ck):
         simulated[f"v_sg_{corner}"] = round(figures["vsg_pair"], 4)
         simulated[f"v_fold_{corner}"] = round(figures["v_fold"], 4)
         simulated[f"v_sd_tail_{corner}"] = round(figures["v_sd_tail"], 4)
-    simulated["ota_offset_sigma_mv"] = round(best.offset_sigma_mv, 4)
+    simulated["ota_offset_sigma_mv"] = round(best.offset_sigma_mv * OFFSET_ESTIMATE_LOW_BY, 4)
     return simulated
 
 

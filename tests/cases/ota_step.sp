@@ -46,7 +46,9 @@ vln ln 0 {vdd/2}
 
 .nodeset v(ota_outp)={vdd/2} v(ota_outn)={vdd/2} v(xota.xp)={0.4*vdd} v(xota.xn)={0.4*vdd}
 + v(xota.fp)={0.23*vdd} v(xota.fn)={0.23*vdd} v(xota.tail)={0.6*vdd} v(xota.vtc)={0.5*vdd} v(xota.cms)={vdd/16}
-.option noopiter
++ v(xota.yp)={0.76*vdd} v(xota.yn)={0.76*vdd} v(xota.etail)={0.53*vdd} v(xota.ea)={0.39*vdd} v(xota.eb)={0.39*vdd}
++ v(xota.xc)={0.24*vdd} v(xota.stail)={0.58*vdd} v(xota.sd)={0.37*vdd} v(xota.sint)={0.4*vdd}
++ v(iref)={0.48*vdd} v(vbp)={0.55*vdd} v(vbpc)={0.22*vdd} v(vbn)={0.52*vdd} v(vbnc)={0.65*vdd} v(vcmref)={vdd/16}
 
 .control
 set filetype=ascii

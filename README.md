@@ -24,6 +24,23 @@ The tools below come with the machine and are not installed by the project.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, a row each with its reason. The list is empty only once every row of the specification is met and every cell and fault is built.
 
+## The OTA
+
+The amplifier between the choppers is a folded-cascode OTA with a PMOS input pair (bulk at VDD), NMOS folding sinks and cascodes, a Miller-compensated NMOS second stage, and a common-mode loop with a fast path that steers the pair's tail and a slow integrating path that removes its static error. The bias cell makes every bias from IREF, and the common-mode reference VDD/16 is compared with the outputs through a resistive divide-by-8. The sizes come from `titrello size --seed 1 --evaluations 288 --population 24`. The figures below are the schematic's, from `signoff sim signoff/chopper_amp.toml ota --schematic` on that design, in the block's loop with gain-100 feedback.
+
+| figure | typical | slow_cold | fast_hot | row |
+| --- | --- | --- | --- | --- |
+| loop phase margin (deg) | 76.9 | 76.2 | 77.4 | >= 60 |
+| CMFB phase margin (deg) | 64.3 | 67.6 | 64.9 | >= 60 |
+| closed-loop bandwidth B (kHz) | 144.7 | 140.0 | 146.0 | >= 100 |
+| open-loop gain (dB) | 101.2 | 103.6 | 81.9 | >= 80 |
+| output swing, differential peak (V) | 0.956 | 0.881 | 0.679 | >= 0.55 |
+| supply current, OTA and bias (uA) | 28.4 | 26.8 | 29.5 | <= 40 |
+| input noise, 20 to 100 kHz (nV/rtHz) | 24.8 | 21.3 | 29.6 | <= 40 |
+| flicker corner (kHz) | 1.17 | 1.38 | 0.91 | <= 2.5 |
+
+The input offset is 0.545 mV sigma over 30 mismatch samples at typical, against a row of 0.7 mV. The output common mode moves by 28 mV sigma over the same samples. Layout of the OTA and the bias is not drawn yet, so no figure here is extracted.
+
 ## The tool
 
 `python -m titrello COMMAND` runs from the project's root, or `build/venv/bin/python -m titrello` after `make`.
@@ -38,7 +55,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 
 `titrello plan --spec FILE` takes another limits file. A bad design or limits file stops every command with a message that names the file and the key, and a non-zero exit.
 
-`titrello size --seed N --evaluations E --population P` runs E candidates in generations of P (E a multiple of P, P at least 5), each through `benches/ota.sp` at every corner, with `--workers` ngspice runs at once in their own folders under `build/size`. The cost is the largest supply current over the corners; the constraints are the OTA's rows of `signoff/chopper_amp.toml` at their worst corner, a spread of alpha of at most 0.15 dB, an output common mode within 50 mV of VDD/2, and saturated sinks, a saturated pair at the low end and a saturated tail at the high end of the input common-mode range of `[plan]`. The bench runs at 0.2 V, and the pair and tail headrooms are moved to each end by the full change of the common mode. The offset row is held by an estimate from the device tables, 15 % under its limit because the sigma of 30 samples scatters by about 13 %. The same seed and count give the same file. The first line of the design file names the command that wrote it, and the switches and `[plan]` are kept as they were. A candidate whose run fails numerically (time step too small, no convergence, a value out of range) counts as infeasible, and the summary gives their number. Any other failed run stops the search with the run's deck named and leaves the design file as it was.
+`titrello size --seed N --evaluations E --population P` runs E candidates in generations of P (E a multiple of P, P at least 5), each through `benches/ota.sp` at every corner, with `--workers` ngspice runs at once in their own folders under `build/size`. The cost is the largest supply current over the corners; the constraints are the OTA's rows of `signoff/chopper_amp.toml` at their worst corner, a spread of alpha of at most 0.15 dB, an output common mode within 50 mV of VDD/2, and saturated sinks, a saturated pair at the low end and a saturated tail at the high end of the input common-mode range of `[plan]`. The bench runs at 0.2 V, and the pair and tail headrooms are moved to each end by the full change of the common mode. The offset row is held by an estimate from the device tables, raised by 16 % because it read 14 to 16 % under the sigma of 30 samples on three sized designs, and then held 15 % under the limit because that sigma scatters by about 13 %. The same seed and count give the same file. The first line of the design file names the command that wrote it, and the switches and `[plan]` are kept as they were. A candidate whose run fails numerically (time step too small, no convergence, a value out of range) counts as infeasible, and the summary gives their number. Any other failed run stops the search with the run's deck named and leaves the design file as it was.
 
 ## Device tables
 
