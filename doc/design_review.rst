@@ -70,7 +70,7 @@ Simulated figures of the OTA come from ``signoff sim signoff/chopper_amp.toml ot
      - The allowed duty error is derived from the 3-sigma OTA offset and stated with the CLK pin in the datasheet. One offset run at that duty with the worst-offset seed confirms it.
      - ``titrello plan`` prints the duty bound, 50 +/- 0.71 % for a 3-sigma OTA offset of 2.1 mV. ``tests/test_duty_cycle.py`` drives the drawn output chopper at typical with 210 mV of OTA output offset and a 49 % or 51 % clock, and the mean output (-4.20 mV and +4.20 mV) agrees with (2d - 1) times the offset. Open: the offset run of the whole amplifier at the duty bound (step 4).
    * - 12
-     - The plan's temperature coefficient of res_xhigh_po, -2.5e-3 per K, was chosen by hand, so every corrected bandwidth and gain figure rested on a number with no source. The kit's model gives the body tc1 = -1.47e-3 - 5e-7 R_s, where R_s is the sheet resistance (2000 ohm per square nominal, 2300 high, 1700 low), and tc2 = 2.7e-6 per K^2 about a tnom of 25 C. At nominal R_s that is tc1 = -2.47e-3 per K, so the body is 17.2 % higher at -40 C and 22 % lower at 125 C. The reading of tc1 as -1.47e-3 per K, and the 11 % at -40 C that follows from it, leaves out the R_s term.
+     - The plan's temperature coefficient of res_xhigh_po, -2.5e-3 per K, came from no kit file, so every corrected bandwidth and gain figure rested on a number with no source. The kit's model gives the body tc1 = -1.47e-3 - 5e-7 R_s, where R_s is the sheet resistance (2000 ohm per square nominal, 2300 high, 1700 low), and tc2 = 2.7e-6 per K^2 about a tnom of 25 C. At nominal R_s that is tc1 = -2.47e-3 per K, so the body is 17.2 % higher at -40 C and 22 % lower at 125 C. The reading of tc1 as -1.47e-3 per K, and the 11 % at -40 C that follows from it, leaves out the R_s term.
      - figures without a source
      - ``design/chopper_amp.toml`` carries the kit's tc1 at nominal R_s, tc2 and tnom. ``titrello plan`` scales the filter resistors about the kit's tnom, because ngspice gives every res_xhigh_po body its value at tnom whatever the temperature. The passive corner stays with the plan's resistor spread. With the high R_s of slow_cold, the kit's tc1 is -2.62e-3 per K and the rise at -40 C is 18.2 %, so the plan's resistors there are 0.8 % low. The correction of row 9 is unchanged.
      - ``tests/test_kit.py`` evaluates the model and the sheet resistance from the kit's files and fails when the design file's coefficients differ from them, with cases for the old -2.5e-3, a wrong tc2, a wrong tnom and missing or garbled kit files. ``tests/test_plan.py`` checks the filter at each corner against a hand calculation.
@@ -98,7 +98,7 @@ Simulated figures of the OTA come from ``signoff sim signoff/chopper_amp.toml ot
      - The gain-bandwidth figures were optimistic, and row 13 left out the capacitor corner. gm at 4 uA is 60, 71 and 83 uS at fast_hot, typical and slow_cold, not 70 to 115 uS, and the feedback factor is about 1/108, so a Miller capacitor of 1.1 pF gives B = 91 kHz at fast_hot with low C, under 10 f_ck. The MIM corner moves the same way as gm (high C at slow_cold), so over the three corners B moves by about 9 % (0.05 dB of alpha) and not 15 % each way. The crossings with ss and low passives and with ff and high passives move B by a factor of 1.7, or 0.24 dB at a lowest B of 10 f_ck. This corrects the gain-bandwidth check of the first review and row 13.
      - OTA bandwidth row missed at fast_hot, spread of alpha misjudged
      - Miller capacitor of at most about 0.95 pF nominal at 4 uA per input device. The loop crosses over near B, so the non-dominant poles need only a few times B. The alpha spread of 0.15 dB holds at the three corners, and the crossings run states the spread there.
-     - OTA rows ``ota_bandwidth``, ``ota_loop_phase_margin`` and ``ota_cmfb_phase_margin`` (at least 60 degrees each) at all three corners. The sized design gives B = 140.0 to 146.0 kHz, a loop phase margin of 76 to 77 degrees and a CMFB margin of 64.3 to 67.6 degrees. ``tests/test_ota_checks.py`` compares both margins with the overshoot of a small step at typical, and the Tian loop gain with an open-loop ``.ac`` times the feedback factor by hand. ``titrello crossings`` gives B = 174.5 kHz with ss and low passives and 114.4 kHz with ff and high passives, so the spread of alpha is 0.174 dB over the corners and crossings against 0.017 dB over the corners. Open: the sf and fs crossings and the transfer bench at the crossings (step 7).
+     - OTA rows ``ota_bandwidth``, ``ota_loop_phase_margin`` and ``ota_cmfb_phase_margin`` (at least 60 degrees each) at all three corners. The sized design gives B = 140.0 to 146.0 kHz, a loop phase margin of 76 to 77 degrees and a CMFB margin of 64.3 to 67.6 degrees. ``tests/test_ota_checks.py`` compares both margins with the overshoot of a small step at typical, and the Tian loop gain with an open-loop ``.ac`` times the feedback factor computed from the simulated resistances. ``titrello crossings`` gives B = 174.5 kHz with ss and low passives and 114.4 kHz with ff and high passives, so the spread of alpha is 0.174 dB over the corners and crossings against 0.017 dB over the corners. Open: the sf and fs crossings and the transfer bench at the crossings (step 7).
    * - 18
      - The swing row of 0.51 V counted a 0.3 V signal and 100 times a 3-sigma offset. The OTA output carries 0.3 V/alpha (0.32 V) of signal, and the offset sees the noise gain 1 + R2/R1eff of about 108, so 3 sigma of 0.7 mV is 0.23 V and 0.55 V is needed. An OTA that just meets 0.51 V can fail thd_mismatch at slow_cold with the 3-sigma seeds.
      - thd_mismatch missed while the OTA row passes

@@ -106,18 +106,20 @@ def _lookup(design, dotted):
     return node
 
 
-def check_mos(path, key, entry, expected_device, min_length=MIN_LENGTH_UM):
-    """Checked sizes of one MOS entry, in um."""
+def _table(path, key, entry, keys):
     if not isinstance(entry, dict):
         raise DesignError(f"{path}: {key} is missing or is not a table")
-
-    for name in MOS_KEYS:
+    for name in keys:
         if name not in entry:
             raise DesignError(f"{path}: {key}.{name} is missing")
-    unknown = sorted(set(entry) - set(MOS_KEYS))
+    unknown = sorted(set(entry) - set(keys))
     if unknown:
         raise DesignError(f"{path}: {key}.{unknown[0]} is not a known key")
 
+
+def check_mos(path, key, entry, expected_device, min_length=MIN_LENGTH_UM):
+    """Checked sizes of one MOS entry, in um."""
+    _table(path, key, entry, MOS_KEYS)
     device = entry["device"]
     if device not in ALLOWED_DEVICES:
         raise DesignError(
@@ -133,7 +135,6 @@ def check_mos(path, key, entry, expected_device, min_length=MIN_LENGTH_UM):
     if fingers < 1:
         raise DesignError(f"{path}: {key}.nf is {fingers}, at least 1 is needed")
 
-    # compare on the 5 nm grid so that 0.35 passes and 0.349 fails whatever the float rounding
     _on_grid(path, f"{key}.l", length, min_length)
 
     finger = width / fingers
@@ -157,14 +158,7 @@ def _on_grid(path, key, value, minimum):
 
 def check_passive(path, key, entry, expected_device):
     """Checked sizes of one resistor or capacitor entry, in um."""
-    if not isinstance(entry, dict):
-        raise DesignError(f"{path}: {key} is missing or is not a table")
-    for name in PASSIVE_KEYS:
-        if name not in entry:
-            raise DesignError(f"{path}: {key}.{name} is missing")
-    unknown = sorted(set(entry) - set(PASSIVE_KEYS))
-    if unknown:
-        raise DesignError(f"{path}: {key}.{unknown[0]} is not a known key")
+    _table(path, key, entry, PASSIVE_KEYS)
     if entry["device"] != expected_device:
         raise DesignError(f"{path}: {key}.device is {entry['device']!r}; this device must be {expected_device}")
 
