@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from conftest import CASES, DESIGN, ROOT
+from conftest import CASES, DESIGN, ROOT, edited_design
 from titrello import cli, netlist, sizing, spec, theory
 
 ROWS = spec.own_rows(ROOT / "signoff" / "chopper_amp.toml", prefix="ota_")
@@ -223,3 +223,9 @@ def test_run_that_errors_stops_the_search_and_names_it(tmp_path, capsys, monkeyp
                      "--workers", "2", "--work", str(tmp_path / "work")]) == 2
     assert "run.sp" in capsys.readouterr().err
     assert design.read_text() == DESIGN.read_text()
+
+
+def test_crossings_with_a_design_without_its_clock_stop_with_its_name(tmp_path, capsys):
+    design = edited_design(tmp_path, "clock", "f_ck_hz")
+    assert cli.main(["crossings", "--design", str(design), "--work", str(tmp_path / "work")]) == 2
+    assert "design.toml: clock.f_ck_hz" in capsys.readouterr().err

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from titrello import kit, theory
 from titrello.checks import number
-from titrello.netlist import DesignError, load_design
+from titrello.netlist import PAIR_BULK, DesignError, load_design
 
 NUMBERS = ("gain", "bandwidth_hz", "s_bb_nv", "ota_offset_mean_mv", "ota_offset_sigma_mv", "offset_target_uv",
            "output_swing_v", "signal_v", "res_tc1_per_k", "res_tc2_per_k2", "res_tc_nominal_c", "res_spread",
@@ -80,8 +80,8 @@ def _pair(design, path):
         return None
     pair = _table(path, "ota.pair", ota["pair"])
     bulk = ota.get("pair_bulk")
-    if bulk not in ("vdd", "source"):
-        raise DesignError(f"{path}: ota.pair_bulk is {bulk!r}, not vdd or source")
+    if not isinstance(bulk, str) or bulk not in PAIR_BULK:
+        raise DesignError(f"{path}: ota.pair_bulk is {bulk!r}, not one of {', '.join(PAIR_BULK)}")
     return {"w": _number(path, "ota.pair.w", pair.get("w")), "l": _number(path, "ota.pair.l", pair.get("l")),
             "current": _number(path, "ota.pair_current_ua", ota.get("pair_current_ua")) * 1e-6, "bulk": bulk}
 

@@ -265,9 +265,12 @@ def worst(per_corner, name, sense):
     return corner, values[corner]
 
 
-def alpha_spread_db(f_ck, bandwidths_hz):
-    """Spread of the single-pole gain loss over the corners, in dB."""
-    alphas = [theory.alpha_single_pole(f_ck, bandwidth) for bandwidth in bandwidths_hz]
+def alpha_of(figures, f_ck):
+    """Single-pole gain loss from the simulated closed-loop bandwidth of one run."""
+    return theory.alpha_single_pole(f_ck, figures["closed_loop_bandwidth_khz"] * 1e3)
+
+
+def spread_db(alphas):
     return 20 * math.log10(max(alphas) / min(alphas))
 
 
@@ -294,7 +297,7 @@ def checks(per_corner, offset_sigma_mv, rows, f_ck, signal_v, common_mode_v):
             corner, value = worst(per_corner, figure, sense)
             found.append(Check(row.name, value, limit, sense, corner))
 
-    spread = alpha_spread_db(f_ck, [figures["closed_loop_bandwidth_khz"] * 1e3 for figures in per_corner.values()])
+    spread = spread_db([alpha_of(figures, f_ck) for figures in per_corner.values()])
     found.append(Check("alpha_spread_db", spread, ALPHA_SPREAD_DB, "max", "all"))
     corner, value = worst({name: {"cm": abs(figures["output_cm_error_mv"])} for name, figures in per_corner.items()},
                           "cm", "max")
@@ -312,8 +315,8 @@ def checks(per_corner, offset_sigma_mv, rows, f_ck, signal_v, common_mode_v):
 
 
 def required_swing(figures, f_ck, signal_v, offset_sigma_mv):
-    alpha = theory.alpha_single_pole(f_ck, figures["closed_loop_bandwidth_khz"] * 1e3)
-    return theory.required_output_swing(signal_v, alpha, figures["noise_gain"], offset_sigma_mv * 1e-3)
+    return theory.required_output_swing(signal_v, alpha_of(figures, f_ck), figures["noise_gain"],
+                                        offset_sigma_mv * 1e-3)
 
 
 def cost_of(per_corner, found):
@@ -418,6 +421,21 @@ class Runner:
         return evaluations
 
 
+def design_numbers(design_path):
+    """f_ck, the signal peak and the input common-mode range of the design file."""
+    design = read_toml(SizingError, design_path)
+    try:
+        f_ck = float(design["clock"]["f_ck_hz"])
+        signal_v = float(design["plan"]["signal_v"])
+        common_mode_v = tuple(float(value) for value in design["plan"]["common_mode_v"])
+        if len(common_mode_v) != 2:
+            raise ValueError
+    except (KeyError, TypeError, ValueError) as error:
+        raise SizingError(f"{design_path}: clock.f_ck_hz, plan.signal_v or plan.common_mode_v is missing "
+                          f"or not a number") from error
+    return f_ck, signal_v, common_mode_v
+
+
 def crossing_corners(specification):
     """The three corners and the two crossings of process and passives that move B the most."""
     slow, fast = specification.corner("slow_cold"), specification.corner("fast_hot")
@@ -429,8 +447,7 @@ def crossing_corners(specification):
 def crossings(design_path, limits_path, workers, workdir, out=sys.stdout):
     """B and alpha of the design's OTA at the corners and the crossings, and the spread of alpha."""
     specification = spec.load_spec(limits_path)
-    design = read_toml(SizingError, design_path)
-    f_ck = float(design["clock"]["f_ck_hz"])
+    f_ck, _, _ = design_numbers(design_path)
     folder = Path(workdir)
     if folder.exists():
         shutil.rmtree(folder)
@@ -448,15 +465,13 @@ def crossings(design_path, limits_path, workers, workdir, out=sys.stdout):
         results = dict(pool.map(one, corners))
     alphas = {}
     for name, figures in results.items():
-        bandwidth = figures["closed_loop_bandwidth_khz"] * 1e3
-        alphas[name] = theory.alpha_single_pole(f_ck, bandwidth)
-        print(f"{name:18s} B {bandwidth / 1e3:7.1f} kHz  alpha {alphas[name]:.4f}  "
+        alphas[name] = alpha_of(figures, f_ck)
+        print(f"{name:18s} B {figures['closed_loop_bandwidth_khz']:7.1f} kHz  alpha {alphas[name]:.4f}  "
               f"loop margin {figures['loop_phase_margin_deg']:5.1f} deg  CMFB margin "
               f"{figures['cmfb_phase_margin_deg']:5.1f} deg", file=out)
     corner_names = [corner.name for corner in specification.corners]
     for label, names in (("corners", corner_names), ("corners and crossings", list(alphas))):
-        values = [alphas[name] for name in names]
-        print(f"spread of alpha over the {label}: {20 * math.log10(max(values) / min(values)):.3f} dB", file=out)
+        print(f"spread of alpha over the {label}: {spread_db([alphas[name] for name in names]):.3f} dB", file=out)
     return results
 
 
@@ -519,7 +534,7 @@ def simulated_figures(best, f_ck):
     simulated = {}
     for corner, figures in best.figures.items():
         simulated[f"bandwidth_hz_{corner}"] = round(figures["closed_loop_bandwidth_khz"] * 1e3, 1)
-        simulated[f"alpha_{corner}"] = round(theory.alpha_single_pole(f_ck, figures["closed_loop_bandwidth_khz"] * 1e3), 5)
+        simulated[f"alpha_{corner}"] = round(alpha_of(figures, f_ck), 5)
         simulated[f"ota_noise_nv_{corner}"] = round(figures["input_noise_nv"], 2)
         simulated[f"v_sg_{corner}"] = round(figures["vsg_pair"], 4)
         simulated[f"v_fold_{corner}"] = round(figures["v_fold"], 4)
@@ -542,16 +557,7 @@ def size(design_path, limits_path, config_path, seed, evaluations, population, w
     """Runs the search and rewrites the design file; returns the best evaluation."""
     specification = spec.load_spec(limits_path)
     rows = spec.own_rows(config_path, prefix="ota_")
-    design = read_toml(SizingError, design_path)
-    try:
-        f_ck = float(design["clock"]["f_ck_hz"])
-        signal_v = float(design["plan"]["signal_v"])
-        common_mode_v = tuple(float(value) for value in design["plan"]["common_mode_v"])
-        if len(common_mode_v) != 2:
-            raise ValueError
-    except (KeyError, TypeError, ValueError) as error:
-        raise SizingError(f"{design_path}: clock.f_ck_hz, plan.signal_v or plan.common_mode_v is missing "
-                          f"or not a number") from error
+    f_ck, signal_v, common_mode_v = design_numbers(design_path)
     if population < 5 or evaluations % population:
         raise SizingError(f"evaluations ({evaluations}) must be a multiple of a population of at least 5 ({population})")
     generations = evaluations // population
@@ -587,7 +593,7 @@ def size(design_path, limits_path, config_path, seed, evaluations, population, w
 
     if runner.count != evaluations:
         raise SizingError(f"the search ran {runner.count} evaluations where {evaluations} were asked for")
-    best = min(seen, key=lambda result: (result.cost, runner_order(seen, result)))
+    best = min(seen, key=lambda result: result.cost)
     if not best.checks:
         raise SizingError("no candidate of the search could be measured at every corner")
 
@@ -600,13 +606,9 @@ def size(design_path, limits_path, config_path, seed, evaluations, population, w
         print(f"  {variable.name:26s} {best.values[variable.name]:10.4g}", file=out)
     print(describe(best), file=out)
     for corner, figures in best.figures.items():
-        alpha = theory.alpha_single_pole(f_ck, figures["closed_loop_bandwidth_khz"] * 1e3)
-        print(f"  alpha at {corner}: {alpha:.4f} from B = {figures['closed_loop_bandwidth_khz']:.1f} kHz", file=out)
+        print(f"  alpha at {corner}: {alpha_of(figures, f_ck):.4f} from B = "
+              f"{figures['closed_loop_bandwidth_khz']:.1f} kHz", file=out)
 
     text = render_design(Path(design_path).read_text(), entries(best.values), simulated_figures(best, f_ck), command)
     write_design(design_path, text)
     return best
-
-
-def runner_order(seen, result):
-    return seen.index(result)
