@@ -6,7 +6,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-CELLS := input_chopper output_chopper ota bias
+CELLS := input_chopper output_chopper ota bias clock_phases gain_resistors output_filter chopper_amp
 DRAWN := input_chopper output_chopper
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)

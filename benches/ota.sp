@@ -15,11 +15,8 @@ rsp sp a 1k
 rsn sn b 1k
 xsw a b c d vdd vss vss input_chopper
 
-* R1 of 40 kohm and R2 of 4 Mohm
-xr1p c ginn vss sky130_fd_pr__res_xhigh_po w=1 l=19
-xr1n d ginp vss sky130_fd_pr__res_xhigh_po w=1 l=19
-xr2p fbp ginn vss sky130_fd_pr__res_xhigh_po w=0.35 l=540
-xr2n fbn ginp vss sky130_fd_pr__res_xhigh_po w=0.35 l=540
+* R1 and R2 of the design
+xgain c d ginn ginp fbp fbn vss gain_resistors
 
 * vtest refers noise and offset to the OTA's input
 vtest ginp otainp dc 0 ac 0
@@ -35,12 +32,11 @@ icp 0 senp dc 0 ac 0
 vcn senn ota_outn dc 0 ac 0
 icn 0 senn dc 0 ac 0
 
-* output chopper and the filter's first resistor, which ends at the filter capacitor's AC ground
+* output chopper, filter and the specification's load
 xoc ota_outp ota_outn fp fn vdd vss vss vdd vdd vss output_chopper
-xrfp fp lp vss sky130_fd_pr__res_xhigh_po w=0.35 l=1356
-xrfn fn ln vss sky130_fd_pr__res_xhigh_po w=0.35 l=1356
-vlp lp 0 {vdd/2}
-vln ln 0 {vdd/2}
+xfilter fp fn midp midn filtp filtn vss output_filter
+cloadp filtp 0 2p
+cloadn filtn 0 2p
 
 * start the operating point near the right one, because the loops also admit false ones; with fewer
 * nodes set, Newton settles on a point with the sense node near 1.6 kV at ss with low passives, and gmin

@@ -119,3 +119,28 @@ Simulated figures of the OTA come from ``signoff sim signoff/chopper_amp.toml ot
      - swing and thd_mismatch at risk at fast_hot with mismatch
      - None yet. Larger devices in the slow path (16/16 pair, 8/16 loads) cut the sigma from 33 to 22 mV in one trial run on the design of an earlier full sizing run of this step, but they lowered its CMFB margin at fast_hot from 69 to 63 degrees, and one sample stayed at -92 mV, at the end of the slow path's range.
      - Open: a mismatch run of the swing at fast_hot, and a bound on the common-mode error under mismatch in ``titrello size``, listed as ``titrello:case:cm_mismatch``.
+   * - 22
+     - The kit's pfet_01v8_lvt carries a gate-to-drain transcapacitance even when it is off. A 1/4 device at zero V_SG has cdg = -0.81 fF at fast_hot, and the schematic's devices have no junction area to hold a node. A node that floats between two off PMOS then takes the charge that every gate edge moves. An isolated stack of two 1/4 devices goes to -62 V at fast_hot in simulation, and the NOR stack node of the first clock went to -10 to -28 V. With 1 um devices the same stack stays within 0.27 V of its rails, but the trapezoidal rule still rang the clock's stack node to -5.8 V at fast_hot.
+     - false transient points in every bench that holds the clock
+     - The NOR stack of the clock uses 1 um PMOS, and the clock's other PMOS, whose nodes are always driven, keep 4 um for leakage. Every transient bench of the clock and the block uses Gear's rule, under which every node of the clock bench stays within 0.3 V of its rails at the three corners.
+     - ``tests/test_clock.py`` bounds every inner node of the clock within 0.5 V of the supplies at typical. Open: junction areas of the schematic's devices, which the extracted netlists carry (step 6).
+   * - 23
+     - The body of res_xhigh_po is 1.1228 - 0.1228 sqrt(1 + (1.304 |V| Efac)^2) times its nominal value, which turns negative past about 1100 V across a 99 um segment. Newton can therefore settle where the nodes of a segment chain sit at several hundred volts. With 1 ns CLK edges and a 5 us largest step, a chain node of R2 jumped to 1080 V at a CLK edge on an offset sample, and a slow_cold distortion sample read -29 dB with its outputs still within 0.2 V of the supplies. The operating point with the filter held by ``.ic`` failed the same way on 8 of 30 offset samples, and the kit's resistor leaves the first matrix of every operating point singular.
+     - false figures, runs lost at random
+     - The block benches use CLK edges of 10 ns, a largest step of 1 us and ``.nodeset`` on the OTA, the bias, the clock phases and the input side, and they write their inner nets. The post script fails any run in which a written net is more than 0.5 V past a supply.
+     - ``tests/test_blockbench.py`` fails records with an output or an inner net just past that bound and passes them just inside. The offset bench then ran all 30 samples. Open: a false point that stays within 0.5 V of the supplies is not caught.
+   * - 24
+     - Two RC poles that hold 440 Hz at slow_cold, where R and C are high and the resistor's temperature factor is 1.17, leave only about 27 dB at f_ck at fast_hot, where R and C are low and no factor applies. The plan's 40 dB of ripple attenuation can't be had with the bandwidth row.
+     - ripple at the output, several mV with a 3-sigma OTA offset
+     - ``titrello size`` holds at least 26 dB at f_ck at every corner, and ``titrello plan`` prints the ripple of a 3-sigma offset at each corner.
+     - ``tests/test_block.py`` checks that the chosen filter holds the bandwidth and the ripple and that one capacitor unit fewer misses one of them.
+   * - 25
+     - THD at slow_cold with a +3-sigma OTA offset of 1.63 mV (an ideal source, sizing bench only) is -56.6, -57.7, -57.9 and -58.9 dB for filters of 8, 10, 12 and 14 segments of 833 kohm. With the 12-segment filter, output gates 4 times wider give -59.6 dB, and with no offset THD is -61.0 dB, or -61.2 dB with gates twice as wide. The output gate's resistance, which row 2 names, is therefore not the main source, and the source that is was not found.
+     - thd_mismatch missed on samples with a large offset
+     - ``titrello size`` takes the filter with the lowest THD when none reaches 6 dB under the row.
+     - Rows thd and thd_mismatch on the schematic; the pending row ``titrello:case:thd_offset`` holds the search for the source.
+   * - 26
+     - The offset bench starts the filter at VDD/2, which is right only for no offset, and the error decays with the slowest filter pole. A known input of 50 uV read 44.0 uV as the mean of 10 clock periods from 0.5 ms.
+     - offset read low by a few percent
+     - The offset bench runs 2 ms and takes the mean of its last 5 clock periods.
+     - ``tests/test_block_checks.py`` runs the offset bench with a known input at typical and holds its figure within 1 uV of the input times the simulated gain.

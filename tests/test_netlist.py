@@ -21,7 +21,8 @@ def assert_fails(design, build, *words):
 def test_committed_design_writes_every_cell_and_params(build):
     written = write(DESIGN, build)
     assert {path.name for path in written} == {"input_chopper.spice", "output_chopper.spice", "ota.spice",
-                                               "bias.spice", "params.tcl"}
+                                               "bias.spice", "clock_phases.spice", "gain_resistors.spice",
+                                               "output_filter.spice", "chopper_amp.spice", "params.tcl"}
 
     inputs = (build / "netlist" / "input_chopper.spice").read_text()
     assert "Xsw1 INP PHI1 OUTP VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 nf=2" in inputs
@@ -218,3 +219,39 @@ def test_device_of_the_wrong_kind_for_its_entry_fails(tmp_path, build, section, 
 
 def test_passive_size_that_is_not_a_number_fails(tmp_path, build):
     assert_fails(edited_design(tmp_path, "bias.ncasres", "l", '"38"'), build, "bias.ncasres.l", "not a number")
+
+
+# repeated resistor segments and capacitor units
+
+def test_resistor_segments_form_one_chain_and_units_sit_side_by_side(build):
+    write(DESIGN, build)
+    design = netlist.load_design(DESIGN)
+    segments = design["output_filter"]["r1"]["segments"]
+    lines = (build / "netlist" / "output_filter.spice").read_text().splitlines()
+    chain = [line.split() for line in lines if line.startswith("Xr1p_")]
+    assert len(chain) == segments
+    assert chain[0][1] == "INP" and chain[-1][2] == "MIDP"
+    assert all(chain[k][2] == chain[k + 1][1] for k in range(segments - 1))
+    units = [line.split() for line in lines if line.startswith("Xc1dn_")]
+    assert len(units) == design["output_filter"]["c1d"]["count"]
+    assert all(unit[1:3] == ["MIDN", "MIDP"] for unit in units)
+    assert "m=" not in "\n".join(lines)
+
+
+def test_gain_resistors_have_both_sides_and_shorted_dummies(build):
+    write(DESIGN, build)
+    lines = (build / "netlist" / "gain_resistors.spice").read_text().splitlines()
+    assert [line.split()[1:4] for line in lines if line.startswith("Xdummy")] == [["VSS", "VSS", "VSS"]] * 2
+    r2a = [line.split() for line in lines if line.startswith("Xr2a_")]
+    assert r2a[0][1] == "OUTA" and r2a[-1][2] == "SUMA"
+
+
+@pytest.mark.parametrize("section, key, value, message", [
+    ("output_filter.c1d", "count", "0", "not a whole number of at least 1"),
+    ("output_filter.c1d", "count", "2.5", "not a whole number of at least 1"),
+    ("gain_resistors.r2", "segments", "true", "not a whole number of at least 1"),
+    ("gain_resistors.r2", "segments", None, "segments is missing"),
+    ("output_filter.r1", "w", "0.34", "0.35 um minimum"),
+])
+def test_bad_repeat_or_size_fails(tmp_path, build, section, key, value, message):
+    assert_fails(edited_design(tmp_path, section, key, value), build, f"{section}.{key}", message)

@@ -40,6 +40,26 @@ def test_run_without_figures_fails(tmp_path):
         ngspice.run("v1 a 0 1\nr1 a 0 1k\n.op", tmp_path)
 
 
+def test_run_without_figures_passes_where_none_are_needed(tmp_path):
+    assert ngspice.run("v1 a 0 1\nr1 a 0 1k\n.op", tmp_path, figures_needed=False) == {}
+
+
+# echo puts the warning line into the log just as ngspice's own would be
+WARNED = "v1 a 0 1\nr1 a 0 1k\n.control\nop\necho \"Warning: singular matrix:  check node a\"\necho \"x = 1\"\n.endc"
+
+
+def test_singular_matrix_warning_fails_unless_allowed(tmp_path):
+    with pytest.raises(ngspice.SimulationError, match="singular matrix"):
+        ngspice.run(WARNED, tmp_path / "strict")
+    assert ngspice.run(WARNED, tmp_path / "allowed", singular_allowed=True) == {"x": [1.0]}
+
+
+def test_error_still_fails_where_singular_warnings_are_allowed(tmp_path):
+    deck = WARNED.replace("echo \"x = 1\"", "echo \"Error: no such vector\"\necho \"x = 1\"")
+    with pytest.raises(ngspice.SimulationError, match="no such vector"):
+        ngspice.run(deck, tmp_path, singular_allowed=True)
+
+
 def test_run_with_unknown_model_fails(tmp_path):
     deck = "v1 a 0 1\nx1 a a 0 0 nokit_nfet w=1 l=1\n.control\nop\necho \"x = 1\"\n.endc"
     with pytest.raises(ngspice.SimulationError):

@@ -28,9 +28,10 @@ def test_plan_prints_every_line_with_its_margin(capsys):
 
 def test_filter_at_slow_cold_by_hand():
     # R x 1.15 x (1 + 2.47e-3 x 65 + 2.7e-6 x 65^2) = 1.15 x 1.1719575 = 1.347751125, C x 1.115
+    (r_first, _), (_, c_second) = assumed()["filter"]
     sections = plan.corner_filter(assumed(), SPEC.corner("slow_cold"))
-    assert sections[0][0] == pytest.approx(10e6 * 1.347751125)
-    assert sections[1][1] == pytest.approx(5e-12 * 1.115)
+    assert sections[0][0] == pytest.approx(r_first * 1.347751125)
+    assert sections[1][1] == pytest.approx(c_second * 1.115)
 
     r1, c1 = sections[0]
     r2, c2 = sections[1]
@@ -43,19 +44,20 @@ def test_filter_at_slow_cold_by_hand():
 def test_filter_at_typical_and_fast_hot_by_hand():
     # typical: 1 - 2.47e-3 x 2 + 2.7e-6 x 2^2 = 0.9950708, about 25 C and not 27 C
     # fast_hot: 0.85 x (1 - 2.47e-3 x 100 + 2.7e-6 x 100^2) = 0.85 x 0.78 = 0.663, C x 0.885
+    (r_first, c_first), (r_second, c_second) = assumed()["filter"]
     typical = plan.corner_filter(assumed(), SPEC.corner("typical"))
-    assert typical[0][0] == pytest.approx(10e6 * 0.9950708)
-    assert typical[0][1] == pytest.approx(15e-12)
+    assert typical[0][0] == pytest.approx(r_first * 0.9950708)
+    assert typical[0][1] == pytest.approx(c_first)
     fast_hot = plan.corner_filter(assumed(), SPEC.corner("fast_hot"))
-    assert fast_hot[1][0] == pytest.approx(10e6 * 0.663)
-    assert fast_hot[1][1] == pytest.approx(5e-12 * 0.885)
+    assert fast_hot[1][0] == pytest.approx(r_second * 0.663)
+    assert fast_hot[1][1] == pytest.approx(c_second * 0.885)
 
 
 def test_second_order_term_counts(tmp_path):
     # tc2 of 1e-5 instead of 2.7e-6 adds 7.3e-6 x 65^2 = 0.0308425 at slow_cold
     design = edited_design(tmp_path, "plan", "res_tc2_per_k2", "1e-5")
     sections = plan.corner_filter(assumed(design), SPEC.corner("slow_cold"))
-    assert sections[0][0] == pytest.approx(10e6 * 1.15 * (1.1719575 + 0.0308425))
+    assert sections[0][0] == pytest.approx(assumed()["filter"][0][0] * 1.15 * (1.1719575 + 0.0308425))
 
 
 def test_hot_resistors_fall_and_cold_ones_rise():

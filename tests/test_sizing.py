@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import pytest
 
@@ -154,6 +155,28 @@ def test_rendered_design_keeps_the_switches_and_names_its_generator():
     assert again == rendered
 
 
+def test_rendered_design_replaces_the_block_and_the_plan_filter():
+    import tomllib
+
+    text = DESIGN.read_text()
+    design = tomllib.loads(text)
+    values = {variable.name: variable.low for variable in sizing.VARIABLES}
+    block = {"gain_resistors": {**design["gain_resistors"], "r2": {**design["gain_resistors"]["r2"], "l": 77.7}},
+             "output_filter": design["output_filter"], "filter": [(8.1e6, 13e-12), (8.1e6, 6e-12)]}
+    rendered = sizing.render_design(text, sizing.entries(values), {"ota_offset_sigma_mv": 0.5}, "titrello size", block)
+    parsed = tomllib.loads(rendered)
+    assert parsed["gain_resistors"]["r2"]["l"] == 77.7
+    assert parsed["plan"]["filter"] == [{"r_ohm": 8.1e6, "c_f": 13e-12}, {"r_ohm": 8.1e6, "c_f": 6e-12}]
+    assert rendered.count("[gain_resistors.r2]") == 1 and rendered.count("[[plan.filter]]") == 2
+    assert parsed["clock_phases"] == design["clock_phases"]
+
+    # the comment above the window tables follows them and is not lost with the filter
+    assert "# folding-node voltage, source-gate voltage of the input pair and tail headroom\n[plan.window.typical]" \
+        in rendered
+    assert sizing.render_design(rendered, sizing.entries(values), {"ota_offset_sigma_mv": 0.5}, "titrello size",
+                                block) == rendered
+
+
 @pytest.mark.parametrize("arguments, words", [
     (["--evaluations", "7", "--population", "5"], "multiple of a population"),
     (["--evaluations", "4", "--population", "4"], "at least 5"),
@@ -181,7 +204,23 @@ def test_limits_with_an_unknown_corner_stop(tmp_path, capsys):
     assert design.read_text() == DESIGN.read_text()
 
 
-def test_same_seed_and_count_give_the_same_file(tmp_path):
+@pytest.fixture
+def quick_block(monkeypatch):
+    """The block stage cut to the OTA bench at each corner, so that a short search ends in a minute."""
+    from titrello import block
+
+    def stage(design, specification, ota_body, offset_sigma_mv, f_ck, pool, workdir, out):
+        netlists = block.write_cells(design, Path(workdir) / "netlist")
+        figures = block.ota_figures(specification, netlists, ota_body, pool, Path(workdir))
+        choice = block.FilterChoice(12, 10, 8, {corner.name: 500.0 for corner in specification.corners},
+                                    {corner.name: 30.0 for corner in specification.corners}, 1.0,
+                                    ((1e7, 1.4e-11), (1e7, 5e-12)))
+        return design, figures, choice, {"thd_db": -70.0}
+
+    monkeypatch.setattr(block, "size", stage)
+
+
+def test_same_seed_and_count_give_the_same_file(tmp_path, quick_block):
     designs = []
     for run in ("first", "second"):
         design = tmp_path / f"{run}.toml"

@@ -6,6 +6,7 @@ from pathlib import Path
 from titrello import netlist, plan, spec, theory
 from titrello.devices import DeviceError
 from titrello.ngspice import SimulationError
+from titrello.block import BlockError
 from titrello.sizing import SizingError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -31,6 +32,9 @@ def _plan(args):
 def _size(args):
     from titrello import sizing
 
+    if args.block_only:
+        sizing.size_block(args.design, args.spec, args.workers, args.work, "titrello size --block-only")
+        return 0
     command = f"titrello size --seed {args.seed} --evaluations {args.evaluations} --population {args.population}"
     sizing.size(args.design, args.spec, args.config, args.seed, args.evaluations, args.population, args.workers,
                 args.work, command)
@@ -61,7 +65,7 @@ def main(argv=None):
     make_plan.add_argument("--plot-path", default=ROOT / "doc" / "plots" / "alpha.png", type=Path)
     make_plan.set_defaults(run=_plan)
 
-    make_size = commands.add_parser("size", help="size the OTA and the bias over the corners")
+    make_size = commands.add_parser("size", help="size the OTA, the bias, R2 and the filter over the corners")
     make_size.add_argument("--design", default=DESIGN, type=Path)
     make_size.add_argument("--spec", default=spec.LIMITS, type=Path)
     make_size.add_argument("--config", default=ROOT / "signoff" / "chopper_amp.toml", type=Path)
@@ -70,6 +74,8 @@ def main(argv=None):
     make_size.add_argument("--population", default=24, type=int)
     make_size.add_argument("--workers", default=os.cpu_count() or 1, type=int, help="ngspice runs at once")
     make_size.add_argument("--work", default=ROOT / "build" / "size", type=Path)
+    make_size.add_argument("--block-only", action="store_true",
+                           help="keep the design's OTA and bias; centre R2 and size the filter only")
     make_size.set_defaults(run=_size)
 
     make_crossings = commands.add_parser("crossings", help="B and alpha of the OTA at the corners and the "
@@ -82,7 +88,8 @@ def main(argv=None):
 
     argv = sys.argv[1:] if argv is None else list(argv)
     args = parser.parse_args(argv)
-    errors = (netlist.DesignError, spec.SpecError, theory.TheoryError, SimulationError, SizingError, DeviceError)
+    errors = (netlist.DesignError, spec.SpecError, theory.TheoryError, SimulationError, SizingError, DeviceError,
+              BlockError)
     try:
         return args.run(args)
     except errors as error:

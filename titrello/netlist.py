@@ -1,6 +1,7 @@
 """Cell netlists and Magic parameters from the sized design."""
 
 import math
+import re
 import string
 from pathlib import Path
 
@@ -11,6 +12,9 @@ ALLOWED_DEVICES = ("nfet_01v8_lvt", "pfet_01v8_lvt", "res_xhigh_po", "cap_mim_m3
 MOS_DEVICES = ("nfet_01v8_lvt", "pfet_01v8_lvt")
 MOS_KEYS = ("device", "w", "l", "nf")
 PASSIVE_KEYS = ("device", "w", "l")
+
+# resistors drawn as series segments, capacitors as repeated units; l and w are one segment's or unit's
+REPEAT_KEYS = {"res_xhigh_po": "segments", "cap_mim_m3_1": "count"}
 
 MIN_LENGTH_UM = 0.35
 MIN_FINGER_WIDTH_UM = 0.42
@@ -78,15 +82,47 @@ AMPLIFIERS = {
     },
 }
 
+# gates of the clock: each entry sizes one n or p device of a group of like stages
+CLOCK = {
+    "clock_phases": {
+        **{f"{stage}.{side}": device
+           for stage in ("input", "nor", "delay", "buffer", "driver", "complement")
+           for side, device in (("n", "nfet_01v8_lvt"), ("p", "pfet_01v8_lvt"))},
+        "hold.p": "pfet_01v8_lvt",
+    },
+}
+
+# one entry for each group of repeated segments or units, matched sides sharing it
+PASSIVES = {
+    "gain_resistors": {
+        "r1": "res_xhigh_po",
+        "r2": "res_xhigh_po",
+        "dummy": "res_xhigh_po",
+    },
+    "output_filter": {
+        "r1": "res_xhigh_po",
+        "r2": "res_xhigh_po",
+        "dummy": "res_xhigh_po",
+        "c1": "cap_mim_m3_1",
+        "c1d": "cap_mim_m3_1",
+        "c2": "cap_mim_m3_1",
+        "c2d": "cap_mim_m3_1",
+    },
+}
+
 BLOCKING_PMOS = {
     "ota": ("tail", "steer", "steerdiode", "casp", "load", "source", "cmtail", "trimtail"),
     "bias": ("pdiode", "pcasdiode"),
+    "clock_phases": tuple(name for name, device in CLOCK["clock_phases"].items() if device == "pfet_01v8_lvt"),
 }
 
 # where the input pair's bulk may be tied, and the net that stands for each choice
 PAIR_BULK = {"vdd": "VDD", "source": "tail"}
 
-CELLS = (*SWITCHES, *AMPLIFIERS)
+# cells that hold only instances of the others
+TOP = ("chopper_amp",)
+
+CELLS = (*SWITCHES, *AMPLIFIERS, *CLOCK, *PASSIVES, *TOP)
 
 
 class DesignError(ValueError):
@@ -170,6 +206,20 @@ def check_passive(path, key, entry, expected_device):
     return {"device": KIT_PREFIX + expected_device, "w": width, "l": length}
 
 
+def check_repeated(path, key, entry, expected_device):
+    """One resistor segment or capacitor unit, checked, with its whole-number repeat count."""
+    repeat = REPEAT_KEYS[expected_device]
+    if not isinstance(entry, dict):
+        raise DesignError(f"{path}: {key} is missing or is not a table")
+    if repeat not in entry:
+        raise DesignError(f"{path}: {key}.{repeat} is missing")
+    count = entry[repeat]
+    if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+        raise DesignError(f"{path}: {key}.{repeat} is {count!r}, not a whole number of at least 1")
+    single = {name: value for name, value in entry.items() if name != repeat}
+    return {**check_passive(path, key, single, expected_device), repeat: count}
+
+
 def check_amplifier(design, path, cell):
     """Every device of the OTA or the bias, checked, with the OTA's bulk choice."""
     checked = {}
@@ -202,11 +252,50 @@ def check_design(design, path):
         }
     for cell in AMPLIFIERS:
         checked[cell] = check_amplifier(design, path, cell)
+    for cell, devices in CLOCK.items():
+        checked[cell] = {}
+        for name, device in devices.items():
+            key = f"{cell}.{name}"
+            minimum = MIN_BLOCKING_PMOS_LENGTH_UM if name in BLOCKING_PMOS[cell] else MIN_LENGTH_UM
+            checked[cell][name] = check_mos(path, key, _lookup(design, key), device, minimum)
+    for cell, devices in PASSIVES.items():
+        checked[cell] = {name: check_repeated(path, f"{cell}.{name}", _lookup(design, f"{cell}.{name}"), device)
+                         for name, device in devices.items()}
+    for cell in TOP:
+        checked[cell] = {}
     return checked
 
 
 def _format(value):
     return f"{value:g}" if isinstance(value, float) else str(value)
+
+
+REPEATED_LINE = re.compile(r"^(X\S+)((?:\s+\S+)+?)\s+\$\{(\w+)\}\s*$")
+
+
+def expand_repeats(text, sizes):
+    """Writes out each template line 'Xname A B [SUB] ${entry}' of a repeated entry: a resistor as a
+    chain of its segments from A to B, a capacitor as its units side by side."""
+    lines = []
+    for line in text.splitlines():
+        match = REPEATED_LINE.match(line)
+        entry = sizes.get(match.group(3)) if match else None
+        if not isinstance(entry, dict) or not any(key in entry for key in REPEAT_KEYS.values()):
+            lines.append(line)
+            continue
+        instance, nets = match.group(1), match.group(2).split()
+        size = f"{entry['device']} w={_format(entry['w'])} l={_format(entry['l'])}"
+        if "segments" in entry:
+            if len(nets) != 3:
+                raise DesignError(f"{instance}: a resistor line needs two ends and a body net")
+            count = entry["segments"]
+            chain = [nets[0]] + [f"{instance.lower()[1:]}_{k}" for k in range(1, count)] + [nets[1]]
+            lines += [f"{instance}_{k} {chain[k - 1]} {chain[k]} {nets[2]} {size}" for k in range(1, count + 1)]
+        else:
+            if len(nets) != 2:
+                raise DesignError(f"{instance}: a capacitor line needs its top and bottom plate")
+            lines += [f"{instance}_{k} {nets[0]} {nets[1]} {size}" for k in range(1, entry["count"] + 1)]
+    return "\n".join(lines) + "\n"
 
 
 def render_cell(cell, sizes, template_dir):
@@ -220,7 +309,7 @@ def render_cell(cell, sizes, template_dir):
             values[f"{stem}_{name}"] = _format(value)
     template_path = Path(template_dir) / f"{cell}.spice"
     try:
-        template = string.Template(template_path.read_text())
+        template = string.Template(expand_repeats(template_path.read_text(), sizes))
     except OSError as error:
         raise DesignError(f"{template_path}: can't be read ({error.strerror or error})") from error
     try:

@@ -14,6 +14,10 @@ NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 ERROR = re.compile(r"^\s*(error|fatal)\b|\berror:|could not find a valid modelname|singular matrix"
                    r"|timestep too small|no convergence|simulation interrupted", re.IGNORECASE)
 
+# ngspice warns of a singular matrix where an operating point falls back to gmin stepping; signoff
+# accepts such a run, and a deck whose post script bounds every voltage may too
+SINGULAR = re.compile(r"warning: singular matrix", re.IGNORECASE)
+
 
 class SimulationError(RuntimeError):
     """A run that failed, hung or printed no figure."""
@@ -70,8 +74,11 @@ def parse_figures(text, source="ngspice output"):
     return figures
 
 
-def run(deck, folder, title="titrello run", timeout_s=600):
-    """Runs deck text in folder and returns its figures; raises on any sign of failure."""
+def run(deck, folder, title="titrello run", timeout_s=600, figures_needed=True, singular_allowed=False):
+    """Runs deck text in folder and returns its figures; raises on any sign of failure.
+
+    A deck whose figures come from its rawfiles alone says so with figures_needed=False.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck_path = folder / "run.sp"
@@ -91,12 +98,13 @@ def run(deck, folder, title="titrello run", timeout_s=600):
     (folder / "run.log").write_text(output)
     if result.returncode != 0:
         raise SimulationError(f"{deck_path}: ngspice exited with {result.returncode}")
-    errors = [line for line in output.splitlines() if ERROR.search(line)]
+    errors = [line for line in output.splitlines()
+              if ERROR.search(line) and not (singular_allowed and SINGULAR.search(line))]
     if errors:
         raise SimulationError(f"{deck_path}: {errors[0].strip()}")
 
     figures = parse_figures(result.stdout, str(deck_path))
-    if not figures:
+    if not figures and figures_needed:
         raise SimulationError(f"{deck_path}: no figure was printed")
     return figures
 

@@ -13,6 +13,9 @@ NUMBERS = ("gain", "bandwidth_hz", "s_bb_nv", "ota_offset_mean_mv", "ota_offset_
            "cap_spread")
 WINDOW = ("v_fold", "v_sg", "v_sd_tail")
 
+# the transfer bench steps its differential input from -2 mV to +2 mV
+BENCH_STEP_V = 2e-3
+
 
 @dataclass(frozen=True)
 class Line:
@@ -180,6 +183,10 @@ def budget(spec, plan):
         lines.append(Line("ripple at f_ck, 3-sigma offset", corner.name, f"{ripple * 1e3:.1f} mV peak", "", ""))
         lines.append(Line("bench pre-roll, 8 time constants", corner.name,
                           f"{theory.pre_roll(sections) * 1e3:.2f} ms", "", ""))
+    step = plan["gain"] * BENCH_STEP_V / 2
+    lines.append(Line("bench start, transfer", "", f".ic VDD/2 -/+ {step * 1e3:.0f} mV", "",
+                      "filter at the first input level"))
+    lines.append(Line("bench start, offset and distortion", "", ".ic VDD/2", "", "filter at no signal"))
 
     # input pair window, at each end of the common-mode range because V_SG moves with the body bias
     cases = []

@@ -1,7 +1,7 @@
 ota in the block's loop, differential loop opened at the OTA's inputs for AC
 * the loop of benches/ota.sp, chopper held in phase 1
 * inductors close the loop at DC and capacitors drive the gates at AC, so the operating point and the
-* output's load of R1, R2, the output chopper and the filter resistor are those of the closed loop
+* output's load of R1, R2, the output chopper and the filter are those of the closed loop
 * the network is then no longer loaded by the gate capacitance, which the loop-gain check allows for
 
 vdd vdd 0 {vdd}
@@ -19,10 +19,7 @@ rsn sn b 1k
 xsw a b c d vdd vss vss input_chopper
 
 * feedback network
-xr1p c ginn vss sky130_fd_pr__res_xhigh_po w=1 l=19
-xr1n d ginp vss sky130_fd_pr__res_xhigh_po w=1 l=19
-xr2p fbp ginn vss sky130_fd_pr__res_xhigh_po w=0.35 l=540
-xr2n fbn ginp vss sky130_fd_pr__res_xhigh_po w=0.35 l=540
+xgain c d ginn ginp fbp fbn vss gain_resistors
 
 * loop break and differential drive
 vtest ginp otainp dc 0 ac 0
@@ -44,12 +41,11 @@ icp 0 senp dc 0 ac 0
 vcn senn ota_outn dc 0 ac 0
 icn 0 senn dc 0 ac 0
 
-* output chopper and filter resistor
+* output chopper, filter and load
 xoc ota_outp ota_outn fp fn vdd vss vss vdd vdd vss output_chopper
-xrfp fp lp vss sky130_fd_pr__res_xhigh_po w=0.35 l=1356
-xrfn fn ln vss sky130_fd_pr__res_xhigh_po w=0.35 l=1356
-vlp lp 0 {vdd/2}
-vln ln 0 {vdd/2}
+xfilter fp fn midp midn filtp filtn vss output_filter
+cloadp filtp 0 2p
+cloadn filtn 0 2p
 
 .nodeset v(ota_outp)={vdd/2} v(ota_outn)={vdd/2} v(xota.xp)={0.4*vdd} v(xota.xn)={0.4*vdd}
 + v(xota.fp)={0.23*vdd} v(xota.fn)={0.23*vdd} v(xota.tail)={0.6*vdd} v(xota.vtc)={0.5*vdd} v(xota.cms)={vdd/16}

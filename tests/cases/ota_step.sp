@@ -16,10 +16,7 @@ rsn sn b 1k
 xsw a b c d vdd vss vss input_chopper
 
 * feedback network
-xr1p c ginn vss sky130_fd_pr__res_xhigh_po w=1 l=19
-xr1n d ginp vss sky130_fd_pr__res_xhigh_po w=1 l=19
-xr2p fbp ginn vss sky130_fd_pr__res_xhigh_po w=0.35 l=540
-xr2n fbn ginp vss sky130_fd_pr__res_xhigh_po w=0.35 l=540
+xgain c d ginn ginp fbp fbn vss gain_resistors
 
 * common-mode step of 1 mV at 1 us at the OTA's reference, about 8 mV at the outputs
 * the reference is stepped, not the outputs driven, because the margin relation holds for tracking and not for a rejected load
@@ -37,12 +34,11 @@ icp 0 senp dc 0 ac 0
 vcn senn ota_outn dc 0 ac 0
 icn 0 senn dc 0 ac 0
 
-* output chopper and filter resistor
+* output chopper, filter and load
 xoc ota_outp ota_outn fp fn vdd vss vss vdd vdd vss output_chopper
-xrfp fp lp vss sky130_fd_pr__res_xhigh_po w=0.35 l=1356
-xrfn fn ln vss sky130_fd_pr__res_xhigh_po w=0.35 l=1356
-vlp lp 0 {vdd/2}
-vln ln 0 {vdd/2}
+xfilter fp fn midp midn filtp filtn vss output_filter
+cloadp filtp 0 2p
+cloadn filtn 0 2p
 
 .nodeset v(ota_outp)={vdd/2} v(ota_outn)={vdd/2} v(xota.xp)={0.4*vdd} v(xota.xn)={0.4*vdd}
 + v(xota.fp)={0.23*vdd} v(xota.fn)={0.23*vdd} v(xota.tail)={0.6*vdd} v(xota.vtc)={0.5*vdd} v(xota.cms)={vdd/16}

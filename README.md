@@ -50,12 +50,15 @@ The input offset is 0.545 mV sigma over 30 mismatch samples at typical, against 
 | `titrello netlist` | `build/netlist/*.spice` and `build/params.tcl` from the design file |
 | `titrello plan` | the budget table and the input-pair window check against the specification, from the equations of the reference, the `[plan]` figures of the design file and, where the design has them, the simulated figures of `[plan.simulated]`; each line says which it used |
 | `titrello plan --plot` | also `doc/plots/alpha.png`, the gain loss alpha against f_ck/B |
-| `titrello size` | sizes the OTA and the bias by differential evolution over the three corners and rewrites `design/chopper_amp.toml` |
+| `titrello size` | sizes the OTA and the bias by differential evolution over the three corners, then centres R2 and sizes the output filter, and rewrites `design/chopper_amp.toml` |
+| `titrello size --block-only` | keeps the design file's OTA and bias and sizes R2 and the filter only |
 | `titrello crossings` | B, alpha and both loop margins of the OTA at the three corners and at ss with low passives and ff with high passives, and the spread of alpha over each set |
 
 `titrello plan --spec FILE` takes another limits file. A bad design or limits file stops every command with a message that names the file and the key, and a non-zero exit.
 
-`titrello size --seed N --evaluations E --population P` runs E candidates in generations of P (E a multiple of P, P at least 5), each through `benches/ota.sp` at every corner, with `--workers` ngspice runs at once in their own folders under `build/size`. The cost is the largest supply current over the corners; the constraints are the OTA's rows of `signoff/chopper_amp.toml` at their worst corner, a spread of alpha of at most 0.15 dB, an output common mode within 50 mV of VDD/2, and saturated sinks, a saturated pair at the low end and a saturated tail at the high end of the input common-mode range of `[plan]`. The bench runs at 0.2 V, and the pair and tail headrooms are moved to each end by the full change of the common mode. The offset row is held by an estimate from the device tables, raised by 16 % because it read 14 to 16 % under the sigma of 30 samples on three sized designs, and then held 15 % under the limit because that sigma scatters by about 13 %. The same seed and count give the same file. The first line of the design file names the command that wrote it, and the switches and `[plan]` are kept as they were. A candidate whose run fails numerically (time step too small, no convergence, a value out of range) counts as infeasible, and the summary gives their number. Any other failed run stops the search with the run's deck named and leaves the design file as it was.
+`titrello size --seed N --evaluations E --population P` runs E candidates in generations of P (E a multiple of P, P at least 5), each through `benches/ota.sp` at every corner, with `--workers` ngspice runs at once in their own folders under `build/size`. The cost is the largest supply current over the corners; the constraints are the OTA's rows of `signoff/chopper_amp.toml` at their worst corner, a spread of alpha of at most 0.15 dB, an output common mode within 50 mV of VDD/2, and saturated sinks, a saturated pair at the low end and a saturated tail at the high end of the input common-mode range of `[plan]`. The bench runs at 0.2 V, and the pair and tail headrooms are moved to each end by the full change of the common mode. The offset row is held by an estimate from the device tables, raised by 16 % because it read 14 to 16 % under the sigma of 30 samples on three sized designs, and then held 15 % under the limit because that sigma scatters by about 13 %. The same seed and count give the same file. The first line of the design file names the command that wrote it. The switches, the clock and `[plan]` are kept as they were, except the filter sections of `[plan]`, which the block stage rewrites. A candidate whose run fails numerically (time step too small, no convergence, a value out of range) counts as infeasible, and the summary gives their number. Any other failed run stops the search with the run's deck named and leaves the design file as it was.
+
+The block stage follows the search. At each corner it runs the OTA bench with the sized OTA, a deck that measures each resistor segment and capacitor unit, and the chopper switch bench. R2's segment length is then set so that the gain R2/(R1 + R_s + R_sw) alpha (1 - 1/T), with alpha from the simulated B and T the simulated loop gain, lies midway in dB between its lowest and highest corner. This is done twice, because R2 moves B and T a little. For each resistor length of the filter, the stage takes the smallest capacitors whose two poles hold 440 Hz at every corner after the resistor's temperature factor (10 % over the row) and at least 26 dB of attenuation at f_ck. It then runs the distortion bench at slow_cold for each of these filters with an ideal source of +3 sigma of OTA offset at the OTA's input, which steps in 1 us after the operating point. The smallest filter whose THD is 6 dB under the row is kept, or the one with the lowest THD when none is. A filter whose run fails is left out and named.
 
 ## Device tables
 
