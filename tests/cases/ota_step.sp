@@ -45,6 +45,8 @@ cloadn filtn 0 2p
 + v(xota.yp)={0.76*vdd} v(xota.yn)={0.76*vdd} v(xota.etail)={0.53*vdd} v(xota.ea)={0.39*vdd} v(xota.eb)={0.39*vdd}
 + v(xota.xc)={0.24*vdd} v(xota.stail)={0.58*vdd} v(xota.sd)={0.37*vdd} v(xota.sint)={0.4*vdd}
 + v(iref)={0.48*vdd} v(vbp)={0.55*vdd} v(vbpc)={0.22*vdd} v(vbn)={0.52*vdd} v(vbnc)={0.65*vdd} v(vcmref)={vdd/16}
++ v(fp)={vdd/2} v(fn)={vdd/2} v(midp)={vdd/2} v(midn)={vdd/2} v(filtp)={vdd/2} v(filtn)={vdd/2}
++ v(c)=0.2 v(d)=0.2 v(ginn)=0.2 v(ginp)=0.2 v(otainp)=0.2
 
 .control
 set filetype=ascii
