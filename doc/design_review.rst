@@ -3,7 +3,7 @@ Design review
 
 The plan of ``chopper_amp`` was reviewed before any design work, and a second review of the plan followed. Rows 12 and 13 were found when the first two steps were read against the kit's model files, and rows 14 to 18 when the OTA's own rows were checked against the budgets before the OTA step. Each row below is a failing case found there, the fix that the design carries, and the test or run that covers it. A test marked open is not written yet, and the step of the plan that writes it is named.
 
-Simulated figures of the OTA come from ``signoff sim signoff/chopper_amp.toml ota --schematic`` at the three corners of the specification, on the design written by ``titrello size --seed 1 --evaluations 288 --population 24``. The crossings figures come from ``titrello crossings`` on the same design.
+The OTA figures of rows 13 to 21 are those of the OTA step's design, from ``signoff sim signoff/chopper_amp.toml ota --schematic``, and its crossings figures come from ``titrello crossings`` on that design. The block step's figures in rows 2, 5, 6, 9, 11 and 22 to 26 come from ``signoff run signoff/chopper_amp.toml`` at commit b2c0275 on the design written by ``titrello size --seed 1 --evaluations 288 --population 24`` with its block stage, and from the sizing runs of that step. Rows 22 to 26 were found while the block benches were brought up.
 
 .. list-table::
    :header-rows: 1
@@ -23,7 +23,7 @@ Simulated figures of the OTA come from ``signoff sim signoff/chopper_amp.toml ot
      - An output transmission gate sized for R_TG,max <= R_LPF/20 reaches about 490 kohm at mid-supply at slow_cold, and THD is -54 to -59 dB, or -50 dB with a 3-sigma OTA offset.
      - blocks thd at slow_cold
      - The gate is sized for R_TG,max <= R_LPF/100 at slow_cold. It is n 60/0.35 and p 120/0.5 in 5 um fingers, which peaks at 74 kohm in the schematic. THD with a 3-sigma offset becomes an objective of ``titrello size``.
-     - Row ``output_gate`` of the cell bench ``chopper_switch`` at all corners on the extracted cell. The OTA bench loads the OTA with the output chopper and the filter's first resistor. Open: rows thd and thd_mismatch, a kept deck of the gate and filter at slow_cold (step 4), crossings with the worst-offset seeds (step 7).
+     - Row ``output_gate`` of the cell bench ``chopper_switch`` at all corners on the extracted cell. The OTA bench loads the OTA with the output chopper and the filter's first resistor. The sizing bench of ``titrello size`` runs the block at slow_cold with a +3-sigma OTA offset for each filter (row 25). On the schematic, THD is -76.2 dB at typical and -61.9 dB at slow_cold, and five of the ten slow_cold samples of thd_mismatch give -60.2 to -62.2 dB; the fast_hot run and the other samples stepped onto false points (row 23). Open: crossings with the worst-offset seeds (step 7).
    * - 3
      - The fault ``inflated_input_switch`` drawn as a wider switch shifts the offset by at most 68 uV, and its extra charge pulls the other way, so the offset row would not fail.
      - an uncaught fault fails CI
@@ -38,12 +38,12 @@ Simulated figures of the OTA come from ``signoff sim signoff/chopper_amp.toml ot
      - Benches that start from the static operating point hold the amplified OTA offset in the filter, so a 3-sigma sample reads 366 uV and the transfer bench can read the gain high.
      - false offset failures, a possible false gain pass
      - Transients start with ``.ic`` on the filter nodes at their chopped values, or after a pre-roll of 8 time constants of the slowest filter pole, both computed by titrello.
-     - Pre-roll test of ``tests/test_theory.py`` and the pre-roll lines of ``titrello plan``. Open: offset bench with and without ``.ic`` at one seed (step 4).
+     - Pre-roll test of ``tests/test_theory.py`` and the pre-roll lines of ``titrello plan``. The offset bench starts with ``.ic`` at VDD/2. At its worst seed (typical sample 2) it reads -0.49 uV with ``.ic`` and -0.01 uV without, over the same last five clock periods, while without ``.ic`` the mean of the first 0.25 ms is 427 uV and falls to 3 uV by 1 ms, so the 2 ms record settles either way at typical. The ``.ic`` start leaves an error that decays with the slowest pole, which row 26 covers.
    * - 6
      - The gain set by R2/R1 alone ignores the 1 kohm source and the input switch in series with R1, and comes out at 39.25 to 39.45 dB at typical.
      - blocks gain at typical
      - R1 is about 40 kohm, and R2 is centred between the corner extremes of alpha, switch resistance and loop gain. The resistor's temperature coefficient, which ngspice does not apply, is applied in titrello's budget.
-     - Row ``input_switch`` of ``chopper_switch`` bounds the switch part, and ``tests/test_theory.py`` checks the gain formula and the centred R2 against a hand calculation. The gain resistors of the OTA bench are the nominal 40 kohm and 4 Mohm, not the centred R2. Open: transfer bench at all corners (step 4).
+     - Row ``input_switch`` of ``chopper_switch`` bounds the switch part, and ``tests/test_theory.py`` checks the gain formula and the centred R2 against a hand calculation. The OTA bench now takes R1 and R2 from the design. ``titrello size`` centres R2 from the simulated alpha, switch resistance and loop gain, and the transfer bench gives 39.94, 39.93 and 39.82 dB at typical, slow_cold and fast_hot. ``tests/test_block_checks.py`` compares the transfer bench's gain at typical with the formula: within 0.25 dB it passes, and within 0.1 dB it is a listed miss, because the bench reads 0.12 dB under the formula (``titrello:case:gain_formula``).
    * - 7
      - A fault patch that reaches the netlist but not the layout leaves the extracted gain at +40 dB, and one shared switch width can't make one switch differ.
      - both faults uncaught
@@ -53,12 +53,12 @@ Simulated figures of the OTA come from ``signoff sim signoff/chopper_amp.toml ot
      - With a 50 Hz THD test, starts from the static point and 60 offset runs, a whole sign-off run takes 60 to 120 CPU minutes, past the CI limit on 2 cores.
      - CI limit missed
      - ``.ic`` starts, one period of a 100 Hz sine, a first filter pole near 1 kHz, CMRR and PSRR in one run, resistors drawn as long segments.
-     - CI time in the closing note of each step that adds a bench. Open: the timed two-core run before the top-level layout (step 6).
+     - CI time in the closing note of each step that adds a bench. At commit b2c0275, ``.ci/run`` on a clean clone under ``taskset -c 0,1`` took 44.3 minutes, of which pytest took 8.3 and the spec group of ``signoff run`` 35. The same ``signoff run`` took 11.4 minutes on six cores. The block benches run at the default reltol for this reason, although reltol 1e-4 loses fewer runs to false points (row 23).
    * - 9
      - ngspice applies no temperature coefficient to res_xhigh_po, so a filter simulated at 400 to 467 Hz at slow_cold is below 400 Hz in silicon, where the resistors are 17 % higher at -40 C.
      - false pass of bandwidth
      - The transfer bench's post script divides the simulated bandwidth by the kit's factor 1 + tc1 (T - 25 C) + tc2 (T - 25 C)^2 of row 12 wherever that lowers it, and prints that as ``bandwidth_hz``. ``titrello size`` uses the same figure.
-     - ``titrello plan`` applies the factor to the filter at every corner (480 Hz at slow_cold). Open: the transfer bench and a test of its correction with tc1 of both signs (step 4).
+     - ``titrello plan`` applies the factor to the filter at every corner (480 Hz at slow_cold). The transfer bench prints the simulated and the corrected bandwidth, 538 and 459 Hz at slow_cold, and ``tests/test_blockbench.py`` checks the correction with tc1 of each sign and temperatures on each side of tnom against hand calculations. ``tests/test_block_checks.py`` drives the block at typical with a sine at the rise-time bandwidth and reads -3.0 dB within 0.5 dB.
    * - 10
      - The rejection bench at the corners has identical halves, so CMRR and PSRR read the solver's floor. A switch mismatch that gives the 30 uV offset target moves with the input common mode, about 75 uV/V or 82 dB, and chopping does not remove it.
      - cmrr and psrr pass whatever the circuit does
@@ -68,7 +68,7 @@ Simulated figures of the OTA come from ``signoff sim signoff/chopper_amp.toml ot
      - A clock duty cycle d leaves (2d - 1) times the OTA offset at the input. With a 3-sigma offset of 2.1 mV, a 49 % clock adds 42 uV and a 45 % clock adds 210 uV, while every bench uses an ideal clock.
      - a user's clock breaks the offset row
      - The allowed duty error is derived from the 3-sigma OTA offset and stated with the CLK pin in the datasheet. One offset run at that duty with the worst-offset seed confirms it.
-     - ``titrello plan`` prints the duty bound, 50 +/- 0.71 % for a 3-sigma OTA offset of 2.1 mV. ``tests/test_duty_cycle.py`` drives the drawn output chopper at typical with 210 mV of OTA output offset and a 49 % or 51 % clock, and the mean output (-4.20 mV and +4.20 mV) agrees with (2d - 1) times the offset. Open: the offset run of the whole amplifier at the duty bound (step 4).
+     - ``titrello plan`` prints the duty bound, 50 +/- 0.71 % for a 3-sigma OTA offset of 2.1 mV. ``tests/test_duty_cycle.py`` drives the drawn output chopper at typical with 210 mV of OTA output offset and a 49 % or 51 % clock, and the mean output (-4.20 mV and +4.20 mV) agrees with (2d - 1) times the offset. ``titrello plan`` now prints 50 +/- 0.90 % for the present design. The offset run of the whole amplifier at 50.9 % with the worst-offset seed stepped onto a false point (row 23) and gave no figure, so ``titrello:case:clock_duty`` stays open.
    * - 12
      - The plan's temperature coefficient of res_xhigh_po, -2.5e-3 per K, came from no kit file, so every corrected bandwidth and gain figure rested on a number with no source. The kit's model gives the body tc1 = -1.47e-3 - 5e-7 R_s, where R_s is the sheet resistance (2000 ohm per square nominal, 2300 high, 1700 low), and tc2 = 2.7e-6 per K^2 about a tnom of 25 C. At nominal R_s that is tc1 = -2.47e-3 per K, so the body is 17.2 % higher at -40 C and 22 % lower at 125 C. The reading of tc1 as -1.47e-3 per K, and the 11 % at -40 C that follows from it, leaves out the R_s term.
      - figures without a source

@@ -34,7 +34,7 @@ def test_centred_length_puts_the_target_midway_in_db():
     gains = [20 * math.log10(block.corner_gain(corner, 6, length)) for corner in CORNERS]
     assert (max(gains) + min(gains)) / 2 == pytest.approx(40.0, abs=1e-6)
 
-    # by hand: the gain per um of segment at each corner, then the length whose geometric mean is 100
+    # the gain per um of segment at each corner, then the length whose geometric mean of gains is 100
     per_um = [block.corner_gain(corner, 6, 1.0 + 1.0) - block.corner_gain(corner, 6, 1.0) for corner in CORNERS]
     assert length == pytest.approx(100 / math.sqrt(min(per_um) * max(per_um)), rel=0.01)
 

@@ -24,22 +24,62 @@ The tools below come with the machine and are not installed by the project.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, a row each with its reason. The list is empty only once every row of the specification is met and every cell and fault is built.
 
-## The OTA
+## The block
 
-The amplifier between the choppers is a folded-cascode OTA with a PMOS input pair (bulk at VDD), NMOS folding sinks and cascodes, a Miller-compensated NMOS second stage, and a common-mode loop with a fast path that steers the pair's tail and a slow integrating path that removes its static error. The bias cell makes every bias from IREF, and the common-mode reference VDD/16 is compared with the outputs through a resistive divide-by-8. The sizes come from `titrello size --seed 1 --evaluations 288 --population 24`. The figures below are the schematic's, from `signoff sim signoff/chopper_amp.toml ota --schematic` on that design, in the block's loop with gain-100 feedback.
+`chopper_amp` chops the input with four NMOS switches, amplifies it by 100 in an OTA with R1 and R2 feedback, demodulates it with four transmission gates and filters it with two RC sections per side. The two-phase clock makes non-overlapping phases and their complements from CLK. R1, R2 and the filter resistors are written as the series segments and the shorted dummies that the layout is to draw. The stage inverts, so the demodulator's outputs cross over to the filter, and the gain from INP-INN to OUTP-OUTN is positive.
+
+| pin | function |
+| --- | --- |
+| VDD, VSS | 1.2 V supply, from 1.08 V to 1.32 V, and ground |
+| INP, INN | input, common mode from 0.1 V to 0.25 V |
+| OUTP, OUTN | filtered output, common mode near VDD/2 |
+| CLK | chopping clock at f_ck = 10 kHz, 0 to VDD, 50 % duty cycle within 50 +/- 0.90 % |
+| IREF | 1 uA sunk from a source tied to VDD |
+
+The sizes come from `titrello size --seed 1 --evaluations 288 --population 24`, which centred R2 on six segments of 98.45 um and chose a filter of 14 segments of 113 um (11.7 Mohm) per resistor. The figures below are the schematic's, from `signoff run signoff/chopper_amp.toml` at commit b2c0275, run on six cores of this machine. No layout of these cells is drawn yet, so no figure is extracted.
 
 | figure | typical | slow_cold | fast_hot | row |
 | --- | --- | --- | --- | --- |
-| loop phase margin (deg) | 76.9 | 76.2 | 77.4 | >= 60 |
-| CMFB phase margin (deg) | 64.3 | 67.6 | 64.9 | >= 60 |
-| closed-loop bandwidth B (kHz) | 144.7 | 140.0 | 146.0 | >= 100 |
-| open-loop gain (dB) | 101.2 | 103.6 | 81.9 | >= 80 |
-| output swing, differential peak (V) | 0.956 | 0.881 | 0.679 | >= 0.55 |
-| supply current, OTA and bias (uA) | 28.4 | 26.8 | 29.5 | <= 40 |
-| input noise, 20 to 100 kHz (nV/rtHz) | 24.8 | 21.3 | 29.6 | <= 40 |
-| flicker corner (kHz) | 1.17 | 1.38 | 0.91 | <= 2.5 |
+| gain (dB) | 39.94 | 39.93 | 39.82 | 39.5 to 40.5 |
+| supply current (uA) | 26.3 | 24.9 | 27.1 | <= 50 |
+| bandwidth, after the resistor's temperature factor (Hz) | 683 | 459 | 893 | >= 400 |
+| bandwidth as simulated (Hz) | 683 | 538 | 893 | |
+| THD at 100 Hz (dB) | -76.2 | -61.9 | not measured | <= -60 |
+| output amplitude of the THD run (mVpp) | 639 | 635 | not measured | >= 600 |
 
-The input offset is 0.545 mV sigma over 30 mismatch samples at typical, against a row of 0.7 mV. The output common mode moves by 28 mV sigma over the same samples. Layout of the OTA and the bias is not drawn yet, so no figure here is extracted.
+The residual input offset over 30 mismatch samples at typical is 0.03 uV mean and 0.21 uV sigma on the 27 samples that ran, against a row of 100 uV. Five of the ten slow_cold samples of thd_mismatch ran and gave -60.2 to -62.2 dB. The other runs, fast_hot of the distortion bench, three offset samples and five distortion samples, stepped onto false points of the kit's resistor model, and the post script refused them (see below). They are listed in `signoff/pending`.
+
+At commit b2c0275, `.ci/run` on a clean clone took 44.3 minutes under `taskset -c 0,1` (pytest 8.3 minutes, the spec group of `signoff run` 35 minutes), and `signoff run` alone took 11.4 minutes on six cores.
+
+The clock's own bench gives a non-overlap of 35.8, 62.4 and 27.7 ns at typical, slow_cold and fast_hot, the last output edge done 133, 225 and 109 ns after the CLK edge, duties of 49.93 to 49.98 %, and 16 to 58 nA from VDD.
+
+### Benches
+
+| bench | method | figures |
+| --- | --- | --- |
+| `transfer` | DC input stepped from -2 mV to +2 mV at 1 ms, 3 ms in all; means over the last two whole clock periods before the step and at the end | `gain_db` with its sign, `supply_current_ua`, `bandwidth_hz` from the 10 to 90 % time, divided by the resistor's temperature factor where it exceeds 1 |
+| `offset` | zero input, 30 fixed mismatch seeds at typical, 2 ms; mean over the last five clock periods divided by the design's gain of 100 | `input_offset_uv` |
+| `distortion` | a 100 Hz sine of 3.25 mV peak after a pre-roll of 1 ms; Fourier integrals over the last whole period on the simulator's own points, held within 1 dB of ngspice's `fourier` on the same run | `thd_db` from harmonics 2 to 5, `output_mvpp` |
+| `clock` | the clock cell with both choppers as its load, two periods | non-overlap, edge time, duties, supply current |
+
+Every transient of the block starts from `.ic` on the filter nodes at their chopped value (VDD/2, or VDD/2 -/+ 100 mV for the first level of the transfer bench), because the static point holds the amplified OTA offset in the filter. `titrello plan` prints these starts and the pre-roll of eight time constants of the slowest pole. The decks carry numerical settings that the kit needs, each with its reason: Gear's rule, a largest step of 1 us, CLK edges of 10 ns, `pivrel` of 1e-8 for the singular first matrix of the operating point, and `.nodeset` on the OTA, the bias, the clock and the input side. The post script `titrello.blockbench` fails every run in which a written net, outputs and inner nets alike, is more than 0.5 V past a supply, because the res_xhigh_po model has false solutions at several hundred volts across a segment (review row 23).
+
+## The OTA
+
+The amplifier between the choppers is a folded-cascode OTA with a PMOS input pair (bulk at VDD), NMOS folding sinks and cascodes, a Miller-compensated NMOS second stage, and a common-mode loop with a fast path that steers the pair's tail and a slow integrating path that removes its static error. The bias cell makes every bias from IREF, and the common-mode reference VDD/16 is compared with the outputs through a resistive divide-by-8. The figures below are from the same `signoff run`, in the block's loop with its own R1, R2, output chopper and filter.
+
+| figure | typical | slow_cold | fast_hot | row |
+| --- | --- | --- | --- | --- |
+| loop phase margin (deg) | 74.9 | 73.9 | 76.6 | >= 60 |
+| CMFB phase margin (deg) | 61.2 | 59.8 | 68.2 | >= 60 |
+| closed-loop bandwidth B (kHz) | 149.6 | 143.7 | 137.8 | >= 100 |
+| open-loop gain (dB) | 101.3 | 103.2 | 85.0 | >= 80 |
+| output swing, differential peak (V) | 0.935 | 0.864 | 0.769 | >= 0.55 |
+| supply current, OTA and bias (uA) | 26.3 | 24.9 | 27.1 | <= 40 |
+| input noise, 20 to 100 kHz (nV/rtHz) | 24.7 | 21.5 | 29.9 | <= 40 |
+| flicker corner (kHz) | 1.70 | 2.00 | 1.32 | <= 2.5 |
+
+The input offset is 0.45 mV sigma over 30 mismatch samples at typical, against a row of 0.7 mV. The CMFB margin at slow_cold misses its row by 0.2 degrees in this run, while the sizer's run of the same bench read 60.2 degrees, and the miss is listed.
 
 ## The tool
 
@@ -71,7 +111,7 @@ The block stage follows the search. At each corner it runs the OTA bench with th
 | `design/chopper_amp.toml` | device sizes, one entry for each switch instance and for each matched group of the OTA and the bias |
 | `cells/` | SPICE templates of the cells |
 | `layout/` | Magic scripts, one for each cell |
-| `benches/` | ngspice testbenches; `ota.sp` holds the OTA and the bias in the block's loop, and `titrello.otabench` is its post script |
+| `benches/` | ngspice testbenches; `ota.sp` holds the OTA and the bias in the block's loop, with `titrello.otabench` as its post script, and `transfer.sp`, `offset.sp` and `distortion.sp` hold the whole block, with `titrello.blockbench` |
 | `titrello/` | the Python package |
 | `signoff/` | sign-off configuration, the locked specification and the pending list |
 | `tests/` | pytest; `tests/cases/` holds inputs written for the tests |
