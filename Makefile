@@ -11,7 +11,7 @@ DRAWN := input_chopper output_chopper
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
-.PHONY: all netlists layouts plan test pytest signoff pending clean
+.PHONY: all netlists layouts plan test pytest signoff pending study clean
 
 all: netlists layouts plan
 
@@ -47,6 +47,10 @@ signoff: all
 pending:
 	@echo "signoff/pending:"
 	@grep -vE '^\s*(#|$$)' signoff/pending
+
+# not part of CI; WORKERS sets the ngspice runs at once, by default one a core
+study: | $(VENV)/ready
+	$(PY) -m titrello study $(if $(WORKERS),--workers $(WORKERS))
 
 clean:
 	rm -rf build

@@ -42,9 +42,11 @@ set filetype=ascii
 * the trapezoidal rule rings on the clock's stack nodes, which float between edges, and takes them
 * volts past the supplies; Gear's rule does not. The kit's resistor leaves the first matrix of the
 * operating point singular, and with the .ic conductances the default pivrel then rejects pivots.
+* Where Newton fails on the operating point, gmin stepping ended with the summing nodes near 3 kV,
+* where the resistor's body is negative, so source stepping follows instead.
 * At the default reltol of 1e-3, THD at slow_cold is within 0.03 dB of its value at 1e-4, and the
 * run takes 2.5 times less
-option method=gear pivrel=1e-8
+option method=gear pivrel=1e-8 gminsteps=0
 * the largest step is 1 us; at 5 us a mismatch sample at slow_cold stepped onto a false point at a
 * clock edge, with the OTA's summing node 40 V under VSS
 tran 1u 11m

@@ -4,8 +4,6 @@ Xr1p INP MIDP VSS ${r1}
 Xr1n INN MIDN VSS ${r1}
 Xr2p MIDP OUTP VSS ${r2}
 Xr2n MIDN OUTN VSS ${r2}
-Xdummy1 VSS VSS VSS ${dummy}
-Xdummy2 VSS VSS VSS ${dummy}
 
 * first section
 Xc1p MIDP VSS ${c1}

@@ -3,7 +3,7 @@ Design review
 
 The plan of ``chopper_amp`` was reviewed before any design work, and a second review of the plan followed. Rows 12 and 13 were found when the first two steps were read against the kit's model files, and rows 14 to 18 when the OTA's own rows were checked against the budgets before the OTA step. Each row below is a failing case found there, the fix that the design carries, and the test or run that covers it. A test marked open is not written yet, and the step of the plan that writes it is named.
 
-The OTA figures of rows 13 to 21 are those of the OTA step's design, from ``signoff sim signoff/chopper_amp.toml ota --schematic``, and its crossings figures come from ``titrello crossings`` on that design. The block step's figures in rows 2, 5, 6, 9, 11 and 22 to 26 come from ``signoff run signoff/chopper_amp.toml`` at commit b2c0275 on the design written by ``titrello size --seed 1 --evaluations 288 --population 24`` with its block stage, and from the sizing runs of that step. Rows 22 to 26 were found while the block benches were brought up.
+The OTA figures of rows 13 to 21 are those of the OTA step's design, from ``signoff sim signoff/chopper_amp.toml ota --schematic``, and its crossings figures come from ``titrello crossings`` on that design. The block step's figures in rows 2, 5, 6, 9, 11 and 22 to 26 come from ``signoff run signoff/chopper_amp.toml`` at commit b2c0275 on the design written by ``titrello size --seed 1 --evaluations 288 --population 24`` with its block stage, and from the sizing runs of that step. Rows 22 to 26 were found while the block benches were brought up. The noise and rejection step's figures in rows 4, 10, 11, 19, 23 and 27 come from ``signoff run signoff/chopper_amp.toml`` on the design rewritten by ``titrello size --block-only`` in that step, which keeps the OTA and makes R2 and the filter resistors single snake devices, and row 27 was found in that step.
 
 .. list-table::
    :header-rows: 1
@@ -33,7 +33,7 @@ The OTA figures of rows 13 to 21 are those of the OTA step's design, from ``sign
      - A noise bench that folds the static spectrum of the block output sees only what the filter left, 0.05 to 0.5 nV/rtHz whatever the OTA does.
      - the noise row cannot fail
      - The spectrum is folded at the labelled OTA outputs, the filter's baseband transfer is applied, the noise after the demodulator is added unfolded, and the sum is divided by the squared gain.
-     - Open: a test that doubling R1 raises the figure (step 4), the chopped trnoise comparison of the study (step 5).
+     - The noise bench ``benches/noise.sp`` runs ``.noise`` with CLK held at the OTA outputs and at the block outputs, and its post script ``titrello.noisebench`` folds the OTA outputs' spectrum with the odd harmonics of f_ck, adds the devices after the demodulator unfolded and divides by the chopped gain, with the folding, alpha and the tables from ``titrello.theory``. The row reads 48.0, 44.5 and 53.3 nV/rtHz at typical, slow_cold and fast_hot. Its chopped gain, the static gain times alpha from the static response, is 39.92 dB at typical against 39.94 dB from the transfer bench. ``tests/test_noisebench.py`` doubles R1 at typical: the figure rises from 47.9 to 62.5 nV/rtHz, within 10 % of a hand calculation from 4kT R, the two runs' alpha and the post-demodulator part scaled by the gain, and its synthetic cases check the sum by hand. The chopped trnoise comparison is in ``doc/study/README.md``.
    * - 5
      - Benches that start from the static operating point hold the amplified OTA offset in the filter, so a 3-sigma sample reads 366 uV and the transfer bench can read the gain high.
      - false offset failures, a possible false gain pass
@@ -63,12 +63,12 @@ The OTA figures of rows 13 to 21 are those of the OTA step's design, from ``sign
      - The rejection bench at the corners has identical halves, so CMRR and PSRR read the solver's floor. A switch mismatch that gives the 30 uV offset target moves with the input common mode, about 75 uV/V or 82 dB, and chopping does not remove it.
      - cmrr and psrr pass whatever the circuit does
      - The rejection bench also runs with mismatch on fixed seeds at typical. The worst CMRR and PSRR are printed beside the nominal figures, and a miss is listed in ``signoff/pending``.
-     - Open: the rejection bench with mismatch (step 4).
+     - The rejection bench ``benches/rejection.sp`` runs at the three corners and on 10 fixed mismatch seeds at typical (stretch rows ``cmrr_mismatch`` and ``psrr_mismatch``). The corners read 190 to 241 dB of CMRR and 180 to 228 dB of PSRR, the floor of identical halves, and the samples 108.5 to 144.0 dB and 93.4 to 134.4 dB, within the stretch rows. On four samples of an earlier design, runs at reltol 1e-4 read within 2 dB of the default's. The fast_hot run stops with a time step too small at a clock edge (row 23) and is listed.
    * - 11
      - A clock duty cycle d leaves (2d - 1) times the OTA offset at the input. With a 3-sigma offset of 2.1 mV, a 49 % clock adds 42 uV and a 45 % clock adds 210 uV, while every bench uses an ideal clock.
      - a user's clock breaks the offset row
      - The allowed duty error is derived from the 3-sigma OTA offset and stated with the CLK pin in the datasheet. One offset run at that duty with the worst-offset seed confirms it.
-     - ``titrello plan`` prints the duty bound, 50 +/- 0.71 % for a 3-sigma OTA offset of 2.1 mV. ``tests/test_duty_cycle.py`` drives the drawn output chopper at typical with 210 mV of OTA output offset and a 49 % or 51 % clock, and the mean output (-4.20 mV and +4.20 mV) agrees with (2d - 1) times the offset. ``titrello plan`` now prints 50 +/- 0.90 % for the present design. The offset run of the whole amplifier at 50.9 % with the worst-offset seed stepped onto a false point (row 23) and gave no figure, so ``titrello:case:clock_duty`` stays open.
+     - ``titrello plan`` prints the duty bound, 50 +/- 0.71 % for a 3-sigma OTA offset of 2.1 mV. ``tests/test_duty_cycle.py`` drives the drawn output chopper at typical with 210 mV of OTA output offset and a 49 % or 51 % clock, and the mean output (-4.20 mV and +4.20 mV) agrees with (2d - 1) times the offset. ``titrello plan`` now prints 50 +/- 0.90 % for the present design. At 50.9 % the whole amplifier reads 12.4 uV on typical sample 2 and 8.1 uV on sample 23, whose OTA offset of +1.20 mV is the largest of the 30, so the bound holds the target of 30 uV. The shift from 50 % (+12.9 and +8.4 uV) does not follow (2d - 1) V_os (-8.8 and +21.5 uV), and ``titrello:case:clock_duty`` stays open until the term that sets it is found.
    * - 12
      - The plan's temperature coefficient of res_xhigh_po, -2.5e-3 per K, came from no kit file, so every corrected bandwidth and gain figure rested on a number with no source. The kit's model gives the body tc1 = -1.47e-3 - 5e-7 R_s, where R_s is the sheet resistance (2000 ohm per square nominal, 2300 high, 1700 low), and tc2 = 2.7e-6 per K^2 about a tnom of 25 C. At nominal R_s that is tc1 = -2.47e-3 per K, so the body is 17.2 % higher at -40 C and 22 % lower at 125 C. The reading of tc1 as -1.47e-3 per K, and the 11 % at -40 C that follows from it, leaves out the R_s term.
      - figures without a source
@@ -108,7 +108,7 @@ The OTA figures of rows 13 to 21 are those of the OTA step's design, from ``sign
      - ngspice 45 gives the body of res_xhigh_po no thermal noise, and only the contacts of each instance are noisy. A 40 kohm R1 (w = 1, l = 19) reads 1.6 nV/rtHz against the 25.8 nV/rtHz of 4kTR. Every ``.noise`` run of the amplifier leaves out the noise of R1, R2 and the filter, and the 40 kohm pair alone adds about 36 nV/rtHz at the input.
      - noise row passes on a false figure
      - The noise bench adds the resistors' thermal noise by calculation from their simulated resistance. The OTA's own noise figures are not affected, because R1 and R2 are outside the OTA.
-     - ``tests/test_kit.py`` runs ``.noise`` on one 40 kohm instance and fails when the body becomes noisy, so that the added term is not counted twice. Open: the noise bench (step 4), listed as ``titrello:case:resistor_noise``.
+     - ``tests/test_kit.py`` runs ``.noise`` on one 40 kohm instance and fails when the body becomes noisy, so that the added term is not counted twice. The noise bench drives a current across R1, R2 and each filter resistor in turn and weights the transfer with 4kT/R, R taken by ``.op`` from a lone copy of each resistor cell at the corner. The heads, which ngspice counts, are counted again, which adds 0.5 % to R1's noise power. R is the model's, which ngspice holds flat with temperature, so at fast_hot, where the body is 22 % lower in silicon, the figure is high by that share of the resistors' power. The resistor bodies give 39 of the 48 nV/rtHz at typical.
    * - 20
      - The slow integrating path of the CMFB pulls the phase of the common-mode loop to -155 to -170 degrees between 1 and 10 kHz. A common-mode loop that crosses unity below about 150 kHz can overshoot a step far more than its phase margin at the crossing predicts, so a 60 degree margin does not bound the common-mode step by itself. In an earlier sizing run of this step, a candidate with a 71 degree margin at 130 kHz overshot by 9.5 % against 0.9 % predicted.
      - the CMFB row can pass a common-mode loop that rings
@@ -125,10 +125,10 @@ The OTA figures of rows 13 to 21 are those of the OTA step's design, from ``sign
      - The NOR stack of the clock uses 1 um PMOS, and the clock's other PMOS, whose nodes are always driven, keep 4 um for leakage. Every transient bench of the clock and the block uses Gear's rule, under which every node of the clock bench stays within 0.3 V of its rails at the three corners.
      - ``tests/test_clock.py`` bounds every inner node of the clock within 0.5 V of the supplies at typical. Open: junction areas of the schematic's devices, which the extracted netlists carry (step 6).
    * - 23
-     - The body of res_xhigh_po is 1.1228 - 0.1228 sqrt(1 + (1.304 |V| Efac)^2) times its nominal value, which turns negative past about 1100 V across a 99 um segment. Newton can therefore settle where the nodes of a segment chain sit at several hundred volts. With 1 ns CLK edges and a 5 us largest step, a chain node of R2 jumped to 1080 V at a CLK edge on an offset sample, and a slow_cold distortion sample read -29 dB with its outputs still within 0.2 V of the supplies. The operating point with the filter held by ``.ic`` failed the same way on 8 of 30 offset samples, and the kit's resistor leaves the first matrix of every operating point singular.
+     - The body of res_xhigh_po is 1.1228 - 0.1228 sqrt(1 + (1.304 |V| Efac)^2) times its nominal value, which falls to zero and turns negative past about 1100 V across a 99 um segment, 360 V across the OTA's 34 um divider and 100 V across R1. Newton can therefore settle where a node held only by resistor bodies sits at hundreds of volts, and the run goes on from there. With R2 drawn as a chain of six segments, one accepted step of 10.6 ns at a CLK edge put its inner nodes at -3556, +1064, +654 and +312 V while the written nets stayed within 1 V, and the outputs then ran to -0.8 V or VDD + 0.5 V. The operating point failed the same way, with the summing nodes near 3.1 kV after gmin stepping. At b2c0275, 3 of 30 offset samples, the fast_hot THD run and 5 of 10 thd_mismatch samples were lost, and with the rejection bench 6 of its 10 samples.
      - false figures, runs lost at random
-     - The block benches use CLK edges of 10 ns, a largest step of 1 us and ``.nodeset`` on the OTA, the bias, the clock phases and the input side, and they write their inner nets. The post script fails any run in which a written net is more than 0.5 V past a supply.
-     - ``tests/test_blockbench.py`` fails records with an output or an inner net just past that bound and passes them just inside. The offset bench then ran all 30 samples. Open: a false point that stays within 0.5 V of the supplies is not caught.
+     - R2 and the filter resistors are each one snake device, so no node of the block is held by two bodies alone, and the block benches pass a failed Newton at the operating point to source stepping (``gminsteps=0``). The benches keep CLK edges of 10 ns, a largest step of 1 us and ``.nodeset`` on the OTA, the bias, the clock phases and the input side, write their inner nets, and the post script fails any run in which a written net is more than 0.5 V past a supply. Junction areas on the schematic's devices and a breakpoint 200 ns before each CLK edge were tried and dropped, because the losses over 10 samples did not fall with them.
+     - ``tests/test_blockbench.py`` and ``tests/test_noisebench.py`` fail records and operating points with a net just past that bound and pass them just inside. In the last ``signoff run``, all 30 offset samples, all three THD corners, 9 of 10 thd_mismatch samples and all 10 rejection samples ran. Open: thd_mismatch sample 4, refused because ngspice printed a body overflow in a step of source stepping although the run then finished, and the rejection bench at fast_hot, which stops with a time step too small at a CLK edge with the OTA's common-mode sense node at -343 V; a false point that stays within 0.5 V of the supplies is not caught.
    * - 24
      - Two RC poles that hold 440 Hz at slow_cold, where R and C are high and the resistor's temperature factor is 1.17, leave only about 27 dB at f_ck at fast_hot, where R and C are low and no factor applies. The plan's 40 dB of ripple attenuation can't be had with the bandwidth row.
      - ripple at the output, several mV with a 3-sigma OTA offset
@@ -144,3 +144,8 @@ The OTA figures of rows 13 to 21 are those of the OTA step's design, from ``sign
      - offset read low by a few percent
      - The offset bench runs 2 ms and takes the mean of its last 5 clock periods.
      - ``tests/test_block_checks.py`` runs the offset bench with a known input at typical and holds its figure within 1 uV of the input times the simulated gain.
+   * - 27
+     - The voltage-dependent body of every res_xhigh_po instance takes most of a transient's time. On a 2 ms distortion run at typical, with each filter resistor a chain of 14 segments, 22.9 of the 29.9 s of analysis went into loading the matrix, and with the bodies made linear the run took 8.4 s. The plan's 4.4 ms per accepted point, and with it the CI budget, rested on that count of instances, and the rejection bench with 10 samples would have taken the two-core CI past 60 minutes.
+     - CI limit missed, fewer samples than the rows need
+     - Each filter resistor and each R2 is one snake device of the same runs, which ran the same 2 ms case in 14.2 s with an output within 3 uV of the chain's. ``titrello size`` sizes both as snakes, with the resistance of one device of the whole length.
+     - ``tests/test_netlist.py`` and ``tests/test_block.py`` check the snake's single device and its resistance against the chain's. The CI time of the step is in its closing note. Open: the snakes' extracted length, bends included, against the schematic (step 6).

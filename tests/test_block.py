@@ -13,7 +13,8 @@ COLD = Coefficients(-2.47e-3, 2.7e-6, 25.0)
 def parts(name="typical", temp=27.0, scale=1.0, switch=320.0, alpha=0.955, loop_gain=1200.0):
     return block.CornerParts(name=name, temp=temp, r1=40e3 * scale, r2_intercept=2e3 * scale, r2_slope=7.3e3 * scale,
                              switch=switch, gate=5e3, alpha=alpha, loop_gain=loop_gain,
-                             filter_segment=833e3 * scale, units=dict(UNITS))
+                             filter_intercept=200.0 * scale, filter_slope=(833e3 - 200.0) / 113.0 * scale,
+                             filter_run=113.0, units=dict(UNITS))
 
 
 CORNERS = [parts(), parts("slow_cold", -40.0, 1.15, 410.0, 0.950, 1500.0),
@@ -24,7 +25,8 @@ CORNERS = [parts(), parts("slow_cold", -40.0, 1.15, 410.0, 0.950, 1500.0),
 
 def test_corner_gain_is_the_closed_loop_formula():
     corner = CORNERS[1]
-    r2 = 6 * (corner.r2_intercept + corner.r2_slope * 100.0)
+    # one snake of six runs of 100 um has one pair of heads
+    r2 = corner.r2_intercept + corner.r2_slope * 600.0
     expected = r2 / (corner.r1 + 1e3 + corner.switch) * corner.alpha * (1 - 1 / corner.loop_gain)
     assert block.corner_gain(corner, 6, 100.0) == pytest.approx(expected, rel=1e-12)
 
@@ -53,9 +55,24 @@ def test_pole_bandwidth_matches_the_ladder():
 
 
 def test_sections_count_both_orientations_of_the_differential_units():
+    # a snake of 12 runs has one pair of heads: 200 ohm and 12 runs of 833 kohm less theirs
+    snake = 200.0 + 12 * (833e3 - 200.0)
     first, second = block.sections(CORNERS[0], 12, 10, 3, {"c1": 1, "c2": 1})
-    assert first == pytest.approx((12 * 833e3 + 5e3, 0.8e-12 + 4 * 10 * 0.2e-12))
-    assert second == pytest.approx((12 * 833e3, 0.2e-12 + 4 * 3 * 0.2e-12 + 2e-12))
+    assert first == pytest.approx((snake + 5e3, 0.8e-12 + 4 * 10 * 0.2e-12), rel=1e-9)
+    assert second == pytest.approx((snake, 0.2e-12 + 4 * 3 * 0.2e-12 + 2e-12), rel=1e-9)
+
+
+def test_r2_of_a_chain_counts_every_segment_whole():
+    corner = CORNERS[0]
+    assert block.r2_resistance(corner, 6, 100.0, snake=False) == pytest.approx(
+        6 * (corner.r2_intercept + corner.r2_slope * 100.0), rel=1e-12)
+    assert block.r2_resistance(corner, 6, 100.0) == pytest.approx(corner.r2_intercept + corner.r2_slope * 600.0,
+                                                                   rel=1e-12)
+
+
+def test_filter_resistance_of_a_chain_counts_every_segment_whole():
+    assert CORNERS[0].filter_resistance(12, snake=False) == pytest.approx(12 * 833e3, rel=1e-9)
+    assert CORNERS[0].filter_resistance(12, snake=True) < CORNERS[0].filter_resistance(12, snake=False)
 
 
 def test_filter_choices_hold_the_bandwidth_at_the_slowest_corner_after_its_factor():

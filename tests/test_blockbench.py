@@ -351,6 +351,55 @@ def test_distortion_without_a_signal_fails(tmp_path):
         blockbench.distortion(tmp_path, VDD)
 
 
+# rejection
+
+def write_rejection(folder, end=11e-3, common_mode=50e-6, supply=31.6e-6, startup=True):
+    """Output tones of the given peaks at 100 Hz and 200 Hz under 50 mV on the common mode and 10 mV on VDD."""
+    time = grid(end, 1e-6)
+    output = (common_mode * np.sin(2 * math.pi * 100 * time + 0.4) + supply * np.cos(2 * math.pi * 200 * time - 1.0)
+              + 3e-3 * np.sin(2 * math.pi * 10e3 * time + 0.2) + 1e-4)
+    if startup:
+        output += np.interp(time, [0.1e-3, 0.3e-3, 0.9e-3], [0, 2e-3, 0], left=0, right=0)
+    return write_raw(folder / "rejection.raw", {
+        "time": time, "v(cm)": 0.2 + 50e-3 * np.sin(2 * math.pi * 100 * time),
+        "v(vdd)": VDD + 10e-3 * np.sin(2 * math.pi * 200 * time),
+        "v(outp)": 0.6 + output / 2, "v(outn)": 0.6 - output / 2})
+
+
+@pytest.mark.parametrize("common_mode, supply", [(50e-6, 31.6e-6), (5e-6, 316e-6)])
+def test_rejection_of_known_tones(tmp_path, common_mode, supply):
+    write_rejection(tmp_path, common_mode=common_mode, supply=supply)
+    out = blockbench.rejection(tmp_path, VDD, 100.0)
+    assert out["cmrr_db"] == pytest.approx(20 * math.log10(100 * 50e-3 / common_mode), abs=0.01)
+    assert out["psrr_db"] == pytest.approx(20 * math.log10(100 * 10e-3 / supply), abs=0.01)
+    assert out["cmrr_applied_mv"] == pytest.approx(50, rel=1e-4)
+    assert out["psrr_output_uv"] == pytest.approx(supply * 1e6, rel=1e-3)
+
+
+@pytest.mark.parametrize("end, message", [(10e-3, None), (9.9e-3, "holds no whole period of 100 Hz")])
+def test_rejection_needs_one_whole_period_of_the_lower_tone(tmp_path, end, message):
+    write_rejection(tmp_path, end=end, startup=False)
+    if message is None:
+        assert blockbench.rejection(tmp_path, VDD, 100.0)["cmrr_db"] == pytest.approx(100, abs=0.01)
+    else:
+        with pytest.raises(SimulationError, match=message):
+            blockbench.rejection(tmp_path, VDD, 100.0)
+
+
+@pytest.mark.parametrize("peak, passes", [(0.0, False), (0.99e-3, False), (1.01e-3, True)])
+def test_rejection_needs_a_common_mode_tone(tmp_path, peak, passes):
+    path = write_rejection(tmp_path)
+    raw = read_raw(path)
+    time = np.real(raw["time"])
+    write_raw(path, {**{name: np.real(values) for name, values in raw.items()},
+                     "v(cm)": 0.2 + peak * np.sin(2 * math.pi * 100 * time)})
+    if passes:
+        assert blockbench.rejection(tmp_path, VDD, 100.0)["cmrr_applied_mv"] == pytest.approx(peak * 1e3, rel=1e-3)
+    else:
+        with pytest.raises(SimulationError, match="v\\(cm\\) carries nothing at 100 Hz"):
+            blockbench.rejection(tmp_path, VDD, 100.0)
+
+
 # rawfiles
 
 def rewrite(path, old, new):
@@ -359,7 +408,8 @@ def rewrite(path, old, new):
     path.write_text(text.replace(old, new, 1))
 
 
-WRITERS = {"transfer": write_transfer, "offset": write_offset, "distortion": write_distortion}
+WRITERS = {"transfer": write_transfer, "offset": write_offset, "distortion": write_distortion,
+           "rejection": write_rejection}
 ENVIRONMENT = {"SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "27"}
 
 

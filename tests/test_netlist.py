@@ -223,27 +223,57 @@ def test_passive_size_that_is_not_a_number_fails(tmp_path, build):
 
 # repeated resistor segments and capacitor units
 
-def test_resistor_segments_form_one_chain_and_units_sit_side_by_side(build):
-    write(DESIGN, build)
-    design = netlist.load_design(DESIGN)
-    segments = design["output_filter"]["r1"]["segments"]
-    lines = (build / "netlist" / "output_filter.spice").read_text().splitlines()
-    chain = [line.split() for line in lines if line.startswith("Xr1p_")]
-    assert len(chain) == segments
-    assert chain[0][1] == "INP" and chain[-1][2] == "MIDP"
+def test_resistor_segments_form_one_chain_and_units_sit_side_by_side(tmp_path, build):
+    chained = edited_design(tmp_path, "gain_resistors.r2", "snake", "false")
+    write(chained, build)
+    design = netlist.load_design(chained)
+    segments = design["gain_resistors"]["r2"]["segments"]
+    lines = (build / "netlist" / "gain_resistors.spice").read_text().splitlines()
+    chain = [line.split() for line in lines if line.startswith("Xr2b_")]
+    assert len(chain) == segments > 1
+    assert chain[0][1] == "OUTB" and chain[-1][2] == "SUMB"
     assert all(chain[k][2] == chain[k + 1][1] for k in range(segments - 1))
+
+    lines = (build / "netlist" / "output_filter.spice").read_text().splitlines()
     units = [line.split() for line in lines if line.startswith("Xc1dn_")]
     assert len(units) == design["output_filter"]["c1d"]["count"]
     assert all(unit[1:3] == ["MIDN", "MIDP"] for unit in units)
     assert "m=" not in "\n".join(lines)
 
 
+def test_snake_resistor_is_one_device_as_long_as_its_runs(tmp_path, build):
+    text = DESIGN.read_text()
+    start = text.index("[output_filter.r1]\n")
+    end = text.index("\n\n", start)
+    entry = '[output_filter.r1]\ndevice = "res_xhigh_po"\nw = 0.35\nl = 113.35\nsegments = 3\nsnake = true'
+    path = tmp_path / "design.toml"
+    path.write_text(text[:start] + entry + text[end:])
+    write(path, build)
+    lines = (build / "netlist" / "output_filter.spice").read_text().splitlines()
+    assert [line.split() for line in lines if line.startswith("Xr1p")] == [
+        ["Xr1p", "INP", "MIDP", "VSS", "sky130_fd_pr__res_xhigh_po", "w=0.35", "l=340.05"]]
+    assert "set param(output_filter.r1.snake) 1" in (build / "params.tcl").read_text()
+
+
+@pytest.mark.parametrize("section, body, message", [
+    ("output_filter.r1", 'device = "res_xhigh_po"\nw = 0.35\nl = 113.0\nsegments = 3\nsnake = "yes"', "only a resistor"),
+    ("output_filter.c1d", 'device = "cap_mim_m3_1"\nw = 10.0\nl = 10.0\ncount = 3\nsnake = true', "only a resistor"),
+])
+def test_bad_snake_fails(tmp_path, build, section, body, message):
+    text = DESIGN.read_text()
+    start = text.index(f"[{section}]\n")
+    end = text.index("\n\n", start)
+    path = tmp_path / "design.toml"
+    path.write_text(text[:start] + f"[{section}]\n{body}" + text[end:])
+    assert_fails(path, build, f"{section}.snake", message)
+
+
 def test_gain_resistors_have_both_sides_and_shorted_dummies(build):
     write(DESIGN, build)
     lines = (build / "netlist" / "gain_resistors.spice").read_text().splitlines()
     assert [line.split()[1:4] for line in lines if line.startswith("Xdummy")] == [["VSS", "VSS", "VSS"]] * 2
-    r2a = [line.split() for line in lines if line.startswith("Xr2a_")]
-    assert r2a[0][1] == "OUTA" and r2a[-1][2] == "SUMA"
+    r2a = [line.split() for line in lines if line.startswith("Xr2a")]
+    assert len(r2a) == 1 and r2a[0][1:3] == ["OUTA", "SUMA"]
 
 
 @pytest.mark.parametrize("section, key, value, message", [

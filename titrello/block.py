@@ -37,6 +37,12 @@ SECOND_UNITS = range(1, 16)
 RESISTOR_PITCH_UM = 1.5
 SLOPE_STEP_UM = 10.0
 
+# R2 and the filter resistors are each one snake. A node between two segments of a chain is held
+# only by their bodies, and Newton put such nodes of R2 at several kV at clock edges, where the
+# body's resistance turns negative; the voltage-dependent body of every instance also takes most
+# of a transient's time, and a block transient with a 14-segment filter ran 2.1 times slower
+SNAKE = True
+
 
 class BlockError(RuntimeError):
     """A block sizing step that can't go on."""
@@ -57,11 +63,13 @@ def unit_deck(design):
         "vr2 a2 0 0.1", _instance(r2, "xr2", "a2 0 0"),
         "vr2long a3 0 0.1", _instance(r2, "xr2long", "a3 0 0", r2["l"] + SLOPE_STEP_UM),
         "vrf a4 0 0.1", _instance(output["r1"], "xrf", "a4 0 0"),
+        "vrflong a5 0 0.1", _instance(output["r1"], "xrflong", "a5 0 0", output["r1"]["l"] + SLOPE_STEP_UM),
     ]
     for index, name in enumerate(("c1", "c1d", "c2", "c2d")):
         lines += [f"vc{name} k{index} 0 dc 0 ac 1", _instance(output[name], f"xc{name}", f"k{index} 0")]
     lines += [".control", "op"]
-    for name, source in (("r1_ohm", "vr1"), ("r2_ohm", "vr2"), ("r2_long_ohm", "vr2long"), ("filter_ohm", "vrf")):
+    for name, source in (("r1_ohm", "vr1"), ("r2_ohm", "vr2"), ("r2_long_ohm", "vr2long"), ("filter_ohm", "vrf"),
+                         ("filter_long_ohm", "vrflong")):
         lines += [f"let {name} = 0.1/abs(i({source}))", f'echo "{name} = $&{name}"']
     lines += ["ac lin 1 1k 1k"]
     for name in ("c1", "c1d", "c2", "c2d"):
@@ -88,8 +96,16 @@ class CornerParts:
     gate: float
     alpha: float
     loop_gain: float
-    filter_segment: float
+    filter_intercept: float
+    filter_slope: float
+    filter_run: float
     units: dict
+
+    def filter_resistance(self, segments, snake=SNAKE):
+        """One filter resistor: a chain of segments, or one snake device as long as its runs."""
+        if snake:
+            return self.filter_intercept + self.filter_slope * segments * self.filter_run
+        return segments * (self.filter_intercept + self.filter_slope * self.filter_run)
 
 
 def corner_parts(corner, design, netlists, ota_figures, f_ck, folder):
@@ -97,22 +113,31 @@ def corner_parts(corner, design, netlists, ota_figures, f_ck, folder):
     values = {name: items[-1] for name, items in
               ngspice.run(ngspice.header(corner, netlists) + unit_deck(design), folder / "units").items()}
     switch = ngspice.run(ngspice.header(corner, netlists) + _body(SWITCH_BENCH), folder / "switch")
-    r2 = design["gain_resistors"]["r2"]
+    r2, run = design["gain_resistors"]["r2"], design["output_filter"]["r1"]["l"]
     slope = (values["r2_long_ohm"] - values["r2_ohm"]) / SLOPE_STEP_UM
+    filter_slope = (values["filter_long_ohm"] - values["filter_ohm"]) / SLOPE_STEP_UM
     return CornerParts(
         name=corner.name, temp=corner.temp, r1=values["r1_ohm"],
         r2_intercept=values["r2_ohm"] - slope * r2["l"], r2_slope=slope,
         switch=sum(switch["input_switch_ohm"]) / len(switch["input_switch_ohm"]),
         gate=max(switch["output_gate_kohm"]) * 1e3,
         alpha=theory.alpha_single_pole(f_ck, ota_figures["closed_loop_bandwidth_khz"] * 1e3),
-        loop_gain=10 ** (ota_figures["loop_gain_db"] / 20), filter_segment=values["filter_ohm"],
+        loop_gain=10 ** (ota_figures["loop_gain_db"] / 20),
+        filter_intercept=values["filter_ohm"] - filter_slope * run, filter_slope=filter_slope, filter_run=run,
         units={name: values[f"{name}_f"] for name in ("c1", "c1d", "c2", "c2d")})
 
 
 # gain
 
+def r2_resistance(parts, segments, length, snake=SNAKE):
+    """R2 of segments runs of length: one snake device, or a chain of whole segments."""
+    if snake:
+        return parts.r2_intercept + parts.r2_slope * segments * length
+    return segments * (parts.r2_intercept + parts.r2_slope * length)
+
+
 def corner_gain(parts, segments, length):
-    r2 = segments * (parts.r2_intercept + parts.r2_slope * length)
+    r2 = r2_resistance(parts, segments, length)
     return theory.closed_loop_gain(r2, parts.r1, SOURCE_OHM, parts.switch, parts.alpha, parts.loop_gain)
 
 
@@ -145,7 +170,7 @@ class FilterChoice:
 
 def sections(parts, choice_segments, first_units, second_units, counts):
     """Differential half-circuit of the filter at one corner: series R and shunt C of each section."""
-    resistance = choice_segments * parts.filter_segment
+    resistance = parts.filter_resistance(choice_segments)
     first = counts["c1"] * parts.units["c1"] + 4 * first_units * parts.units["c1d"]
     second = counts["c2"] * parts.units["c2"] + 4 * second_units * parts.units["c2d"] + LOAD_F
     return [(resistance + parts.gate, first), (resistance, second)]
@@ -191,7 +216,7 @@ def filter_choices(parts, design, coefficients, f_ck, bandwidth_min):
                 if segments not in best or area < best[segments].area_um2:
                     typical = sections(reference, segments, first, second, counts)
                     best[segments] = FilterChoice(segments, first, second, bandwidths, attenuations, area,
-                                                  tuple((reference.filter_segment * segments, c) for _, c in typical))
+                                                  tuple((reference.filter_resistance(segments), c) for _, c in typical))
     if not best:
         raise BlockError(f"no filter of the search holds {bandwidth_min * BANDWIDTH_MARGIN:g} Hz and "
                          f"{RIPPLE_ATTENUATION_DB:g} dB of ripple attenuation at every corner")
@@ -199,8 +224,9 @@ def filter_choices(parts, design, coefficients, f_ck, bandwidth_min):
 
 
 def with_filter(design, choice):
-    output = {name: dict(entry) for name, entry in design["output_filter"].items()}
+    output = {name: dict(design["output_filter"][name]) for name in netlist.PASSIVES["output_filter"]}
     output["r1"]["segments"] = output["r2"]["segments"] = choice.segments
+    output["r1"]["snake"] = output["r2"]["snake"] = SNAKE
     output["c1d"]["count"] = choice.first_units
     output["c2d"]["count"] = choice.second_units
     return {**design, "output_filter": output}
@@ -241,7 +267,7 @@ def thd_with_offset(corner, netlists, top_with_offset, offset_v, folder):
 def report(parts, segments, length, out=sys.stdout):
     for corner in parts:
         gain = corner_gain(corner, segments, length)
-        print(f"  {corner.name:10s} R1 {corner.r1 / 1e3:6.2f} kohm  R2 {segments * (corner.r2_intercept + corner.r2_slope * length) / 1e6:6.3f} Mohm  "
+        print(f"  {corner.name:10s} R1 {corner.r1 / 1e3:6.2f} kohm  R2 {r2_resistance(corner, segments, length) / 1e6:6.3f} Mohm  "
               f"switch {corner.switch:5.0f} ohm  alpha {corner.alpha:.4f}  T {corner.loop_gain:8.0f}  "
               f"gain {20 * math.log10(gain):6.3f} dB", file=out)
 
@@ -295,6 +321,7 @@ def size(design, specification, ota_body, offset_sigma_mv, f_ck, pool, workdir, 
         length = round(round(centred_length(parts, segments) / 0.05) * 0.05, 2)
         gain = {name: dict(entry) for name, entry in design["gain_resistors"].items()}
         gain["r2"]["l"] = length
+        gain["r2"]["snake"] = SNAKE
         design = {**design, "gain_resistors": gain}
         print(f"R2 of {segments} segments of {length:g} um, pass {attempt}:", file=out)
         report(parts, segments, length, out)

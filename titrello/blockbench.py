@@ -1,7 +1,7 @@
 """Figures of the block's transient benches from the rawfiles that their decks write.
 
 Run as a bench's post script: python -m titrello.blockbench KIND [FOLDER], with KIND one of transfer,
-offset and distortion, and FOLDER defaulting to $SIGNOFF_DIR. The clock threshold is VDD/2 from
+offset, distortion and rejection, and FOLDER defaulting to $SIGNOFF_DIR. The clock threshold is VDD/2 from
 $SIGNOFF_VDD, which also bounds every voltage, and the transfer bench takes the temperature from $SIGNOFF_TEMP.
 """
 
@@ -25,7 +25,15 @@ SIGNAL_HZ = 100.0
 HARMONICS = 5
 RISE_LEVELS = (0.1, 0.9)
 FOURIER_AGREEMENT_DB = 1.0
-NEEDS = {"transfer": ("SIGNOFF_VDD", "SIGNOFF_TEMP"), "offset": ("SIGNOFF_VDD",), "distortion": ("SIGNOFF_VDD",)}
+NEEDS = {"transfer": ("SIGNOFF_VDD", "SIGNOFF_TEMP"), "offset": ("SIGNOFF_VDD",), "distortion": ("SIGNOFF_VDD",),
+         "rejection": ("SIGNOFF_VDD",)}
+
+# each rejection figure, the source it divides by and its frequency; the record is one whole
+# period of the lowest
+REJECTION_TONES = {"cmrr_db": ("v(cm)", 100.0), "psrr_db": ("v(vdd)", 200.0)}
+
+# the deck applies 50 mV and 10 mV; a source with less is not the one meant
+MIN_APPLIED_V = 1e-3
 
 # no node of the block can go this far past a supply; a run that does has stepped onto a false
 # solution of the resistor model, which ngspice accepts without an error
@@ -229,6 +237,36 @@ def distortion(folder, vdd):
     return out
 
 
+def tone(time, values, frequency, start, end):
+    """Complex amplitude of one frequency over [start, end], by synchronous detection."""
+    points, samples = window(time, values, start, end)
+    return complex(2 / (end - start) * np.trapezoid(samples * np.exp(-2j * math.pi * frequency * points), points))
+
+
+def rejection(folder, vdd, gain, tones=REJECTION_TONES):
+    sources = sorted({source for source, _ in tones.values()})
+    time, run = read_run(folder, "rejection", ("v(outp)", "v(outn)", *sources), vdd)
+    record = 1 / min(frequency for _, frequency in tones.values())
+    if time[-1] - time[0] < record * (1 - 1e-9):
+        raise SimulationError(f"a record of {(time[-1] - time[0]) * 1e3:g} ms holds no whole period of "
+                              f"{1 / record:g} Hz")
+    start, end = max(time[-1] - record, time[0]), time[-1]
+    output = run["v(outp)"] - run["v(outn)"]
+
+    out = {}
+    for name, (source, frequency) in tones.items():
+        applied = abs(tone(time, run[source], frequency, start, end))
+        if not applied >= MIN_APPLIED_V:
+            raise SimulationError(f"{source} carries nothing at {frequency:g} Hz ({applied * 1e3:.3g} mV, at least "
+                                  f"{MIN_APPLIED_V * 1e3:g} mV is needed)")
+        left = abs(tone(time, output, frequency, start, end))
+        out[name] = decibels(gain * applied / left, f"the rejection at {frequency:g} Hz")
+        stem = name.removesuffix("_db")
+        out[f"{stem}_applied_mv"] = applied * 1e3
+        out[f"{stem}_output_uv"] = left * 1e6
+    return out
+
+
 def figures(kind, folder, environment, design=DESIGN):
     """Every figure of one run, in print order."""
     settings = {}
@@ -244,6 +282,8 @@ def figures(kind, folder, environment, design=DESIGN):
         out = transfer(folder, settings["SIGNOFF_VDD"], settings["SIGNOFF_TEMP"], design_coefficients(design))
     elif kind == "offset":
         out = offset(folder, settings["SIGNOFF_VDD"], plan_number("gain", design))
+    elif kind == "rejection":
+        out = rejection(folder, settings["SIGNOFF_VDD"], plan_number("gain", design))
     else:
         out = distortion(folder, settings["SIGNOFF_VDD"])
 

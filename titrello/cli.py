@@ -48,6 +48,27 @@ def _crossings(args):
     return 0
 
 
+def _study(args):
+    from titrello import study
+
+    command = f"titrello study --workers {args.workers}"
+    if args.noise_runs is None:
+        args.noise_runs = study.NOISE_RUNS
+    if args.noise_runs != study.NOISE_RUNS:
+        command += f" --noise-runs {args.noise_runs}"
+    if args.design != DESIGN:
+        command += f" --design {args.design}"
+    try:
+        if args.doc_only:
+            study.rewrite_doc(args.work, args.doc)
+            return 0
+        study.study(args.design, args.spec, args.config, args.workers, args.work, args.doc, command, args.noise_runs)
+    except study.StudyError as error:
+        print(f"titrello: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="titrello", description="Sizing of chopper-stabilised amplifiers.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -85,6 +106,20 @@ def main(argv=None):
     make_crossings.add_argument("--workers", default=os.cpu_count() or 1, type=int)
     make_crossings.add_argument("--work", default=ROOT / "build" / "crossings", type=Path)
     make_crossings.set_defaults(run=_crossings)
+
+    make_study = commands.add_parser("study", help="predictions held against transient runs of the block, "
+                                                   "written to doc/study")
+    make_study.add_argument("--design", default=DESIGN, type=Path)
+    make_study.add_argument("--spec", default=spec.LIMITS, type=Path)
+    make_study.add_argument("--config", default=ROOT / "signoff" / "chopper_amp.toml", type=Path)
+    make_study.add_argument("--workers", default=os.cpu_count() or 1, type=int, help="ngspice runs at once")
+    make_study.add_argument("--noise-runs", type=int,
+                            help="chopped trnoise runs for the spread, 0 for none (default: the study's own count)")
+    make_study.add_argument("--work", default=ROOT / "build" / "study", type=Path)
+    make_study.add_argument("--doc", default=ROOT / "doc" / "study", type=Path)
+    make_study.add_argument("--doc-only", action="store_true",
+                            help="write the document again from the results of the last run in --work")
+    make_study.set_defaults(run=_study)
 
     argv = sys.argv[1:] if argv is None else list(argv)
     args = parser.parse_args(argv)

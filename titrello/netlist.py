@@ -16,6 +16,9 @@ PASSIVE_KEYS = ("device", "w", "l")
 # resistors drawn as series segments, capacitors as repeated units; l and w are one segment's or unit's
 REPEAT_KEYS = {"res_xhigh_po": "segments", "cap_mim_m3_1": "count"}
 
+# a resistor drawn as one snake has its segments as the snake's straight runs, and is a single device
+SNAKE_KEY = "snake"
+
 MIN_LENGTH_UM = 0.35
 MIN_FINGER_WIDTH_UM = 0.42
 GRID_UM = 0.005
@@ -102,7 +105,6 @@ PASSIVES = {
     "output_filter": {
         "r1": "res_xhigh_po",
         "r2": "res_xhigh_po",
-        "dummy": "res_xhigh_po",
         "c1": "cap_mim_m3_1",
         "c1d": "cap_mim_m3_1",
         "c2": "cap_mim_m3_1",
@@ -216,8 +218,15 @@ def check_repeated(path, key, entry, expected_device):
     count = entry[repeat]
     if isinstance(count, bool) or not isinstance(count, int) or count < 1:
         raise DesignError(f"{path}: {key}.{repeat} is {count!r}, not a whole number of at least 1")
-    single = {name: value for name, value in entry.items() if name != repeat}
-    return {**check_passive(path, key, single, expected_device), repeat: count}
+    snake = entry.get(SNAKE_KEY, False)
+    if SNAKE_KEY in entry and (expected_device != "res_xhigh_po" or not isinstance(snake, bool)):
+        raise DesignError(f"{path}: {key}.{SNAKE_KEY} is {snake!r}; only a resistor may be a snake, "
+                          "given as true or false")
+    single = {name: value for name, value in entry.items() if name not in (repeat, SNAKE_KEY)}
+    checked = {**check_passive(path, key, single, expected_device), repeat: count}
+    if snake:
+        checked[SNAKE_KEY] = True
+    return checked
 
 
 def check_amplifier(design, path, cell):
@@ -267,6 +276,8 @@ def check_design(design, path):
 
 
 def _format(value):
+    if isinstance(value, bool):
+        return "1" if value else "0"
     return f"{value:g}" if isinstance(value, float) else str(value)
 
 
@@ -275,7 +286,8 @@ REPEATED_LINE = re.compile(r"^(X\S+)((?:\s+\S+)+?)\s+\$\{(\w+)\}\s*$")
 
 def expand_repeats(text, sizes):
     """Writes out each template line 'Xname A B [SUB] ${entry}' of a repeated entry: a resistor as a
-    chain of its segments from A to B, a capacitor as its units side by side."""
+    chain of its segments from A to B, or as one device as long as its runs where it is a snake, and a
+    capacitor as its units side by side."""
     lines = []
     for line in text.splitlines():
         match = REPEATED_LINE.match(line)
@@ -289,6 +301,10 @@ def expand_repeats(text, sizes):
             if len(nets) != 3:
                 raise DesignError(f"{instance}: a resistor line needs two ends and a body net")
             count = entry["segments"]
+            if entry.get(SNAKE_KEY):
+                length = _format(round(count * entry["l"] / GRID_UM) * GRID_UM)
+                lines.append(f"{instance} {' '.join(nets)} {entry['device']} w={_format(entry['w'])} l={length}")
+                continue
             chain = [nets[0]] + [f"{instance.lower()[1:]}_{k}" for k in range(1, count)] + [nets[1]]
             lines += [f"{instance}_{k} {chain[k - 1]} {chain[k]} {nets[2]} {size}" for k in range(1, count + 1)]
         else:

@@ -139,6 +139,8 @@ def entries(values):
 # design file
 
 def _format(value):
+    if isinstance(value, bool):
+        return "true" if value else "false"
     if isinstance(value, str):
         return f'"{value}"'
     if isinstance(value, int):
@@ -154,8 +156,9 @@ def _section(name, table):
 SIZED_SECTION = re.compile(r"^\[\[?(ota|bias|gain_resistors|output_filter|plan\.simulated|plan\.filter)[\].]")
 FILTER_COMMENT = "# one side of the output filter, source end first"
 BLOCK_SECTIONS = ("[gain_resistors", "[output_filter", "[[plan.filter")
-BLOCK_COMMENTS = {"gain_resistors": "# R1 and R2 of each side; l is one segment's\n",
-                  "output_filter": "# output filter of each side; l is one segment's, w and l of a capacitor one unit's\n"}
+BLOCK_COMMENTS = {"gain_resistors": "# R1 and R2 of each side; a snake resistor has segments runs of l\n",
+                  "output_filter": "# output filter of each side; a snake resistor has segments runs of l, and w and l "
+                                   "of a capacitor are one unit's\n"}
 
 
 def render_design(base_text, sized, simulated, command, block=None):

@@ -120,6 +120,66 @@ def table_response(frequencies, values):
 
 # noise
 
+def table_density(frequencies, density):
+    """A one-sided density from .noise points, interpolated in log f and log S.
+
+    Asking for a frequency outside the table raises, as for table_response.
+    """
+    frequencies = np.asarray(frequencies, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequencies.ndim != 1 or frequencies.size < 2 or frequencies.shape != density.shape:
+        raise TheoryError("a noise table needs at least two frequencies, each with one density")
+    if not (np.all(np.isfinite(frequencies)) and np.all(np.isfinite(density))):
+        raise TheoryError("a noise table holds a value that is not finite")
+    if np.any(frequencies <= 0) or np.any(np.diff(frequencies) <= 0):
+        raise TheoryError("a noise table needs positive, rising frequencies")
+    if np.any(density <= 0):
+        raise TheoryError("a noise table needs positive densities")
+    log_f, log_s = np.log(frequencies), np.log(density)
+
+    def spectrum(frequency):
+        frequency = np.asarray(frequency, dtype=float)
+        if np.any(frequency < frequencies[0]) or np.any(frequency > frequencies[-1]):
+            raise TheoryError(f"a frequency of the request lies outside the noise table, {frequencies[0]:g} "
+                              f"to {frequencies[-1]:g} Hz")
+        return np.exp(np.interp(np.log(frequency), log_f, log_s))
+
+    return spectrum
+
+
+@dataclass(frozen=True)
+class FoldedSum:
+    density: np.ndarray
+    truncation_error: np.ndarray
+    harmonics: int
+
+
+def folded_density(spectrum, f_ck, frequency, harmonics):
+    """Baseband density that a square-wave demodulator brings down from the odd harmonics of f_ck.
+
+    For a one-sided S this is the sum over odd k <= harmonics of |C_k|^2 (S(k f_ck - f) + S(k f_ck + f)).
+    White noise folds onto itself, because 2|C_k|^2 summed over odd k is 1. The harmonics past the
+    last add at most (8/pi^2) S(harmonics f_ck) times the odd tail of 1/k^2 where S does not rise
+    above the last harmonic, which is stated as the truncation error.
+    """
+    f_ck = _positive("f_ck", f_ck)
+    if isinstance(harmonics, bool) or not isinstance(harmonics, int) or harmonics < 1:
+        raise TheoryError(f"harmonic count must be a whole number of at least 1, not {harmonics!r}")
+    frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
+    if not np.all(np.isfinite(frequency)) or np.any(frequency < 0) or np.any(frequency >= f_ck / 2):
+        raise TheoryError(f"folding takes baseband frequencies from 0 to under f_ck/2 = {f_ck / 2:g} Hz")
+
+    total = np.zeros_like(frequency)
+    for k in range(1, harmonics + 1, 2):
+        weight = square_wave_coefficient(k)**2
+        total += weight * (np.asarray(spectrum(k * f_ck - frequency)) + np.asarray(spectrum(k * f_ck + frequency)))
+    last = harmonics if harmonics % 2 else harmonics - 1
+    error = 8.0 / math.pi**2 * np.asarray(spectrum(last * f_ck + frequency)) * _odd_tail(last + 2)
+    if not (np.all(np.isfinite(total)) and np.all(total > 0)):
+        raise TheoryError("the folded density is not a positive finite number")
+    return FoldedSum(total, error, harmonics)
+
+
 def chopper_noise_psd(s_bb, alpha):
     """Input-referred baseband density of a chopper amplifier, S_BB/alpha, Eq. 1.26."""
     s_bb = _positive("S_BB", s_bb)

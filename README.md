@@ -36,20 +36,20 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | CLK | chopping clock at f_ck = 10 kHz, 0 to VDD, 50 % duty cycle within 50 +/- 0.90 % |
 | IREF | 1 uA sunk from a source tied to VDD |
 
-The sizes come from `titrello size --seed 1 --evaluations 288 --population 24`, which centred R2 on six segments of 98.45 um and chose a filter of 14 segments of 113 um (11.7 Mohm) per resistor. The figures below are the schematic's, from `signoff run signoff/chopper_amp.toml` at commit b2c0275, run on six cores of this machine. No layout of these cells is drawn yet, so no figure is extracted.
+The OTA and the bias come from `titrello size --seed 1 --evaluations 288 --population 24` at commit 3f7a5d8. R2 and the filter come from `titrello size --block-only`, which centred each R2 on one snake of six runs of 98.5 um and chose a filter whose resistors are each one snake of 14 runs of 113 um (11.7 Mohm). A snake is one res_xhigh_po device, so no node of the block is held by two resistor bodies alone (see below). The figures below are the schematic's, from `signoff run signoff/chopper_amp.toml` on that design, run on the eight cores of this machine. No layout of these cells is drawn yet, so no figure is extracted.
 
 | figure | typical | slow_cold | fast_hot | row |
 | --- | --- | --- | --- | --- |
 | gain (dB) | 39.94 | 39.93 | 39.82 | 39.5 to 40.5 |
 | supply current (uA) | 26.3 | 24.9 | 27.1 | <= 50 |
-| bandwidth, after the resistor's temperature factor (Hz) | 683 | 459 | 893 | >= 400 |
-| bandwidth as simulated (Hz) | 683 | 538 | 893 | |
-| THD at 100 Hz (dB) | -76.2 | -61.9 | not measured | <= -60 |
-| output amplitude of the THD run (mVpp) | 639 | 635 | not measured | >= 600 |
+| bandwidth, after the resistor's temperature factor (Hz) | 682 | 459 | 893 | >= 400 |
+| input noise, 10 to 100 Hz (nV/rtHz) | 48.0 | 44.5 | 53.3 | <= 80 |
+| THD at 100 Hz (dB) | -76.1 | -62.0 | -91.5 | <= -60 |
+| output amplitude of the THD run (mVpp) | 639 | 635 | 633 | >= 600 |
+| CMRR at 100 Hz (dB) | 240.6 | 190.3 | not measured | >= 100, stretch |
+| PSRR at 200 Hz (dB) | 228.0 | 180.1 | not measured | >= 90, stretch |
 
-The residual input offset over 30 mismatch samples at typical is 0.03 uV mean and 0.21 uV sigma on the 27 samples that ran, against a row of 100 uV. Five of the ten slow_cold samples of thd_mismatch ran and gave -60.2 to -62.2 dB. The other runs, fast_hot of the distortion bench, three offset samples and five distortion samples, stepped onto false points of the kit's resistor model, and the post script refused them (see below). They are listed in `signoff/pending`.
-
-At commit b2c0275, `.ci/run` on a clean clone took 44.3 minutes under `taskset -c 0,1` (pytest 8.3 minutes, the spec group of `signoff run` 35 minutes), and `signoff run` alone took 11.4 minutes on six cores.
+The residual input offset over 30 mismatch samples at typical is |mean| + 3 sigma = 0.62 uV against a row of 100 uV, with every sample measured. Nine of the ten slow_cold samples of thd_mismatch give -60.8 to -64.3 dB. Sample 4 ran to its end, but ngspice printed an overflow of a resistor body during source stepping at the operating point, and signoff voids a run that prints an error. With mismatch, CMRR at typical is 108.5 to 144.0 dB and PSRR 93.4 to 134.4 dB over 10 samples, while the corners read the floor of identical halves. The rejection run at fast_hot stops with a time step too small at a CLK edge. Both are listed in `signoff/pending`.
 
 The clock's own bench gives a non-overlap of 35.8, 62.4 and 27.7 ns at typical, slow_cold and fast_hot, the last output edge done 133, 225 and 109 ns after the CLK edge, duties of 49.93 to 49.98 %, and 16 to 58 nA from VDD.
 
@@ -60,9 +60,13 @@ The clock's own bench gives a non-overlap of 35.8, 62.4 and 27.7 ns at typical, 
 | `transfer` | DC input stepped from -2 mV to +2 mV at 1 ms, 3 ms in all; means over the last two whole clock periods before the step and at the end | `gain_db` with its sign, `supply_current_ua`, `bandwidth_hz` from the 10 to 90 % time, divided by the resistor's temperature factor where it exceeds 1 |
 | `offset` | zero input, 30 fixed mismatch seeds at typical, 2 ms; mean over the last five clock periods divided by the design's gain of 100 | `input_offset_uv` |
 | `distortion` | a 100 Hz sine of 3.25 mV peak after a pre-roll of 1 ms; Fourier integrals over the last whole period on the simulator's own points, held within 1 dB of ngspice's `fourier` on the same run | `thd_db` from harmonics 2 to 5, `output_mvpp` |
+| `noise` | static case with CLK held: `.noise` at the OTA outputs and at the block outputs, `.ac` of the signal and of a current across each resistor, and the resistors alone by `.op`; the post script `titrello.noisebench` folds the spectrum at the OTA outputs with the odd harmonics of f_ck, adds the noise after the demodulator unfolded and divides by the chopped gain | `inband_noise_nv`, the mean power from 10 to 100 Hz referred to the input |
+| `rejection` | a 100 Hz sine of 50 mV on the input common mode and a 200 Hz sine of 10 mV on VDD, 11 ms; synchronous detection of the differential output at each frequency over the last 10 ms, divided by the design's gain of 100 | `cmrr_db`, `psrr_db`, at the corners and on 10 fixed mismatch seeds at typical |
 | `clock` | the clock cell with both choppers as its load, two periods | non-overlap, edge time, duties, supply current |
 
-Every transient of the block starts from `.ic` on the filter nodes at their chopped value (VDD/2, or VDD/2 -/+ 100 mV for the first level of the transfer bench), because the static point holds the amplified OTA offset in the filter. `titrello plan` prints these starts and the pre-roll of eight time constants of the slowest pole. The decks carry numerical settings that the kit needs, each with its reason: Gear's rule, a largest step of 1 us, CLK edges of 10 ns, `pivrel` of 1e-8 for the singular first matrix of the operating point, and `.nodeset` on the OTA, the bias, the clock and the input side. The post script `titrello.blockbench` fails every run in which a written net, outputs and inner nets alike, is more than 0.5 V past a supply, because the res_xhigh_po model has false solutions at several hundred volts across a segment (review row 23).
+Every transient of the block starts from `.ic` on the filter nodes at their chopped value (VDD/2, or VDD/2 -/+ 100 mV for the first level of the transfer bench), because the static point holds the amplified OTA offset in the filter. `titrello plan` prints these starts and the pre-roll of eight time constants of the slowest pole. The decks carry numerical settings that the kit needs, each with its reason: Gear's rule, a largest step of 1 us, CLK edges of 10 ns, `pivrel` of 1e-8 for the singular first matrix of the operating point, source stepping in place of gmin stepping, and `.nodeset` on the OTA, the bias, the clock and the input side. The body of res_xhigh_po falls to zero and then turns negative a few hundred volts across it, so Newton can settle where a node held only by resistor bodies sits at kilovolts. With R2 as a chain of six segments, its inner nodes went to several kV at CLK edges and half of the mismatch samples were lost. R2 and the filter resistors are therefore single snake devices, which also runs every transient about twice as fast. The post script `titrello.blockbench` fails every run in which a written net, outputs and inner nets alike, is more than 0.5 V past a supply (review row 23).
+
+The noise row is computed from `.noise`, because trnoise does not repeat between runs. ngspice gives the res_xhigh_po body no thermal noise, so `titrello.noisebench` drives an `.ac` current across R1, R2 and each filter resistor and weights each transfer with 4kT/R, R from a lone copy of each resistor cell by `.op`. The devices and resistors ahead of the demodulator are folded from the odd harmonics of f_ck into the baseband with |C_k|^2, those after it are added unfolded, and the sum is divided by the squared chopped gain, the static gain times alpha from the static response. The resistor bodies give 39 of the 48 nV/rtHz at typical.
 
 ## The OTA
 
@@ -92,6 +96,7 @@ The input offset is 0.45 mV sigma over 30 mismatch samples at typical, against a
 | `titrello plan --plot` | also `doc/plots/alpha.png`, the gain loss alpha against f_ck/B |
 | `titrello size` | sizes the OTA and the bias by differential evolution over the three corners, then centres R2 and sizes the output filter, and rewrites `design/chopper_amp.toml` |
 | `titrello size --block-only` | keeps the design file's OTA and bias and sizes R2 and the filter only |
+| `titrello study` | `doc/study/`: the gain loss alpha against transient runs over f_ck/B from 0.05 to 1, chopped trnoise runs against S_BB/alpha, the chopper against auto-zero and CDS, and the rise-time bandwidth against sines; `make study` runs it, outside CI |
 | `titrello crossings` | B, alpha and both loop margins of the OTA at the three corners and at ss with low passives and ff with high passives, and the spread of alpha over each set |
 
 `titrello plan --spec FILE` takes another limits file. A bad design or limits file stops every command with a message that names the file and the key, and a non-zero exit.
@@ -111,10 +116,10 @@ The block stage follows the search. At each corner it runs the OTA bench with th
 | `design/chopper_amp.toml` | device sizes, one entry for each switch instance and for each matched group of the OTA and the bias |
 | `cells/` | SPICE templates of the cells |
 | `layout/` | Magic scripts, one for each cell |
-| `benches/` | ngspice testbenches; `ota.sp` holds the OTA and the bias in the block's loop, with `titrello.otabench` as its post script, and `transfer.sp`, `offset.sp` and `distortion.sp` hold the whole block, with `titrello.blockbench` |
+| `benches/` | ngspice testbenches; `ota.sp` holds the OTA and the bias in the block's loop, with `titrello.otabench` as its post script, `transfer.sp`, `offset.sp`, `distortion.sp` and `rejection.sp` hold the whole block, with `titrello.blockbench`, and `noise.sp` holds it with CLK held, with `titrello.noisebench` |
 | `titrello/` | the Python package |
 | `signoff/` | sign-off configuration, the locked specification and the pending list |
 | `tests/` | pytest; `tests/cases/` holds inputs written for the tests |
-| `doc/` | design review table, plots |
+| `doc/` | design review table, plots, and `doc/study/`, written by `titrello study` |
 
 `signoff/chopper_amp.limits.toml` is an exact copy of the locked specification, made with `rsync -rl --exclude pending ../shared/lock/ .` from the project's root. `signoff run` compares the two.
