@@ -71,17 +71,7 @@ def _positive(name, value):
 
 
 def _spectrum(frequency, density):
-    frequency = np.asarray(frequency, dtype=float)
-    density = np.asarray(density, dtype=float)
-    if frequency.ndim != 1 or frequency.shape != density.shape or frequency.size < 2:
-        raise NoiseError("a spectrum needs at least two frequencies, each with one density")
-    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(density))):
-        raise NoiseError("a spectrum holds a value that is not finite")
-    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
-        raise NoiseError("a spectrum needs positive, rising frequencies")
-    if np.any(density <= 0):
-        raise NoiseError("a spectrum needs positive densities")
-    return frequency, density
+    return theory.checked_spectrum(frequency, density, NoiseError)
 
 
 # source sizing

@@ -120,21 +120,27 @@ def table_response(frequencies, values):
 
 # noise
 
+def checked_spectrum(frequencies, density, error=TheoryError):
+    """Frequencies and densities as arrays, each density positive at a positive, rising frequency."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequencies.ndim != 1 or frequencies.size < 2 or frequencies.shape != density.shape:
+        raise error("a spectrum needs at least two frequencies, each with one density")
+    if not (np.all(np.isfinite(frequencies)) and np.all(np.isfinite(density))):
+        raise error("a spectrum holds a value that is not finite")
+    if np.any(frequencies <= 0) or np.any(np.diff(frequencies) <= 0):
+        raise error("a spectrum needs positive, rising frequencies")
+    if np.any(density <= 0):
+        raise error("a spectrum needs positive densities")
+    return frequencies, density
+
+
 def table_density(frequencies, density):
     """A one-sided density from .noise points, interpolated in log f and log S.
 
     Asking for a frequency outside the table raises, as for table_response.
     """
-    frequencies = np.asarray(frequencies, dtype=float)
-    density = np.asarray(density, dtype=float)
-    if frequencies.ndim != 1 or frequencies.size < 2 or frequencies.shape != density.shape:
-        raise TheoryError("a noise table needs at least two frequencies, each with one density")
-    if not (np.all(np.isfinite(frequencies)) and np.all(np.isfinite(density))):
-        raise TheoryError("a noise table holds a value that is not finite")
-    if np.any(frequencies <= 0) or np.any(np.diff(frequencies) <= 0):
-        raise TheoryError("a noise table needs positive, rising frequencies")
-    if np.any(density <= 0):
-        raise TheoryError("a noise table needs positive densities")
+    frequencies, density = checked_spectrum(frequencies, density)
     log_f, log_s = np.log(frequencies), np.log(density)
 
     def spectrum(frequency):
