@@ -102,10 +102,16 @@ class CornerParts:
     units: dict
 
     def filter_resistance(self, segments, snake=SNAKE):
-        """One filter resistor: a chain of segments, or one snake device as long as its runs."""
-        if snake:
-            return self.filter_intercept + self.filter_slope * segments * self.filter_run
-        return segments * (self.filter_intercept + self.filter_slope * self.filter_run)
+        """One filter resistor of segments runs."""
+        return resistance(self.filter_intercept, self.filter_slope, segments, self.filter_run, snake)
+
+
+def resistance(intercept, slope, segments, length, snake=SNAKE):
+    """A resistor of segments runs of length, from one device's intercept and slope: one snake device,
+    or a chain of whole segments."""
+    if snake:
+        return intercept + slope * segments * length
+    return segments * (intercept + slope * length)
 
 
 def corner_parts(corner, design, netlists, ota_figures, f_ck, folder):
@@ -130,10 +136,7 @@ def corner_parts(corner, design, netlists, ota_figures, f_ck, folder):
 # gain
 
 def r2_resistance(parts, segments, length, snake=SNAKE):
-    """R2 of segments runs of length: one snake device, or a chain of whole segments."""
-    if snake:
-        return parts.r2_intercept + parts.r2_slope * segments * length
-    return segments * (parts.r2_intercept + parts.r2_slope * length)
+    return resistance(parts.r2_intercept, parts.r2_slope, segments, length, snake)
 
 
 def corner_gain(parts, segments, length):

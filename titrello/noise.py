@@ -14,7 +14,7 @@ import numpy as np
 from scipy import signal
 
 from titrello import blockbench, netlist, ngspice, otabench, spec, theory
-from titrello.checks import number, read_toml
+from titrello.noisebench import design_f_ck
 from titrello.ngspice import SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -413,13 +413,6 @@ class StaticRun:
     def referral(self):
         """(H(0)/A(0))^2, from the OTA's input to the block's input."""
         return float(self.refer_gain[0] / self.static_gain)**2
-
-
-def design_f_ck(design=DESIGN):
-    clock = read_toml(SimulationError, design).get("clock")
-    if not isinstance(clock, dict) or "f_ck_hz" not in clock:
-        raise SimulationError(f"{design}: clock.f_ck_hz is missing")
-    return number(SimulationError, design, "clock.f_ck_hz", clock["f_ck_hz"])
 
 
 def _differential(raw, path, plus, minus):

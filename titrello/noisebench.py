@@ -85,6 +85,11 @@ def resistances(folder, vdd):
     return out
 
 
+def same_grid(grid, frequency, path):
+    if grid.shape != frequency.shape or not np.allclose(grid, frequency, rtol=1e-9):
+        raise SimulationError(f"{path}: on other frequencies than the signal run")
+
+
 def differential(vectors):
     return np.asarray(vectors[0], dtype=complex) - np.asarray(vectors[1], dtype=complex)
 
@@ -128,42 +133,38 @@ def figures(folder, temp, vdd, f_ck):
     paths = {name: folder / f"noise_{name}.raw" for name in ("ota", "out")}
     noise_frequency, before, _ = device_powers(read_raw(paths["ota"]), paths["ota"])
     out_frequency, _, after = device_powers(read_raw(paths["out"]), paths["out"])
-    for grid in (noise_frequency, out_frequency):
-        if grid.shape != frequency.shape or not np.allclose(grid, frequency, rtol=1e-9):
-            raise SimulationError(f"{folder}: the noise and .ac runs are on different frequencies")
+    for grid, name in ((noise_frequency, "noise_ota"), (out_frequency, "noise_out")):
+        same_grid(grid, frequency, folder / f"{name}.raw")
 
     # resistor bodies, 4kT/R across each
     bodies = {"pre": np.zeros_like(frequency), "post": np.zeros_like(frequency)}
     for source, (resistor, side) in INJECTIONS.items():
         injected, vectors = _run(folder, source, [*OTA_OUTPUTS, *OUTPUTS])
-        if injected.shape != frequency.shape or not np.allclose(injected, frequency, rtol=1e-9):
-            raise SimulationError(f"{folder}: {source}.raw is on other frequencies than the signal run")
+        same_grid(injected, frequency, folder / f"{source}.raw")
         transfer = differential(vectors[:2]) if side == "pre" else differential(vectors[2:])
         bodies[side] += 4 * BOLTZMANN * kelvin / ohms[resistor] * np.abs(transfer)**2
 
-    # fold what arises before the demodulator, and add what arises after it
+    # fold what arises before the demodulator, add what arises after it, and refer both to the input
     band = np.linspace(*BAND_HZ, BAND_POINTS)
-    folded = theory.folded_density(theory.table_density(frequency, before + bodies["pre"]), f_ck, band, HARMONICS)
-    if np.any(folded.truncation_error > FOLD_TAIL * folded.density):
-        raise SimulationError(f"the fold over {HARMONICS} harmonics leaves more than {FOLD_TAIL:.0%} in its tail")
-    filter_gain = np.abs(block / ota)
-    filter_band = np.interp(np.log(band), np.log(frequency), filter_gain)
-    after_band = theory.table_density(frequency, after + bodies["post"])(band)
-    referred = folded.density / chopped_gain**2 + after_band / (chopped_gain * filter_band)**2
+    filter_band = np.interp(np.log(band), np.log(frequency), np.abs(block / ota))
 
-    # the resistor bodies alone, folded or not as their side is
-    body_folded = theory.folded_density(theory.table_density(frequency, bodies["pre"]), f_ck, band, HARMONICS)
-    body_after = theory.table_density(frequency, bodies["post"])(band)
-    body_referred = body_folded.density / chopped_gain**2 + body_after / (chopped_gain * filter_band)**2
+    def referred(pre, post):
+        folded = theory.folded_density(theory.table_density(frequency, pre), f_ck, band, HARMONICS)
+        if np.any(folded.truncation_error > FOLD_TAIL * folded.density):
+            raise SimulationError(f"the fold over {HARMONICS} harmonics leaves more than {FOLD_TAIL:.0%} in its tail")
+        return folded.density / chopped_gain**2, theory.table_density(frequency, post)(band) / (chopped_gain * filter_band)**2
+
+    folded, unfolded = referred(before + bodies["pre"], after + bodies["post"])
+    body_folded, body_unfolded = referred(bodies["pre"], bodies["post"])
 
     def mean_nv(power):
         return math.sqrt(float(np.mean(power))) * 1e9
 
     return {
-        "inband_noise_nv": mean_nv(referred),
-        "folded_nv": mean_nv(folded.density / chopped_gain**2),
-        "post_demodulator_nv": mean_nv(after_band / (chopped_gain * filter_band)**2),
-        "resistor_bodies_nv": mean_nv(body_referred),
+        "inband_noise_nv": mean_nv(folded + unfolded),
+        "folded_nv": mean_nv(folded),
+        "post_demodulator_nv": mean_nv(unfolded),
+        "resistor_bodies_nv": mean_nv(body_folded + body_unfolded),
         "alpha": alpha,
         "static_gain_db": 20 * math.log10(gain),
         "chopped_gain_db": 20 * math.log10(chopped_gain),
