@@ -20,9 +20,10 @@ $(VENV)/ready: requirements.txt
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-netlists: $(NETLISTS) build/params.tcl
+netlists: $(NETLISTS) build/params.tcl build/bench.spice
 
-$(NETLISTS) build/params.tcl &: design/chopper_amp.toml $(CELLS:%=cells/%.spice) $(wildcard titrello/*.py) | $(VENV)/ready
+$(NETLISTS) build/params.tcl build/bench.spice &: design/chopper_amp.toml signoff/chopper_amp.limits.toml \
+		$(CELLS:%=cells/%.spice) $(wildcard titrello/*.py) | $(VENV)/ready
 	$(PY) -m titrello netlist --design design/chopper_amp.toml --build build
 
 plan: | $(VENV)/ready

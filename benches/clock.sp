@@ -2,10 +2,14 @@ clock phases driving both choppers
 * times are taken at VDD/2, except that edge_ns runs from the CLK edge until the last output to move
 * has crossed 90 % of VDD rising or 10 % falling
 
+.include build/bench.spice
+.csparam period = {clock_period}
+.csparam stop = {2*clock_period}
+
 vdd vdd 0 {vdd}
 vss vss 0 0
 vclock vdd_clock 0 {vdd}
-vclk clk 0 pulse(0 {vdd} 25u 5n 5n {50u - 5n} 100u)
+vclk clk 0 pulse(0 {vdd} {clock_period/4} 5n 5n {clock_period/2 - 5n} {clock_period})
 xclk clk phi1 phi1b phi2 phi2b vdd_clock vss clock_phases
 
 * gate loads at the choppers' working voltages
@@ -18,16 +22,15 @@ xout mid mid mid mid phi1 phi1b phi2 phi2b vdd vss output_chopper
 * the trapezoidal rule rings on the NOR stack nodes, which float between edges, and takes them
 * volts under VSS; Gear's rule does not
 option method=gear
-tran 10n 200u
+tran 10n $&stop
 
-* the second period, from 100 us, holds the CLK rise at 125 us and the fall at 175 us
+* the second period holds the CLK rise a quarter period in and the fall three quarters in
 * each meas goes to /dev/null, because it would print its own name = value line beside the figures
 let half = 0.5*v(vdd)[0]
 let top = 0.9*v(vdd)[0]
 let bottom = 0.1*v(vdd)[0]
-let period = 100u
-meas tran clk_rise when v(clk)=$&half rise=1 from=100u > /dev/null
-meas tran clk_fall when v(clk)=$&half fall=1 from=100u > /dev/null
+meas tran clk_rise when v(clk)=$&half rise=1 from=$&period > /dev/null
+meas tran clk_fall when v(clk)=$&half fall=1 from=$&period > /dev/null
 
 * phase 2 to phase 1
 meas tran phi2_fall when v(phi2)=$&half fall=1 from=$&clk_rise > /dev/null
@@ -83,7 +86,7 @@ let ends[7] = end_phi2b_fall - clk_fall
 let edge = vecmax(ends)*1e9
 echo "edge_ns = $&edge"
 
-meas tran clock_current avg i(vclock) from=100u to=200u > /dev/null
+meas tran clock_current avg i(vclock) from=$&period to=$&stop > /dev/null
 let supply = -clock_current*1e6
 echo "supply_current_ua = $&supply"
 .endc

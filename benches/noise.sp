@@ -31,7 +31,7 @@ irf2p xdut.midp outp dc 0 ac 0
 irf2n xdut.midn outn dc 0 ac 0
 
 * the same resistors, alone, give their resistance at the corner
-xgain ga 0 gsum 0 gout 0 0 gain_resistors
+xgain ga 0 gsum 0 gout 0 vdd 0 gain_resistors
 vga ga 0 0.1
 vgout gout 0 0.1
 vgsum gsum 0 0
@@ -59,8 +59,8 @@ set filetype=ascii
 option pivrel=1e-8 gminsteps=0
 
 op
-* the block's nets are written so that the post script can bound the operating point
-write op.raw v(ga) v(gout) v(fa) v(fout) i(vga) i(vgout) i(vfa) i(vfout) v(xdut.ota_outp) v(xdut.ota_outn) v(outp) v(outn) v(xdut.sump) v(xdut.sumn) v(xdut.chopp) v(xdut.chopn) v(xdut.demp) v(xdut.demn) v(xdut.midp) v(xdut.midn) v(xdut.xota.cms)
+* every node is written, so that the post script can bound the whole operating point
+write op.raw all
 
 * signal transfer to the OTA outputs and to the block outputs
 ac dec 50 1 10meg

@@ -1,12 +1,14 @@
 chopper_amp offset: zero input, mean output over whole clock periods
-* the post script titrello.blockbench reads offset.raw and prints the input-referred offset
+* the post script titrello.blockbench reads offset.raw and nodes.raw and prints the input-referred offset
 
-vdd vdd 0 {vdd}
+.include build/bench.spice
+
+* supply and IREF come up from zero with CLK low, so no operating point is solved
+vdd vdd 0 pwl(0 0 {ramp} {vdd})
 vss vss 0 0
-viref vref 0 {vdd}
-iref vref iref 1u
-* 10 ns edges: with 1 ns ones, an R2 segment node stepped onto a false point at a CLK edge
-vclk clk 0 pulse(0 {vdd} 50u 10n 10n {50u-10n} 100u)
+viref vref 0 pwl(0 0 {ramp} {vdd})
+iref vref iref pwl(0 0 {ramp} 1u)
+vclk clk 0 pulse(0 {vdd} {clock_period/2} 10n 10n {clock_period/2-10n} {clock_period})
 
 * 0.2 V common mode and 1 kohm per input
 vcm cm 0 0.2
@@ -17,35 +19,43 @@ xdut vdd vss inp inn outp outn clk iref chopper_amp
 cloadp outp 0 2p
 cloadn outn 0 2p
 
-* the OTA, the bias, the clock and the input side start near their own points, because the loops
-* admit false ones
-.nodeset v(xdut.ota_outp)={vdd/2} v(xdut.ota_outn)={vdd/2} v(xdut.xota.xp)={0.4*vdd} v(xdut.xota.xn)={0.4*vdd}
-+ v(xdut.xota.fp)={0.23*vdd} v(xdut.xota.fn)={0.23*vdd} v(xdut.xota.tail)={0.6*vdd} v(xdut.xota.vtc)={0.5*vdd}
-+ v(xdut.xota.cms)={vdd/16} v(xdut.xota.yp)={0.76*vdd} v(xdut.xota.yn)={0.76*vdd} v(xdut.xota.etail)={0.53*vdd}
-+ v(xdut.xota.ea)={0.39*vdd} v(xdut.xota.eb)={0.39*vdd} v(xdut.xota.xc)={0.24*vdd} v(xdut.xota.stail)={0.58*vdd}
-+ v(xdut.xota.sd)={0.37*vdd} v(xdut.xota.sint)={0.4*vdd} v(iref)={0.48*vdd} v(xdut.vbp)={0.55*vdd}
-+ v(xdut.vbpc)={0.22*vdd} v(xdut.vbn)={0.52*vdd} v(xdut.vbnc)={0.65*vdd} v(xdut.vcmref)={vdd/16}
-+ v(xdut.phi1)=0 v(xdut.phi1b)={vdd} v(xdut.phi2)={vdd} v(xdut.phi2b)=0
-+ v(xdut.chopp)=0.2 v(xdut.chopn)=0.2 v(xdut.sump)=0.2 v(xdut.sumn)=0.2
+* both outputs held at VDD/2 through 1 kohm until hold, then let go over one clock period
+bholdp outp 0 i = 1m*(v(outp) - ({vdd/2}))*max(0, min(1, ({start} - time)/{clock_period}))
+bholdn outn 0 i = 1m*(v(outn) - ({vdd/2}))*max(0, min(1, ({start} - time)/{clock_period}))
 
-* the static point holds the amplified OTA offset in the filter; its chopped value is VDD/2
-.ic v(xdut.midp)={vdd/2} v(xdut.midn)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2}
+* 2 ms leaves 3.8 time constants of the slowest pole at slow_cold after the release, where the
+* differential start is the output offset itself
+.csparam stop = 2m
+
+.csparam bound_high = {vdd+0.5}
+.csparam bound_low = -0.5
 
 .control
 set filetype=ascii
-* the trapezoidal rule rings on the clock's stack nodes, which float between edges, and takes them
-* volts past the supplies; Gear's rule does not. The kit's resistor leaves the first matrix of the
-* operating point singular, and with the .ic conductances the default pivrel then rejects pivots.
-* Where Newton fails on the operating point, gmin stepping ended with the summing nodes near 3 kV,
-* where the resistor's body is negative, so source stepping follows instead.
-* At the default reltol of 1e-3, THD at slow_cold is within 0.03 dB of its value at 1e-4, and the
-* run takes 2.5 times less
-option method=gear pivrel=1e-8 gminsteps=0
+* the trapezoidal rule rang the clock's stack nodes volts past the supplies; Gear's rule does not
+option method=gear
 * the largest step is 1 us; at 5 us a mismatch sample at slow_cold stepped onto a false point at a
-* clock edge, with the OTA's summing node 40 V under VSS
-tran 1u 2m
-* the inner nets are written so that the post script can bound them too
+* clock edge. The first argument is the grid on which every node is written for the bounds
+tran 20u $&stop 0 1u uic
+
+* a step at a CLK edge took the loop volts past a supply for some tens of ns in one slow_cold run
+* of 40 at this reltol and in none of 40 at 1e-4, so such a run is made once more at 1e-4
+let reruns = 0
+foreach node outp outn xdut.ota_outp xdut.ota_outn xdut.sump xdut.sumn xdut.chopp xdut.chopn xdut.demp xdut.demn xdut.midp xdut.midn
+  if (vecmax(v($node)) > bound_high) | (vecmin(v($node)) < bound_low)
+    let reruns = 1
+  end
+end
+echo "reruns = $&reruns"
+set rerun = $&reruns
+unlet reruns
+if $rerun > 0
+  option reltol=1e-4
+  tran 20u $&stop 0 1u uic
+end
 write offset.raw v(clk) v(outp) v(outn) v(xdut.ota_outp) v(xdut.ota_outn) v(xdut.sump) v(xdut.sumn) v(xdut.chopp) v(xdut.chopn) v(xdut.demp) v(xdut.demn) v(xdut.midp) v(xdut.midn)
+linearize
+write nodes.raw
 .endc
 
 .end

@@ -16,7 +16,7 @@ rsn sn b 1k
 xsw a b c d vdd vss vss input_chopper
 
 * R1 and R2 of the design
-xgain c d ginn ginp fbp fbn vss gain_resistors
+xgain c d ginn ginp fbp fbn vdd vss gain_resistors
 
 * vtest refers noise and offset to the OTA's input
 vtest ginp otainp dc 0 ac 0
@@ -56,7 +56,8 @@ set filetype=ascii
 op
 let supply = (-i(vdd) - i(viref))*1e6
 echo "supply_current_ua = $&supply"
-write op.raw v(ota_outp) v(ota_outn) v(xota.tail) v(xota.fp) v(xota.xp)
+* every node, for the post script's bounds
+write op.raw all
 
 * closed loop
 ac dec 40 1 100meg

@@ -23,4 +23,11 @@ Xsinkdiode VBN VBN VSS VSS ${sinkdiode_device} w=${sinkdiode_w} l=${sinkdiode_l}
 * VDD/16, matched to the OTA's divide-by-8 sense at VDD/2
 Xreftop VDD VCMREF VSS ${reftop_device} w=${reftop_w} l=${reftop_l}
 Xrefbottom VCMREF VSS VSS ${refbottom_device} w=${refbottom_w} l=${refbottom_l}
+
+* junctions of both kinds on every node that a resistor body holds; the divided reference has none,
+* the PMOS cascode's source only a p+ and the NMOS cascode's only an n+ one
+Xclamprefn VCMREF VSS VSS VSS ${clampn_device} w=${clampn_w} l=${clampn_l} nf=${clampn_nf}
+Xclamprefp VCMREF VDD VDD VDD ${clampp_device} w=${clampp_w} l=${clampp_l} nf=${clampp_nf}
+Xclamppcn pc VSS VSS VSS ${clampn_device} w=${clampn_w} l=${clampn_l} nf=${clampn_nf}
+Xclampncp nc VDD VDD VDD ${clampp_device} w=${clampp_w} l=${clampp_l} nf=${clampp_nf}
 .ends bias

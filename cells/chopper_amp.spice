@@ -5,7 +5,7 @@ Xbias IREF vbp vbpc vbn vbnc vcmref VDD VSS bias
 
 * modulator, feedback network and OTA; R2 from each output closes the loop at the opposite input
 Xinput INP INN chopp chopn phi1 phi2 VSS input_chopper
-Xgain chopp chopn sumn sump ota_outp ota_outn VSS gain_resistors
+Xgain chopp chopn sumn sump ota_outp ota_outn VDD VSS gain_resistors
 Xota sump sumn ota_outp ota_outn ota_outp ota_outn vbp vbpc vbn vbnc vcmref VDD VSS ota
 
 * the stage inverts, so the demodulator's outputs cross over to give a positive gain

@@ -3,25 +3,23 @@
 Xinputn clkb CLK VSS VSS ${input_n_device} w=${input_n_w} l=${input_n_l} nf=${input_n_nf}
 Xinputp clkb CLK VDD VDD ${input_p_device} w=${input_p_w} l=${input_p_l} nf=${input_p_nf}
 
-* cross-coupled NOR gates, which start a phase only after the other phase's delayed copy has fallen
-Xnor1na a1 clkb VSS VSS ${nor_n_device} w=${nor_n_w} l=${nor_n_l} nf=${nor_n_nf}
-Xnor1nb a1 e2 VSS VSS ${nor_n_device} w=${nor_n_w} l=${nor_n_l} nf=${nor_n_nf}
-Xnor1pa s1 clkb VDD VDD ${nor_p_device} w=${nor_p_w} l=${nor_p_l} nf=${nor_p_nf}
-Xnor1pb a1 e2 s1 VDD ${nor_p_device} w=${nor_p_w} l=${nor_p_l} nf=${nor_p_nf}
-Xnor2na a2 CLK VSS VSS ${nor_n_device} w=${nor_n_w} l=${nor_n_l} nf=${nor_n_nf}
-Xnor2nb a2 e1 VSS VSS ${nor_n_device} w=${nor_n_w} l=${nor_n_l} nf=${nor_n_nf}
-Xnor2pa s2 CLK VDD VDD ${nor_p_device} w=${nor_p_w} l=${nor_p_l} nf=${nor_p_nf}
-Xnor2pb a2 e1 s2 VDD ${nor_p_device} w=${nor_p_w} l=${nor_p_l} nf=${nor_p_nf}
+* cross-coupled NAND gates, which start a phase only after the other phase's delayed copy has fallen;
+* a NOR's series PMOS would leave a stack node that floats for half a period, and the kit's PMOS
+* pushes such a node volts under VSS in simulation
+Xnand1na b1 CLK t1 VSS ${nand_n_device} w=${nand_n_w} l=${nand_n_l} nf=${nand_n_nf}
+Xnand1nb t1 e2b VSS VSS ${nand_n_device} w=${nand_n_w} l=${nand_n_l} nf=${nand_n_nf}
+Xnand1pa b1 CLK VDD VDD ${nand_p_device} w=${nand_p_w} l=${nand_p_l} nf=${nand_p_nf}
+Xnand1pb b1 e2b VDD VDD ${nand_p_device} w=${nand_p_w} l=${nand_p_l} nf=${nand_p_nf}
+Xnand2na b2 clkb t2 VSS ${nand_n_device} w=${nand_n_w} l=${nand_n_l} nf=${nand_n_nf}
+Xnand2nb t2 e1b VSS VSS ${nand_n_device} w=${nand_n_w} l=${nand_n_l} nf=${nand_n_nf}
+Xnand2pa b2 clkb VDD VDD ${nand_p_device} w=${nand_p_w} l=${nand_p_l} nf=${nand_p_nf}
+Xnand2pb b2 e1b VDD VDD ${nand_p_device} w=${nand_p_w} l=${nand_p_l} nf=${nand_p_nf}
 
-* buffers to the driver gates
-Xbuffer1an b1 a1 VSS VSS ${buffer_n_device} w=${buffer_n_w} l=${buffer_n_l} nf=${buffer_n_nf}
-Xbuffer1ap b1 a1 VDD VDD ${buffer_p_device} w=${buffer_p_w} l=${buffer_p_l} nf=${buffer_p_nf}
-Xbuffer1bn c1 b1 VSS VSS ${buffer_n_device} w=${buffer_n_w} l=${buffer_n_l} nf=${buffer_n_nf}
-Xbuffer1bp c1 b1 VDD VDD ${buffer_p_device} w=${buffer_p_w} l=${buffer_p_l} nf=${buffer_p_nf}
-Xbuffer2an b2 a2 VSS VSS ${buffer_n_device} w=${buffer_n_w} l=${buffer_n_l} nf=${buffer_n_nf}
-Xbuffer2ap b2 a2 VDD VDD ${buffer_p_device} w=${buffer_p_w} l=${buffer_p_l} nf=${buffer_p_nf}
-Xbuffer2bn c2 b2 VSS VSS ${buffer_n_device} w=${buffer_n_w} l=${buffer_n_l} nf=${buffer_n_nf}
-Xbuffer2bp c2 b2 VDD VDD ${buffer_p_device} w=${buffer_p_w} l=${buffer_p_l} nf=${buffer_p_nf}
+* buffers to the complement drivers
+Xbuffer1n c1 b1 VSS VSS ${buffer_n_device} w=${buffer_n_w} l=${buffer_n_l} nf=${buffer_n_nf}
+Xbuffer1p c1 b1 VDD VDD ${buffer_p_device} w=${buffer_p_w} l=${buffer_p_l} nf=${buffer_p_nf}
+Xbuffer2n c2 b2 VSS VSS ${buffer_n_device} w=${buffer_n_w} l=${buffer_n_l} nf=${buffer_n_nf}
+Xbuffer2p c2 b2 VDD VDD ${buffer_p_device} w=${buffer_p_w} l=${buffer_p_l} nf=${buffer_p_nf}
 
 * phase drivers, NAND gates that let a phase fall only after its complement has risen
 Xdriver1na PHI1 f1 m1 VSS ${driver_n_device} w=${driver_n_w} l=${driver_n_l} nf=${driver_n_nf}

@@ -52,4 +52,13 @@ Xtrimload1 sd sd VSS VSS ${trimload_device} w=${trimload_w} l=${trimload_l} nf=$
 Xtrimload2 sint sd VSS VSS ${trimload_device} w=${trimload_w} l=${trimload_l} nf=${trimload_nf}
 Xtrimcap sint VSS ${trimcap_device} w=${trimcap_w} l=${trimcap_l}
 Xtrim xc sint VSS VSS ${trim_device} w=${trim_w} l=${trim_l} nf=${trim_nf}
+
+* junctions on the nodes that only resistor bodies and gates hold; the kit's resistor body turns
+* negative a few hundred volts across it, and Newton settled there with nothing to clamp the node
+Xclampinpn INP VSS VSS VSS ${clampn_device} w=${clampn_w} l=${clampn_l} nf=${clampn_nf}
+Xclampinpp INP VDD VDD VDD ${clampp_device} w=${clampp_w} l=${clampp_l} nf=${clampp_nf}
+Xclampinnn INN VSS VSS VSS ${clampn_device} w=${clampn_w} l=${clampn_l} nf=${clampn_nf}
+Xclampinnp INN VDD VDD VDD ${clampp_device} w=${clampp_w} l=${clampp_l} nf=${clampp_nf}
+Xclampcmsn cms VSS VSS VSS ${clampn_device} w=${clampn_w} l=${clampn_l} nf=${clampn_nf}
+Xclampcmsp cms VDD VDD VDD ${clampp_device} w=${clampp_w} l=${clampp_l} nf=${clampp_nf}
 .ends ota

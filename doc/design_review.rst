@@ -3,7 +3,7 @@ Design review
 
 The plan of ``chopper_amp`` was reviewed before any design work, and a second review of the plan followed. Rows 12 and 13 were found when the first two steps were read against the kit's model files, and rows 14 to 18 when the OTA's own rows were checked against the budgets before the OTA step. Each row below is a failing case found there, the fix that the design carries, and the test or run that covers it. A test marked open is not written yet, and the step of the plan that writes it is named.
 
-The OTA figures of rows 13 to 21 are those of the OTA step's design, from ``signoff sim signoff/chopper_amp.toml ota --schematic``, and its crossings figures come from ``titrello crossings`` on that design. The block step's figures in rows 2, 5, 6, 9, 11 and 22 to 26 come from ``signoff run signoff/chopper_amp.toml`` at commit b2c0275 on the design written by ``titrello size --seed 1 --evaluations 288 --population 24`` with its block stage, and from the sizing runs of that step. Rows 22 to 26 were found while the block benches were brought up. The noise and rejection step's figures in rows 4, 10, 11, 19, 23 and 27 come from ``signoff run signoff/chopper_amp.toml`` on the design rewritten by ``titrello size --block-only`` in that step, which keeps the OTA and makes R2 and the filter resistors single snake devices, and row 27 was found in that step.
+The OTA figures of rows 13 to 21 are those of the OTA step's design, from ``signoff sim signoff/chopper_amp.toml ota --schematic``, and its crossings figures come from ``titrello crossings`` on that design. The block step's figures in rows 2, 5, 6, 9, 11 and 22 to 26 come from ``signoff run signoff/chopper_amp.toml`` at commit b2c0275 on the design written by ``titrello size --seed 1 --evaluations 288 --population 24`` with its block stage, and from the sizing runs of that step. Rows 22 to 26 were found while the block benches were brought up. The noise and rejection step's figures in rows 4, 10, 11, 19, 23 and 27 come from ``signoff run signoff/chopper_amp.toml`` on the design rewritten by ``titrello size --block-only`` in that step, which keeps the OTA and makes R2 and the filter resistors single snake devices, and row 27 was found in that step. Rows 28 and 29 of the layout review come with the OTA and top-level layouts. Rows 30 and 31 come from the review of the block steps, and the bench step's runs behind them, and the updates of rows 22, 23 and 25, are the campaigns named in each row, made by ``signoff sim signoff/chopper_amp.toml BENCH --schematic --corner CORNER --samples 40`` on the committed design.
 
 .. list-table::
    :header-rows: 1
@@ -122,13 +122,13 @@ The OTA figures of rows 13 to 21 are those of the OTA step's design, from ``sign
    * - 22
      - The kit's pfet_01v8_lvt carries a gate-to-drain transcapacitance even when it is off. A 1/4 device at zero V_SG has cdg = -0.81 fF at fast_hot, and the schematic's devices have no junction area to hold a node. A node that floats between two off PMOS then takes the charge that every gate edge moves. An isolated stack of two 1/4 devices goes to -62 V at fast_hot in simulation, and the NOR stack node of the first clock went to -10 to -28 V. With 1 um devices the same stack stays within 0.27 V of its rails, but the trapezoidal rule still rang the clock's stack node to -5.8 V at fast_hot.
      - false transient points in every bench that holds the clock
-     - The NOR stack of the clock uses 1 um PMOS, and the clock's other PMOS, whose nodes are always driven, keep 4 um for leakage. Every transient bench of the clock and the block uses Gear's rule, under which every node of the clock bench stays within 0.3 V of its rails at the three corners.
-     - ``tests/test_clock.py`` bounds every inner node of the clock within 0.5 V of the supplies at typical. Open: junction areas of the schematic's devices, which the extracted netlists carry (step 6).
+     - The clock's cross-coupled stage is made of NAND gates, so that no PMOS stack is left, and its PMOS are 4 um long for leakage. Every MOS of the schematic carries its junction areas and perimeters, as the kit's symbols compute them. Every transient bench of the clock and the block uses Gear's rule. With the NOR stage, junction areas and the bench step's start, the stack node still went 1.7 to 2.3 V under VSS in 29 of 40 offset samples at slow_cold and 5.0 to 5.9 V under VSS in 9 of 40 at typical, and without junction areas 8.9 to 11 V under VSS in most samples at slow_cold.
+     - ``tests/test_clock.py`` bounds every inner node of the clock within 0.5 V of the supplies at typical, and ``tests/test_netlist.py`` checks the junctions of every MOS against a hand calculation. Every block transient writes every node of the block to ``nodes.raw`` and fails past the same bound (row 31).
    * - 23
      - The body of res_xhigh_po is 1.1228 - 0.1228 sqrt(1 + (1.304 |V| Efac)^2) times its nominal value, which falls to zero and turns negative past about 1100 V across a 99 um segment, 360 V across the OTA's 34 um divider and 100 V across R1. Newton can therefore settle where a node held only by resistor bodies sits at hundreds of volts, and the run goes on from there. With R2 drawn as a chain of six segments, one accepted step of 10.6 ns at a CLK edge put its inner nodes at -3556, +1064, +654 and +312 V while the written nets stayed within 1 V, and the outputs then ran to -0.8 V or VDD + 0.5 V. The operating point failed the same way, with the summing nodes near 3.1 kV after gmin stepping. At b2c0275, 3 of 30 offset samples, the fast_hot THD run and 5 of 10 thd_mismatch samples were lost, and with the rejection bench 6 of its 10 samples.
      - false figures, runs lost at random
-     - R2 and the filter resistors are each one snake device, so no node of the block is held by two bodies alone, and the block benches pass a failed Newton at the operating point to source stepping (``gminsteps=0``). The benches keep CLK edges of 10 ns, a largest step of 1 us and ``.nodeset`` on the OTA, the bias, the clock phases and the input side, write their inner nets, and the post script fails any run in which a written net is more than 0.5 V past a supply. Junction areas on the schematic's devices and a breakpoint 200 ns before each CLK edge were tried and dropped, because the losses over 10 samples did not fall with them.
-     - ``tests/test_blockbench.py`` and ``tests/test_noisebench.py`` fail records and operating points with a net just past that bound and pass them just inside. In the last ``signoff run``, all 30 offset samples, all three THD corners, 9 of 10 thd_mismatch samples and all 10 rejection samples ran. Open: thd_mismatch sample 4, refused because ngspice printed a body overflow in a step of source stepping although the run then finished, and the rejection bench at fast_hot, which stops with a time step too small at a CLK edge with the OTA's common-mode sense node at -343 V; a false point that stays within 0.5 V of the supplies is not caught.
+     - R2 and the filter resistors are each one snake device, so no node of the block is held by two bodies alone. Every node that a resistor body holds without a diffusion of each kind has small clamp devices (row 31), and R1 is drawn 5.73 um wide and 113.55 um long, which puts its body's zero beyond 500 V. The benches start from zero with a supply ramp and no operating point (row 31), and every node is bounded.
+     - ``tests/test_blockbench.py`` fails a node planted at 1 kV, one 0.51 V past either supply and a missing or garbled ``nodes.raw``, and passes one 0.49 V past; ``tests/test_noisebench.py`` does the same for the noise bench's operating point. The 40-seed campaigns of row 31 measured every sample at all three corners.
    * - 24
      - Two RC poles that hold 440 Hz at slow_cold, where R and C are high and the resistor's temperature factor is 1.17, leave only about 27 dB at f_ck at fast_hot, where R and C are low and no factor applies. The plan's 40 dB of ripple attenuation can't be had with the bandwidth row.
      - ripple at the output, several mV with a 3-sigma OTA offset
@@ -137,8 +137,8 @@ The OTA figures of rows 13 to 21 are those of the OTA step's design, from ``sign
    * - 25
      - THD at slow_cold with a +3-sigma OTA offset of 1.63 mV (an ideal source, sizing bench only) is -56.6, -57.7, -57.9 and -58.9 dB for filters of 8, 10, 12 and 14 segments of 833 kohm. With the 12-segment filter, output gates 4 times wider give -59.6 dB, and with no offset THD is -61.0 dB, or -61.2 dB with gates twice as wide. The output gate's resistance, which row 2 names, is therefore not the main source, and the source that is was not found.
      - thd_mismatch missed on samples with a large offset
-     - ``titrello size`` takes the filter with the lowest THD when none reaches 6 dB under the row.
-     - Rows thd and thd_mismatch on the schematic; the pending row ``titrello:case:thd_offset`` holds the search for the source.
+     - The source was the bench, not the circuit (row 30). With a settled record the +3-sigma case of the sizing bench read -67.2 dB at slow_cold with the landed gates, and the remaining distortion came from the output gates, whose resistance near mid-supply carries the offset's square-wave current into the filter. The gates are three times wider (n 180/0.35 and p 360/0.5 in 5 um fingers), which gave -75.0 and -75.1 dB at +3 and -3 sigma with R1 still 0.69 um wide, and ``titrello size`` holds the case 15 dB under the row, at -75 dB. Its rerun with the final R1 chose the 14-run filter again at -74.9 dB, because no filter reached -75 dB and the 16-run filter's run stopped with a time step too small (it read -76.1 dB in the pass before, at 6 % more filter area). The wider gates take the clock's current at fast_hot from 51 to 78 nA, against a row of 100 nA, its slowest edge at slow_cold from 223 to 330 ns, and the output chopper from 1610 to 4467 um2. They also took the CMFB margin from 61 to 57 degrees at typical, so the sense capacitors are 8 um square instead of 6 (66.9, 68.8 and 71.4 degrees at the three corners).
+     - Rows thd and thd_mismatch on the schematic, and the sizing bench's +3-sigma figure in the design file (``thd_offset_slow_cold_db``).
    * - 26
      - The offset bench starts the filter at VDD/2, which is right only for no offset, and the error decays with the slowest filter pole. A known input of 50 uV read 44.0 uV as the mean of 10 clock periods from 0.5 ms.
      - offset read low by a few percent
@@ -149,3 +149,13 @@ The OTA figures of rows 13 to 21 are those of the OTA step's design, from ``sign
      - CI limit missed, fewer samples than the rows need
      - Each filter resistor and each R2 is one snake device of the same runs, which ran the same 2 ms case in 14.2 s with an output within 3 uV of the chain's. ``titrello size`` sizes both as snakes, with the resistance of one device of the whole length.
      - ``tests/test_netlist.py`` and ``tests/test_block.py`` check the snake's single device and its resistance against the chain's. The CI time of the step is in its closing note. Open: the snakes' extracted length, bends included, against the schematic (step 6).
+   * - 30
+     - The distortion bench switched its sine on at t = 0 and took the record after a pre-roll of 1 ms, while the slowest filter pole at slow_cold has a time constant near 0.3 ms, so the record still held the decaying start. THD at slow_cold read -62.0 dB with harmonics 2 to 5 at -66 to -70 dB, and -75.1 to -75.3 dB with a pre-roll of 2 to 21 ms. The +3-sigma case of row 25 was this error.
+     - a false near-miss of thd and thd_mismatch, and sizing that chased the wrong term
+     - Every block transient holds its outputs until the filter's first node has settled, lets go, and starts its record one pre-roll later. The pre-roll is eight time constants of the slowest pole at the corner where it is longest, in whole clock periods (2.8 ms), and ``titrello netlist`` writes it with the clock period and the start into ``build/bench.spice``, which every block bench includes. ``titrello plan`` prints it with each corner's own. The sizing bench takes the same from each candidate's filter.
+     - ``tests/test_block_checks.py`` runs the distortion bench at slow_cold with the bench's pre-roll and with one five times longer, and holds them within 0.5 dB (-75.75 and -75.76 dB in the last run). ``tests/test_plan.py`` checks the pre-roll and the hold against a hand calculation, the slowest corner in either order and a hold just past a whole period.
+   * - 31
+     - Over seeds 1 to 40 at slow_cold, 8 of 40 offset samples gave no value: 5 printed the resistor body's overflow during source stepping, and 3 settled with the OTA's common-mode sense node near -1665 V and the outputs at -0.53 V, which the post script caught only because an output lay 0.2 to 0.5 mV past its bound. Written out in full, the same runs also put the clock's NOR stack node 7.4 to 7.7 V under VSS in 3 of 8 samples, which no bound saw.
+     - rows left unmeasured at the slow corner, false points a little shallower taken as figures
+     - The benches solve no operating point: VDD, IREF and its reference ramp from zero over 20 us under ``uic``, CLK stays low for half a period, and the outputs are held as in row 30. Every MOS has its junctions (row 22), and every node that a resistor body holds without a diffusion of each kind has a clamp of 0.42/4 (the OTA's inputs and sense node, the divided reference, both cascode bias nodes and the gain resistors' inputs). The clock's stage is made of NAND gates (row 22), and R1 is 5.73 um wide instead of 0.69 um. A run in which a written net leaves the supplies by 0.5 V is made once more at a reltol of 1e-4, and says so (``reruns``). The attempts, each over 40 seeds at slow_cold unless named: the supply ramp with an operating point at VDD = 0 lost 1 sample (an overflow in a filter body during source stepping); the ramp under ``uic`` lost 1 (the sense node at -1664 V during the ramp) and left the NOR stack node 8.9 to 11 V under VSS in 22; junction areas as well lost none at slow_cold but 1 of 40 at typical (a summing node at 3.1 kV during the ramp); clamps on the sense node, the summing nodes and the divided reference as well lost none at typical; the NAND stage removed the stack node's excursion. The distortion bench then lost 5 of 10 samples at slow_cold to steps at CLK edges that put an input of R1 at 158 V or a summing node at 24 V, and clamps on R1's inputs and the cascode bias nodes brought that to 10 of 10. Over 40 seeds, 2 distortion samples still had a summing node at 54 V or an OTA output at -0.63 V for tens of ns after a CLK edge, which R1 drawn wide removed on those seeds. With it, 1 of 40 distortion and 1 of 40 offset samples at slow_cold still jumped an OTA output to 2.2 to 2.5 V at the first step after a CLK edge. Tighter absolute tolerances (abstol 1e-13, vntol 1e-7) then lost 2 of 40 distortion samples to a time step too small, a largest step of 0.5 us lost 1 of 40, and a reltol of 1e-4 lost none in 809 s against 496 s, which is why only a run that leaves the bound is made again at 1e-4.
+     - The campaigns of offset and distortion over seeds 1 to 40 at slow_cold, typical and fast_hot (every sample measured, two of them made again at 1e-4; the README gives the ranges and times), ``tests/test_blockbench.py`` for the bound on every node, and ``tests/test_plan.py`` for the single rerun block of every block bench.

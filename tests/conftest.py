@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from titrello import netlist
+from titrello import netlist, plan, spec
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "design" / "chopper_amp.toml"
@@ -33,3 +33,13 @@ def cells(tmp_path_factory):
 @pytest.fixture
 def build(tmp_path):
     return tmp_path / "build"
+
+
+def bench_timing(path=DESIGN):
+    corners = spec.load_spec().corners
+    return plan.bench_timing(plan.load_plan(path, corners), corners)
+
+
+def bench_parameters(timing=None):
+    """What titrello netlist writes into build/bench.spice for the committed design, or for timing."""
+    return plan.render_bench_parameters(timing or bench_timing(), "the tests")

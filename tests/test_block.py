@@ -114,7 +114,7 @@ def test_offset_top_puts_one_source_at_the_ota_plus_input(tmp_path):
     top = tmp_path / "chopper_amp.spice"
     top.write_text(".subckt chopper_amp A\nXota sump sumn out\n.ends chopper_amp\n")
     text = block.offset_top(top)
-    assert "Xota ota_offset_in sumn out\nVoffset ota_offset_in sump pwl(0 0 1u {ota_offset})\n" in text
+    assert "Xota ota_offset_in sumn out\nVoffset ota_offset_in sump {ota_offset}\n" in text
 
 
 @pytest.mark.parametrize("body", ["Xgain a b\n", "Xota a b\nXota c d\n"])

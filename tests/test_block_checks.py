@@ -1,13 +1,14 @@
 """The block benches' figures at typical against second simulations and the gain formula."""
 
+import dataclasses
 import math
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 import pytest
 
-from conftest import DESIGN, ROOT
-from titrello import block, blockbench, netlist, ngspice, otabench, sizing, spec
+from conftest import DESIGN, ROOT, bench_parameters, bench_timing
+from titrello import block, blockbench, netlist, ngspice, otabench, plan, sizing, spec
 from titrello.ngspice import read_raw
 
 BENCHES = ROOT / "benches"
@@ -26,14 +27,18 @@ SINE_AMPLITUDE_V = 2e-3
 SINE_PRE_ROLL_S = 1.5e-3
 SINE_PERIODS = 2
 
+# a record that still holds the start's decay reads THD far off, while a settled one moves by
+# hundredths of a dB
+PRE_ROLL_AGREEMENT_DB = 0.5
+PRE_ROLL_SCALE = 5
+
 
 def typical():
     return spec.load_spec().corner("typical")
 
 
-def body(name, replacements=()):
-    text = (BENCHES / f"{name}.sp").read_text().split("\n", 1)[1]
-    text = text[:text.rindex(".end")]
+def body(name, replacements=(), parameters=None):
+    text = plan.bench_body(BENCHES / f"{name}.sp", parameters or bench_parameters())
     for old, new in replacements:
         assert old in text, old
         text = text.replace(old, new)
@@ -45,7 +50,8 @@ def sine_deck(frequency):
     return body("distortion", [(".param amplitude=3.25m", f".param amplitude={SINE_AMPLITUDE_V:g}"),
                                ("sin(0 {amplitude/2} 100)", f"sin(0 {{amplitude/2}} {frequency:.6g})"),
                                ("sin(0 {-amplitude/2} 100)", f"sin(0 {{-amplitude/2}} {frequency:.6g})"),
-                               ("tran 1u 11m", f"tran 1u {stop:.6g}"), ("fourier 100 vd", "")])
+                               (".csparam stop = {start+pre_roll+10m}",
+                                f".csparam stop = {{start+{stop:.6g}}}"), ("fourier 100 vd", "")])
 
 
 def offset_deck():
@@ -61,11 +67,13 @@ def runs(cells, tmp_path_factory):
     design = netlist.load_design(DESIGN)
 
     def transfer():
-        ngspice.run(header + body("transfer"), folder / "transfer", figures_needed=False, singular_allowed=True)
+        ngspice.run(header + body("transfer"), folder / "transfer", figures_needed=False)
+        blockbench.bound_nodes(folder / "transfer", corner.vdd)
         return blockbench.transfer(folder / "transfer", corner.vdd, corner.temp, blockbench.design_coefficients())
 
     def offset():
-        ngspice.run(header + offset_deck(), folder / "offset", figures_needed=False, singular_allowed=True)
+        ngspice.run(header + offset_deck(), folder / "offset", figures_needed=False)
+        blockbench.bound_nodes(folder / "offset", corner.vdd)
         return blockbench.offset(folder / "offset", corner.vdd, 100.0)
 
     def ota():
@@ -113,7 +121,7 @@ def test_offset_of_a_known_input(runs):
 def test_rise_time_bandwidth_against_a_sine(runs):
     frequency = runs["transfer"]["bandwidth_simulated_hz"]
     folder = runs["folder"] / "sine"
-    ngspice.run(runs["header"] + sine_deck(frequency), folder, figures_needed=False, singular_allowed=True)
+    ngspice.run(runs["header"] + sine_deck(frequency), folder, figures_needed=False)
     time, run = blockbench.read_run(folder, "distortion", ("v(sp)", "v(sn)", "v(outp)", "v(outn)"), typical().vdd)
     start = time[-1] - SINE_PERIODS / frequency
     inside = time >= start
@@ -128,5 +136,43 @@ def test_rise_time_bandwidth_against_a_sine(runs):
 def test_sine_deck_keeps_the_bench_circuit():
     deck = sine_deck(700.0)
     for line in body("distortion").splitlines():
-        if line.startswith((".nodeset", "+ v(", ".ic", "option", "xdut")):
+        if line.startswith(("bhold", "option", "xdut", "vdd ", "viref", "iref", "tran", "linearize")):
             assert line in deck
+
+
+# pre-roll against one five times longer
+
+@pytest.fixture(scope="module")
+def pre_rolls(cells, tmp_path_factory):
+    """The distortion bench at slow_cold with the bench's pre-roll and with one PRE_ROLL_SCALE times longer."""
+    folder = tmp_path_factory.mktemp("pre_roll")
+    corner = spec.load_spec().corner("slow_cold")
+    header = ngspice.header(corner, cells.values())
+    timing = bench_timing()
+
+    def one(scale):
+        run_folder = folder / f"times_{scale}"
+        parameters = bench_parameters(dataclasses.replace(timing, pre_roll=timing.pre_roll * scale))
+        ngspice.run(header + body("distortion", parameters=parameters), run_folder, figures_needed=False,
+                    timeout_s=1800)
+        blockbench.bound_nodes(run_folder, corner.vdd)
+        return blockbench.distortion(run_folder, corner.vdd)
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        return dict(zip((1, PRE_ROLL_SCALE), pool.map(one, (1, PRE_ROLL_SCALE))))
+
+
+def test_thd_at_slow_cold_against_a_pre_roll_five_times_longer(pre_rolls):
+    bench, longer = pre_rolls[1]["thd_db"], pre_rolls[PRE_ROLL_SCALE]["thd_db"]
+    print(f"THD at slow_cold: {bench:.2f} dB with the bench's pre-roll, {longer:.2f} dB with one "
+          f"{PRE_ROLL_SCALE} times longer")
+    assert bench == pytest.approx(longer, abs=PRE_ROLL_AGREEMENT_DB)
+
+
+def test_transfer_holds_its_outputs_at_the_first_input_level(runs):
+    timing = bench_timing()
+    time, run = blockbench.read_run(runs["folder"] / "transfer", "transfer", ("v(outp)", "v(outn)"), typical().vdd)
+    held = time < timing.hold
+    output = (run["v(outp)"] - run["v(outn)"])[held & (time > timing.hold / 2)]
+    # 100 times -2 mV
+    assert output == pytest.approx(-0.2, abs=2e-3)

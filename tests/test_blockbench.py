@@ -2,6 +2,7 @@ import math
 import re
 import subprocess
 import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -41,6 +42,17 @@ def write_raw(path, vectors):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
     return path
+
+
+def write_nodes(folder, end, step=20e-6, levels=None):
+    """Every node of a run on its coarse grid: a ramped supply, nodes at fixed levels and a swinging one."""
+    time = np.arange(0, end + step / 2, step)
+    ramp = np.minimum(time / 20e-6, 1)
+    levels = {"v(vdd)": VDD, "v(xdut.xota.cms)": 0.075, "v(xdut.xclock.t1)": 0.0, "v(xdut.xbias.pc)": 0.85,
+              **(levels or {})}
+    vectors = {"time": time, **{name: level * ramp for name, level in levels.items()},
+               "v(xdut.phi1)": VDD * (np.sin(2 * math.pi * time / 100e-6) > 0), "i(vdd)": -20e-6 * ramp}
+    return write_raw(Path(folder) / "nodes.raw", vectors)
 
 
 def grid(end, spacing, breakpoints=(), dense=(), seed=1):
@@ -96,6 +108,7 @@ def write_transfer(folder, gain=100.0, tau=8e-6, step_at=450e-6, end=1290e-6, ri
     step = gain * (INPUT_LEVELS[1] - INPUT_LEVELS[0])
     output = gain * INPUT_LEVELS[0] + step * progress + ripple * square(time)
     supply = -(20e-6 + 2e-6 * (time > step_at) + 3e-6 * square(time))
+    write_nodes(folder, end)
     return write_raw(folder / "transfer.raw", {
         "time": time, "v(clk)": clock(time), "v(sp)": 0.2 + inputs / 2, "v(sn)": 0.2 - inputs / 2,
         "v(outp)": 0.6 + output / 2, "v(outn)": 0.6 - output / 2, "i(vdd)": supply,
@@ -245,6 +258,7 @@ def write_offset(folder, level=30e-3, end=1500e-6, startup=True):
     if startup:
         output += 0.3 * np.exp(-time / 10e-6)
         output += np.interp(time, [end - 60e-6, end - 40e-6, end - 20e-6], [0, 0.5, 0], left=0, right=0)
+    write_nodes(folder, end)
     return write_raw(folder / "offset.raw", {"time": time, "v(clk)": clock(time), "v(outp)": 0.6 + output / 2,
                                              "v(outn)": 0.6 - output / 2})
 
@@ -303,6 +317,7 @@ def write_distortion(folder, end=11e-3, amplitude=0.35, levels=(-50.0, -55.0), r
     inputs = signal(time, amplitude / 100, ())
     thd = math.sqrt(sum(10 ** (level / 10) for level in levels)) * 100 if amplitude else 0.0
     write_fourier(folder, thd)
+    write_nodes(folder, end)
     return write_raw(folder / "distortion.raw", {"time": time, "v(sp)": 0.2 + inputs / 2, "v(sn)": 0.2 - inputs / 2,
                                                  "v(outp)": 0.6 + output / 2, "v(outn)": 0.6 - output / 2})
 
@@ -360,6 +375,7 @@ def write_rejection(folder, end=11e-3, common_mode=50e-6, supply=31.6e-6, startu
               + 3e-3 * np.sin(2 * math.pi * 10e3 * time + 0.2) + 1e-4)
     if startup:
         output += np.interp(time, [0.1e-3, 0.3e-3, 0.9e-3], [0, 2e-3, 0], left=0, right=0)
+    write_nodes(folder, end)
     return write_raw(folder / "rejection.raw", {
         "time": time, "v(cm)": 0.2 + 50e-3 * np.sin(2 * math.pi * 100 * time),
         "v(vdd)": VDD + 10e-3 * np.sin(2 * math.pi * 200 * time),
@@ -615,3 +631,72 @@ def test_an_inner_net_far_past_a_supply_fails(tmp_path):
     write_raw(path, vectors)
     with pytest.raises(SimulationError, match=r"v\(xdut.sumn\) is -42.7 V"):
         blockbench.figures("offset", tmp_path, ENVIRONMENT)
+
+
+# every node of the run
+
+@pytest.mark.parametrize("level, message", [(1000.0, r"v\(xdut.xota.cms\) is 1000 V at 0.6 ms"),
+                                            (-0.49, None), (-0.51, r"v\(xdut.xota.cms\) is -0.51 V"),
+                                            (VDD + 0.49, None), (VDD + 0.51, r"v\(xdut.xota.cms\) is 1.71 V")])
+def test_a_node_past_a_supply_fails(tmp_path, level, message):
+    path = write_nodes(tmp_path, 1.5e-3)
+    vectors = {name: np.real(values) for name, values in read_raw(path).items()}
+    vectors["v(xdut.xota.cms)"][30] = level
+    write_raw(path, vectors)
+    if message is None:
+        assert blockbench.bound_nodes(tmp_path, VDD) == 5
+    else:
+        with pytest.raises(SimulationError, match=message):
+            blockbench.bound_nodes(tmp_path, VDD)
+
+
+@pytest.mark.parametrize("first, second", [(-3.0, 40.0), (40.0, -3.0)])
+def test_the_node_furthest_out_is_named(tmp_path, first, second):
+    path = write_nodes(tmp_path, 1e-3)
+    vectors = {name: np.real(values) for name, values in read_raw(path).items()}
+    vectors["v(xdut.xota.cms)"][10] = first
+    vectors["v(xdut.xbias.pc)"][20] = second
+    write_raw(path, vectors)
+    named = "xdut.xota.cms" if first == 40.0 else "xdut.xbias.pc"
+    with pytest.raises(SimulationError, match=rf"v\({re.escape(named)}\) is 40 V .*\(2 nodes out\)"):
+        blockbench.bound_nodes(tmp_path, VDD)
+
+
+def test_a_current_is_not_bounded(tmp_path):
+    path = write_nodes(tmp_path, 1e-3)
+    vectors = {name: np.real(values) for name, values in read_raw(path).items()}
+    vectors["i(vdd)"][10] = -5.0
+    write_raw(path, vectors)
+    assert blockbench.bound_nodes(tmp_path, VDD) == 5
+
+
+def test_missing_node_file_fails(tmp_path):
+    write_offset(tmp_path)
+    (tmp_path / "nodes.raw").unlink()
+    with pytest.raises(SimulationError, match="nodes.raw: can't be read"):
+        blockbench.figures("offset", tmp_path, ENVIRONMENT)
+
+
+def test_garbled_node_file_fails(tmp_path):
+    write_offset(tmp_path)
+    path = tmp_path / "nodes.raw"
+    lines = path.read_text().splitlines()
+    lines[point_row(lines, 3) + 2] = "\t0.5.1"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(SimulationError, match="nodes.raw: garbled value"):
+        blockbench.figures("offset", tmp_path, ENVIRONMENT)
+
+
+def test_node_file_without_a_voltage_fails(tmp_path):
+    time = np.arange(0, 1e-3, 20e-6)
+    write_raw(tmp_path / "nodes.raw", {"time": time, "i(vdd)": np.zeros_like(time)})
+    with pytest.raises(SimulationError, match="holds no node voltage"):
+        blockbench.bound_nodes(tmp_path, VDD)
+
+
+def test_a_node_past_a_supply_fails_the_post_script(tmp_path, signoff_environment, capsys):
+    write_distortion(tmp_path)
+    write_nodes(tmp_path, 11e-3, levels={"v(xdut.sump)": -1.14})
+    assert blockbench.main(["distortion", str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    assert "v(xdut.sump) is -1.14 V" in captured.err and not captured.out

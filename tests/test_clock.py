@@ -5,8 +5,8 @@ import re
 import numpy as np
 import pytest
 
-from conftest import ROOT, edited_design
-from titrello import netlist, ngspice, spec
+from conftest import ROOT, bench_parameters, edited_design
+from titrello import netlist, ngspice, plan, spec
 
 BENCH = ROOT / "benches" / "clock.sp"
 PERIOD = 100e-6
@@ -19,7 +19,7 @@ OUTPUTS = ("phi1", "phi1b", "phi2", "phi2b")
 def typical(cells, tmp_path_factory):
     """Printed figures and ASCII waveforms of the clock bench at typical."""
     folder = tmp_path_factory.mktemp("clock")
-    body = BENCH.read_text().split("\n", 1)[1].replace("\n.end\n", "\n")
+    body = plan.bench_body(BENCH, bench_parameters())
     saved = " ".join(["v(vdd)", "v(clk)", *(f"v({name})" for name in OUTPUTS), "i(vclock)"])
     body = body.replace(".endc", f"set filetype=ascii\nwrite clock.raw {saved}\nwrite nodes.raw all\n.endc", 1)
     loads = [cells[name] for name in ("clock_phases", "input_chopper", "output_chopper")]
@@ -45,7 +45,7 @@ def test_every_pmos_of_the_cell_is_at_least_1_um_long(cells):
     devices = [line.split() for line in cells["clock_phases"].read_text().splitlines() if line.startswith("X")]
     lengths = [float(re.search(r"\bl=(\S+)", " ".join(fields)).group(1))
                for fields in devices if "sky130_fd_pr__pfet_01v8_lvt" in fields]
-    assert len(lengths) == 25
+    assert len(lengths) == 23
     assert min(lengths) >= 1.0
     assert not any(field.startswith("m=") for fields in devices for field in fields)
 
@@ -119,6 +119,6 @@ def test_every_node_of_the_cell_stays_near_the_supplies(typical):
     _, waves, nodes = typical
     vdd = waves["v(vdd)"][0]
     inner = {name: values for name, values in nodes.items() if name.startswith("v(xclk.")}
-    assert {"v(xclk.s1)", "v(xclk.s2)", "v(xclk.m1)", "v(xclk.n1)"} <= set(inner)
+    assert {"v(xclk.t1)", "v(xclk.t2)", "v(xclk.m1)", "v(xclk.n1)"} <= set(inner)
     for name, values in inner.items():
         assert -0.5 < min(values) and max(values) < vdd + 0.5, name

@@ -1,3 +1,5 @@
+import re
+
 import pytest
 
 from conftest import CASES, DESIGN, ROOT, edited_design
@@ -25,11 +27,11 @@ def test_committed_design_writes_every_cell_and_params(build):
                                                "output_filter.spice", "chopper_amp.spice", "params.tcl"}
 
     inputs = (build / "netlist" / "input_chopper.spice").read_text()
-    assert "Xsw1 INP PHI1 OUTP VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 nf=2" in inputs
+    assert "Xsw1 INP PHI1 OUTP VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16" in inputs
     outputs = (build / "netlist" / "output_chopper.spice").read_text()
-    assert "Xtg3p INP PHI2B OUTN VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 nf=24" in outputs
+    assert "Xtg3p INP PHI2B OUTN VDD sky130_fd_pr__pfet_01v8_lvt w=360 l=0.5 nf=72 ad=52.2 as=53.65" in outputs
     params = (build / "params.tcl").read_text()
-    assert "set param(output_chopper.tg4.n.nf) 12\n" in params
+    assert "set param(output_chopper.tg4.n.nf) 36\n" in params
     assert "$" not in inputs + outputs
 
 
@@ -140,10 +142,10 @@ def test_committed_design_writes_the_ota_and_bias(build):
     bias = (build / "netlist" / "bias.spice").read_text()
     pair, miller, reftop = sizes["ota"]["pair"], sizes["ota"]["miller"], sizes["bias"]["reftop"]
     assert (f"Xpair1 fp INP tail VDD sky130_fd_pr__pfet_01v8_lvt w={pair['w']:g} l={pair['l']:g} "
-            f"nf={pair['nf']}\n") in ota
+            f"nf={pair['nf']} ad=") in ota
     assert f"Xmiller2 xn OUTN sky130_fd_pr__cap_mim_m3_1 w={miller['w']:g} l={miller['l']:g}\n" in ota
     assert f"Xreftop VDD VCMREF VSS sky130_fd_pr__res_xhigh_po w=0.35 l={reftop['l']:g}\n" in bias
-    assert "Xpcopy2 VBN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1\n" in bias
+    assert "Xpcopy2 VBN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58\n" in bias
     assert "$" not in ota + bias
     params = (build / "params.tcl").read_text()
     assert "set param(ota.pair_bulk) vdd\n" in params
@@ -285,3 +287,46 @@ def test_gain_resistors_have_both_sides_and_shorted_dummies(build):
 ])
 def test_bad_repeat_or_size_fails(tmp_path, build, section, key, value, message):
     assert_fails(edited_design(tmp_path, section, key, value), build, f"{section}.{key}", message)
+
+
+# junctions
+
+@pytest.mark.parametrize("width, fingers, areas", [
+    # one finger: a drain and a source stripe, 0.29 um long
+    (1.0, 1, {"ad": 0.29, "as": 0.29, "pd": 2.58, "ps": 2.58}),
+    # two fingers share the drain, and each has its own source
+    (10.0, 2, {"ad": 1.45, "as": 2.9, "pd": 10.58, "ps": 21.16}),
+    # three fingers: two drains and two sources
+    (15.0, 3, {"ad": 2.9, "as": 2.9, "pd": 21.16, "ps": 21.16}),
+])
+def test_junctions_of_the_fingers(width, fingers, areas):
+    assert netlist.junctions(width, fingers) == pytest.approx(areas, rel=1e-12)
+
+
+def test_every_mos_of_every_cell_carries_its_junctions(build):
+    write(DESIGN, build)
+    lines = [line for path in (build / "netlist").glob("*.spice") for line in path.read_text().splitlines()
+             if re.search(r"sky130_fd_pr__[np]fet_01v8_lvt", line)]
+    assert len(lines) > 100
+    for line in lines:
+        assert re.search(r" nf=\d+ ad=\S+ as=\S+ pd=\S+ ps=\S+$", line), line
+
+
+def test_a_resistor_or_capacitor_line_gets_no_junctions():
+    text = "Xr a b VSS sky130_fd_pr__res_xhigh_po w=0.35 l=10\nXc a b sky130_fd_pr__cap_mim_m3_1 w=5 l=5\n"
+    assert netlist.with_junctions(text) == text
+
+
+def test_clamps_sit_on_every_node_that_only_resistors_and_gates_hold(build):
+    write(DESIGN, build)
+    text = {cell: (build / "netlist" / f"{cell}.spice").read_text() for cell in ("ota", "bias", "gain_resistors")}
+    clamps = {cell: sorted(line.split()[1] for line in cell_text.splitlines() if line.startswith("Xclamp"))
+              for cell, cell_text in text.items()}
+    assert clamps == {"ota": ["INN", "INN", "INP", "INP", "cms", "cms"], "bias": ["VCMREF", "VCMREF", "nc", "pc"],
+                      "gain_resistors": ["INA", "INB"]}
+
+
+def test_a_clamp_of_a_passive_cell_is_checked_as_a_mos(tmp_path, build):
+    design = edited_design(tmp_path, "gain_resistors.clampp", "l", "0.9")
+    with pytest.raises(netlist.DesignError, match=r"gain_resistors\.clampp\.l is 0\.9 um, under the 1\.0 um minimum"):
+        write(design, build)

@@ -4,8 +4,9 @@ import numpy as np
 import pytest
 from scipy import signal
 
-from conftest import ROOT
-from titrello import noise, ngspice, otabench, spec
+from conftest import CASES, ROOT
+from titrello import noise, ngspice, otabench, plan, spec
+from titrello.netlist import DesignError
 from titrello.ngspice import SimulationError
 from titrello.noise import NoiseError
 
@@ -17,6 +18,9 @@ F_CK = 10e3
 GATE_RECORD_S = 6e-3
 GATE_SIGMAS = 3.0
 GATE_SPREAD_MAX = 0.06
+
+TIMING = plan.BenchTiming(clock_period=100e-6, ramp=20e-6, hold=0.5e-3, start=0.6e-3, pre_roll=2.9e-3,
+                          pre_rolls={"typical": 2.9e-3}, slowest="typical")
 
 
 def white_spectrum(frequency, white, coefficient=0.0, exponent=1.0):
@@ -338,17 +342,34 @@ def test_top_cell_without_exactly_one_ota(tmp_path, lines):
         noise.noisy_top("trnoise(1u 1u 0 0)", template_dir=tmp_path)
 
 
-def test_chopped_deck_keeps_the_transfer_bench():
-    deck = noise.chopped_deck(42e-3, 0.67e-6, 1.2, seed=3)
+def test_chopped_deck_keeps_the_transfer_bench_with_its_ramp_and_hold():
+    deck = noise.chopped_deck(42e-3, 0.67e-6, 1.2, TIMING, seed=3)
     bench = (ROOT / "benches" / "transfer.sp").read_text()
     for line in bench.splitlines():
-        if line.startswith((".nodeset", "+ v(", ".ic", "option", "xdut", "vclk")):
+        if line.startswith(("vdd ", "viref ", "iref ", "vclk ", "bhold", "option", "xdut", "linearize", "write nodes")):
             assert line in deck
-    assert "vstep=0" in deck
-    assert "\ntran 6.7e-07 0.042 0 6.7e-07\n" in deck
+    assert ".include" not in deck and "start=0.0006" in deck
+    assert ".param vstep=0 " in deck
+    assert ".csparam stop = 0.0426\n" in deck
+    assert "\ntran 20u $&stop 0.0006 6.7e-07 uic\n" in deck
     assert "stop when v(xdut.ota_outp) > 1.7\nstop when v(xdut.ota_outp) < -0.5\n" in deck
     assert "write chopped.raw v(outp) v(outn)" in deck
     assert deck.startswith(".option seed=3\n")
+
+
+def test_chopped_deck_of_a_bench_without_a_uic_transient(tmp_path, monkeypatch):
+    bench = tmp_path / "transfer.sp"
+    bench.write_text((ROOT / "benches" / "transfer.sp").read_text().replace("tran 20u $&stop 0 1u uic", "tran 1u 3m"))
+    monkeypatch.setattr(noise, "TRANSFER_BENCH", bench)
+    with pytest.raises(SimulationError, match="not a uic transient from 0"):
+        noise.chopped_deck(42e-3, 0.67e-6, 1.2, TIMING)
+
+
+def test_bench_timing_of_the_design_and_of_a_garbled_one():
+    timing = noise.bench_timing()
+    assert timing.start == pytest.approx(timing.hold + timing.clock_period)
+    with pytest.raises(DesignError):
+        noise.bench_timing(CASES / "garbled_design.toml")
 
 
 def test_chopped_run_stops_when_a_node_leaves_the_rails(tmp_path):

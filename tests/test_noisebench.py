@@ -167,7 +167,7 @@ def test_operating_point_past_a_supply_fails(tmp_path, level, passes):
     if passes:
         assert noisebench.figures(folder, 27.0, VDD, F_CK)["inband_noise_nv"] > 0
     else:
-        with pytest.raises(SimulationError, match="v\\(xdut.ota_outp\\) is .* at the operating point"):
+        with pytest.raises(SimulationError, match="op.raw: v\\(xdut.ota_outp\\) is .* past a supply"):
             noisebench.figures(folder, 27.0, VDD, F_CK)
 
 

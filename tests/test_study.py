@@ -7,11 +7,15 @@ import numpy as np
 import pytest
 
 from conftest import ROOT
-from titrello import ngspice, otabench, spec, study, theory
+from titrello import blockbench, ngspice, otabench, plan, spec, study, theory
 from titrello.ngspice import SimulationError
 from titrello.study import StudyError
 
 VDD = 1.2
+
+TIMING = plan.BenchTiming(clock_period=100e-6, ramp=20e-6, hold=0.5e-3, start=0.6e-3, pre_roll=2.9e-3,
+                          pre_rolls={"typical": 2.9e-3}, slowest="typical")
+PARAMETERS = plan.render_bench_parameters(TIMING, "tests/test_study.py")
 
 
 def write_raw(path, vectors, complex_values=False):
@@ -43,9 +47,22 @@ def single_pole(bandwidth, frequency):
 @pytest.mark.parametrize("f_ck, settle", [(2 / study.SETTLE_S, 2), (2 / study.SETTLE_S * 1.001, 3),
                                           (1e3, study.SETTLE_PERIODS)])
 def test_record_settles_for_periods_and_time_whichever_is_longer(f_ck, settle):
-    plan = study.record(f_ck)
-    assert plan.settle_periods == settle
-    assert plan.stop_s == pytest.approx((plan.settle_periods + plan.periods + 0.25) / f_ck)
+    found = study.record(f_ck)
+    assert found.settle_periods == settle
+    assert found.stop_s == pytest.approx(found.clock_delay_s + (found.settle_periods + found.periods + 0.25) / f_ck)
+
+
+def test_record_counts_from_the_first_edge_after_the_release():
+    # CLK rises at 50 us and every 100 us after, so the release at 0.6 ms is followed by the edge at 0.65 ms
+    found = study.record(10e3, TIMING.start, TIMING.ramp)
+    assert found.clock_delay_s == pytest.approx(50e-6)
+    assert found.release_s == TIMING.start
+    assert found.stop_s == pytest.approx(0.65e-3 + (2 + 4 + 0.25) * 100e-6)
+
+
+def test_record_keeps_the_clock_low_through_the_ramp():
+    # half a period at 148 kHz is 3.4 us, so CLK first rises 3.5 periods in, past the 20 us ramp
+    assert study.record(148e3, TIMING.start, TIMING.ramp).clock_delay_s == pytest.approx(3.5 / 148e3)
 
 
 @pytest.mark.parametrize("f_ck, periods", [(4 / study.WINDOW_S, 4), (4 / study.WINDOW_S * 1.001, 5)])
@@ -370,37 +387,62 @@ def test_row_value_from_values_csv(tmp_path):
 
 # decks
 
-def test_static_deck_holds_the_clock_and_keeps_the_bench_circuit():
-    body = study.bench_body("transfer")
+def test_static_deck_holds_the_clock_on_dc_supplies_and_keeps_the_bench_circuit():
+    body = study.bench_body("transfer", parameters=PARAMETERS)
     deck = study.static_deck(body)
-    assert "vclk clk 0 0\n" in deck
-    assert "einn sn cm sp cm -1" in deck
+    for line in ("vdd vdd 0 {vdd}", "viref vref 0 {vdd}", "iref vref iref 1u", "vclk clk 0 0", "einn sn cm sp cm -1"):
+        assert f"\n{line}\n" in deck
     assert "ac dec 40 1 100meg" in deck and "dc vinp -0.0005 0.0005 0.0005" in deck
-    assert not any(line.startswith((".ic", "tran ", "write transfer.raw")) for line in deck.splitlines())
+    assert "pwl" not in deck
+    assert not any(line.startswith(("bhold", ".csparam", "tran ", "linearize", "write transfer.raw"))
+                   for line in deck.splitlines())
     for line in body.splitlines():
-        if line.startswith((".nodeset", "+ v(xdut.xota", "xdut", "option")):
+        if line.startswith((".param", "xdut", "option", "write nodes.raw")):
             assert line in deck
 
 
-def test_chopped_deck_sets_the_clock_the_input_and_the_pass():
-    plan = study.record(74e3)
-    deck = study.chopped_deck(study.bench_body("transfer"), plan, 1, -1e-3, -0.05)
-    assert f"pulse(0 {{vdd}} 0 10n 10n {1 / 74e3 / 2 - 10e-9:.9g} {1 / 74e3:.9g})" in deck
+def test_chopped_deck_sets_the_clock_the_input_the_hold_and_the_pass():
+    chopped = study.record(74e3, TIMING.start, TIMING.ramp)
+    deck = study.chopped_deck(study.bench_body("transfer", parameters=PARAMETERS), chopped, 1, -1e-3, -0.05)
+    assert f"pulse(0 {{vdd}} {1.5 / 74e3:.9g} 10n 10n {1 / 74e3 / 2 - 10e-9:.9g} {1 / 74e3:.9g})" in deck
+    assert "vdd vdd 0 pwl(0 0 {ramp} {vdd})\n" in deck
     assert "vinp sp cm -0.0005\n" in deck and "vinn sn cm 0.0005\n" in deck
-    assert ".ic v(xdut.midp)={vdd/2+-0.025}" in deck
-    assert f"reltol={study.PASSES[1][0]:g}" in deck
-    assert f"tran {plan.step_s(1):.6g} {plan.stop_s:.9g}" in deck
+    assert "bholdp outp 0 i = 1m*(v(outp) - ({vdd/2-0.025}))*" in deck
+    assert "bholdn outn 0 i = 1m*(v(outn) - ({vdd/2+0.025}))*" in deck
+    assert f"option method=gear reltol={study.PASSES[1][0]:g}\n" in deck
+    assert f".csparam stop = {chopped.stop_s:.9g}\n" in deck
+    assert f"tran 20u $&stop 0.0006 {chopped.step_s(1):.6g} uic\n" in deck
     assert "write chopped.raw v(xdut.phi1) v(xdut.phi2) v(clk)" in deck
+    assert "\nlinearize\nwrite nodes.raw\n" in deck
 
 
-def test_sine_deck_keeps_the_bench_circuit():
-    body = study.bench_body("distortion")
+def test_hold_level_keeps_its_sign_in_a_b_source(tmp_path):
+    # 0.6 mA into 1 mS lifts the node 0.6 V over the level of the hold
+    body = study.bench_body("transfer", parameters=PARAMETERS)
+    line = next(line for line in study.chopped_deck(body, study.record(74e3), 0, 1e-3, 0.1).splitlines()
+                if line.startswith("bholdp"))
+    deck = (f".param vdd={VDD} start=1 clock_period=1\niin 0 outp 0.6m\n{line}\n"
+            ".control\nop\nlet held = v(outp)\nprint held\n.endc\n")
+    assert ngspice.run(deck, tmp_path)["held"] == [pytest.approx(VDD / 2 + 0.05 + 0.6)]
+
+
+def test_sine_deck_keeps_the_bench_circuit_and_its_pre_roll():
+    body = study.bench_body("distortion", parameters=PARAMETERS)
     deck = study.sine_deck(body, 700.0)
     assert "sin(0 {amplitude/2} 700)" in deck and "fourier" not in deck
-    assert f"tran 1u {study.SINE_PRE_ROLL_S + 2 / 700:.9g}" in deck
+    assert f".csparam stop = {{start+pre_roll+{2 / 700:.9g}}}\n" in deck
     for line in body.splitlines():
-        if line.startswith((".nodeset", ".ic", "option", "xdut")):
+        if line.startswith(("vdd ", "vclk", "bhold", "option", "xdut", "tran ", "write nodes.raw")):
             assert line in deck
+
+
+def test_a_block_bench_takes_the_parameters_in_place_of_its_include(tmp_path):
+    assert ".param ramp=2e-05 hold=0.0005 start=0.0006\n" in study.bench_body("offset", parameters=PARAMETERS)
+    with pytest.raises(StudyError, match="needs the bench parameters"):
+        study.bench_body("offset")
+    (tmp_path / "offset.sp").write_text("title\nvclk clk 0 0\n.end\n")
+    with pytest.raises(StudyError, match="no single .include"):
+        study.bench_body("offset", tmp_path, PARAMETERS)
 
 
 def test_a_bench_without_the_expected_line_fails(tmp_path):
@@ -417,12 +459,14 @@ def test_a_bench_without_end_fails(tmp_path):
 
 # retries
 
-@pytest.mark.parametrize("line, halved", [("tran 1u 3m", "tran 5e-07 3m"), ("tran 1.68e-08 7.2e-05", "tran 8.4e-09 7.2e-05")])
+@pytest.mark.parametrize("line, halved", [("tran 1u 3m", "tran 5e-07 3m"), ("tran 1.68e-08 7.2e-05", "tran 8.4e-09 7.2e-05"),
+                                          ("tran 20u $&stop 0.0006 1u uic", "tran 20u $&stop 0.0006 5e-07 uic")])
 def test_halved_step(line, halved):
     assert study.halved_step(f"* deck\n{line}\nwrite a.raw v(a)\n") == f"* deck\n{halved}\nwrite a.raw v(a)\n"
 
 
-@pytest.mark.parametrize("deck", ["tran 1u 3m\ntran 1u 3m\n", "* no transient\n", "tran 1x 3m\n"])
+@pytest.mark.parametrize("deck", ["tran 1u 3m\ntran 1u 3m\n", "* no transient\n", "tran 1x 3m\n", "tran 1u\n",
+                                  "tran 20u 3m 0 1x uic\n"])
 def test_halved_step_of_a_garbled_deck_fails(deck):
     with pytest.raises(StudyError):
         study.halved_step(deck)
@@ -481,7 +525,7 @@ def results_for_doc(noise_runs=2, bench=True):
                                    "gain_db": 39.94},
                          sines=[(600.0, -2.5, 0.001), (700.0, -3.2, -0.001), (800.0, -3.9, 0.0)], sine_failures=[],
                          filter_sections=[(1e7, 9e-12), (1e7, 8.8e-12)], noise=noise, noise_bench=noise_bench,
-                         runs=[("static", "static case", 1.0)], wall_s=60.0, cpu_s=100.0)
+                         runs=[("static", "static case", 1.0)], wall_s=60.0, cpu_s=100.0, timing=TIMING)
 
 
 def test_document_names_its_command_first_and_lists_the_misses(tmp_path):
@@ -491,6 +535,7 @@ def test_document_names_its_command_first_and_lists_the_misses(tmp_path):
     assert {path.name for path in paths} == {"README.md", "gain_loss.png", "bandwidth.png", "noise.png"}
     assert "simulated response" in text and "## Listed misses" in text
     assert "noise bench without the resistor bodies" in text
+    assert "held until the release at 0.6 ms" in text and "pre-roll of 2.9 ms from the release" in text
 
 
 def test_document_says_why_a_section_is_missing(tmp_path):
@@ -523,8 +568,9 @@ def test_document_again_needs_a_run(tmp_path):
 def test_static_case_of_the_block_agrees_with_the_ota_bench(cells, tmp_path):
     corner = spec.load_spec().corner("typical")
     header = ngspice.header(corner, cells.values())
-    ngspice.run(header + study.static_deck(study.bench_body("transfer")), tmp_path / "static", figures_needed=False,
-                singular_allowed=True)
+    ngspice.run(header + study.static_deck(study.bench_body("transfer", parameters=PARAMETERS)), tmp_path / "static",
+                figures_needed=False, singular_allowed=True)
+    assert blockbench.bound_nodes(tmp_path / "static", corner.vdd) > 100
     static = study.read_static(tmp_path / "static")
     ngspice.run(header + study.bench_body("ota"), tmp_path / "ota")
     ota = otabench.figures(tmp_path / "ota", corner.vdd)

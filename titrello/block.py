@@ -6,7 +6,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from titrello import blockbench, netlist, ngspice, otabench, theory
+from titrello import blockbench, netlist, ngspice, otabench, plan, theory
 from titrello.kit import Coefficients
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -23,9 +23,10 @@ TARGET_GAIN = 100.0
 BANDWIDTH_MARGIN = 1.1
 RIPPLE_ATTENUATION_DB = 26.0
 
-# THD of the +3-sigma case is held this far under the row, because the seeds of thd_mismatch
-# spread around it
-THD_GUARD_DB = 6.0
+# THD of the +3-sigma case is held this far under the row. The seeds of thd_mismatch spread around
+# it, and with a settled record the worst of ten lay 4.2 dB above the case, so the target is the
+# -75 dB that output gates three times wider reach with the 14-run filter
+THD_GUARD_DB = 15.0
 OFFSET_SIGMAS = 3.0
 
 # filter choices: segments of each resistor, and differential units of each section per orientation
@@ -246,24 +247,23 @@ def offset_top(top_netlist):
     found = OTA_LINE.findall(text)
     if len(found) != 1:
         raise BlockError(f"{top_netlist}: {len(found)} OTA instances where one is expected")
-    # the source steps in after the operating point, which then is the bench's own; its chopped
-    # square leaves the filter's start unchanged
-    text = OTA_LINE.sub(r"\1ota_offset_in\3\nVoffset ota_offset_in \2 pwl(0 0 1u {ota_offset})", text)
+    text = OTA_LINE.sub(r"\1ota_offset_in\3\nVoffset ota_offset_in \2 {ota_offset}", text)
     return text
 
 
-def distortion_deck(offset_v):
-    """The distortion bench with its OTA offset parameter."""
-    return f".param ota_offset={offset_v:.6g}\n" + _body(DISTORTION_BENCH)
+def distortion_deck(offset_v, parameters):
+    """The distortion bench with its OTA offset parameter and the candidate's bench parameters."""
+    return f".param ota_offset={offset_v:.6g}\n" + plan.bench_body(DISTORTION_BENCH, parameters)
 
 
-def thd_with_offset(corner, netlists, top_with_offset, offset_v, folder):
+def thd_with_offset(corner, netlists, top_with_offset, offset_v, parameters, folder):
     folder.mkdir(parents=True, exist_ok=True)
     top = folder / "chopper_amp_offset.spice"
     top.write_text(top_with_offset)
     others = [path for path in netlists if Path(path).stem != "chopper_amp"]
-    ngspice.run(ngspice.header(corner, [*others, top]) + distortion_deck(offset_v), folder, timeout_s=1800,
-                figures_needed=False, singular_allowed=True)
+    ngspice.run(ngspice.header(corner, [*others, top]) + distortion_deck(offset_v, parameters), folder,
+                timeout_s=1800, figures_needed=False)
+    blockbench.bound_nodes(folder, corner.vdd)
     return blockbench.distortion(folder, corner.vdd)
 
 
@@ -340,7 +340,9 @@ def size(design, specification, ota_body, offset_sigma_mv, f_ck, pool, workdir, 
         folder = workdir / f"filter{choice.segments}"
         netlists = write_cells(candidate, folder / "netlist")
         top = next(path for path in netlists if path.stem == "chopper_amp")
-        return thd_with_offset(slow, netlists, offset_top(top), offset_v, folder / "distortion")
+        timing = plan.candidate_timing(design, choice.typical_sections, specification.corners)
+        parameters = plan.render_bench_parameters(timing, f"titrello size for the filter of {choice.segments} runs")
+        return thd_with_offset(slow, netlists, offset_top(top), offset_v, parameters, folder / "distortion")
 
     def measured(choice):
         try:

@@ -3,6 +3,7 @@
 Run as a bench's post script: python -m titrello.blockbench KIND [FOLDER], with KIND one of transfer,
 offset, distortion and rejection, and FOLDER defaulting to $SIGNOFF_DIR. The clock threshold is VDD/2 from
 $SIGNOFF_VDD, which also bounds every voltage, and the transfer bench takes the temperature from $SIGNOFF_TEMP.
+Besides its own rawfile, each deck writes every node on a coarse grid to nodes.raw.
 """
 
 import math
@@ -64,6 +65,30 @@ def read_run(folder, name, wanted, vdd):
             raise SimulationError(f"{path}: {vector} is {values[point]:.4g} V at {time[point] * 1e3:.4g} ms, "
                                   f"more than {RAIL_MARGIN_V:g} V past a supply")
     return time, run
+
+
+def bound_nodes(folder, vdd, name="nodes"):
+    """Every node voltage of a rawfile within RAIL_MARGIN_V of the supplies; the node furthest out is named."""
+    path = Path(folder) / f"{name}.raw"
+    raw = read_raw(path)
+    scale = "time" if "time" in raw else None
+    voltages = {vector: np.real(values) for vector, values in raw.items() if vector.startswith("v(")}
+    if not voltages:
+        raise SimulationError(f"{path}: holds no node voltage")
+    worst = None
+    for vector, values in voltages.items():
+        excess = np.maximum(-RAIL_MARGIN_V - values, values - vdd - RAIL_MARGIN_V)
+        point = int(np.argmax(excess))
+        if excess[point] > 0 and (worst is None or excess[point] > worst[0]):
+            worst = (float(excess[point]), vector, float(values[point]), point)
+    if worst is None:
+        return len(voltages)
+    _, vector, value, point = worst
+    where = f" at {np.real(raw[scale][point]) * 1e3:.4g} ms" if scale else ""
+    outside = sum(1 for values in voltages.values()
+                  if np.any((values < -RAIL_MARGIN_V) | (values > vdd + RAIL_MARGIN_V)))
+    raise SimulationError(f"{path}: {vector} is {value:.4g} V{where}, more than {RAIL_MARGIN_V:g} V past a supply "
+                          f"({outside} node{'s' if outside != 1 else ''} out)")
 
 
 def plan_number(key, design=DESIGN):
@@ -286,6 +311,8 @@ def figures(kind, folder, environment, design=DESIGN):
         out = rejection(folder, settings["SIGNOFF_VDD"], plan_number("gain", design))
     else:
         out = distortion(folder, settings["SIGNOFF_VDD"])
+
+    bound_nodes(folder, settings["SIGNOFF_VDD"])
 
     for name, value in out.items():
         out[name] = float(value)

@@ -13,9 +13,21 @@ ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "design" / "chopper_amp.toml"
 
 
+def _shown(path):
+    """path from the project's root where it lies inside it."""
+    path = Path(path).resolve()
+    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+
+
 def _netlist(args):
+    specification = spec.load_spec(args.spec)
+    timing = plan.bench_timing(plan.load_plan(args.design, specification.corners), specification.corners)
     for path in netlist.write_netlists(args.design, args.build, args.templates):
         print(f"wrote {path}")
+    path = Path(args.build) / Path(plan.BENCH_PARAMETERS).name
+    path.write_text(plan.render_bench_parameters(
+        timing, f"titrello netlist from {_shown(args.design)} and {_shown(args.spec)}"))
+    print(f"wrote {path}")
     return 0
 
 
@@ -77,6 +89,7 @@ def main(argv=None):
     make_netlist.add_argument("--design", default=DESIGN, type=Path)
     make_netlist.add_argument("--build", default=ROOT / "build", type=Path)
     make_netlist.add_argument("--templates", default=ROOT / "cells", type=Path)
+    make_netlist.add_argument("--spec", default=spec.LIMITS, type=Path)
     make_netlist.set_defaults(run=_netlist)
 
     make_plan = commands.add_parser("plan", help="budget table and input window check")

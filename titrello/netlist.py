@@ -71,6 +71,8 @@ AMPLIFIERS = {
         "trimload": "nfet_01v8_lvt",
         "trimcap": "cap_mim_m3_1",
         "trim": "nfet_01v8_lvt",
+        "clampn": "nfet_01v8_lvt",
+        "clampp": "pfet_01v8_lvt",
     },
     "bias": {
         "ref": "nfet_01v8_lvt",
@@ -82,6 +84,8 @@ AMPLIFIERS = {
         "sinkdiode": "nfet_01v8_lvt",
         "reftop": "res_xhigh_po",
         "refbottom": "res_xhigh_po",
+        "clampn": "nfet_01v8_lvt",
+        "clampp": "pfet_01v8_lvt",
     },
 }
 
@@ -89,7 +93,7 @@ AMPLIFIERS = {
 CLOCK = {
     "clock_phases": {
         **{f"{stage}.{side}": device
-           for stage in ("input", "nor", "delay", "buffer", "driver", "complement")
+           for stage in ("input", "nand", "delay", "buffer", "driver", "complement")
            for side, device in (("n", "nfet_01v8_lvt"), ("p", "pfet_01v8_lvt"))},
         "hold.p": "pfet_01v8_lvt",
     },
@@ -101,6 +105,7 @@ PASSIVES = {
         "r1": "res_xhigh_po",
         "r2": "res_xhigh_po",
         "dummy": "res_xhigh_po",
+        "clampp": "pfet_01v8_lvt",
     },
     "output_filter": {
         "r1": "res_xhigh_po",
@@ -113,13 +118,19 @@ PASSIVES = {
 }
 
 BLOCKING_PMOS = {
-    "ota": ("tail", "steer", "steerdiode", "casp", "load", "source", "cmtail", "trimtail"),
-    "bias": ("pdiode", "pcasdiode"),
+    "ota": ("tail", "steer", "steerdiode", "casp", "load", "source", "cmtail", "trimtail", "clampp"),
+    "bias": ("pdiode", "pcasdiode", "clampp"),
+    "gain_resistors": ("clampp",),
     "clock_phases": tuple(name for name, device in CLOCK["clock_phases"].items() if device == "pfet_01v8_lvt"),
 }
 
 # where the input pair's bulk may be tied, and the net that stands for each choice
 PAIR_BULK = {"vdd": "VDD", "source": "tail"}
+
+# source and drain of each finger as the kit's symbols draw them, so that a node between devices
+# carries its junctions as in the extracted netlist
+DIFFUSION_UM = 0.29
+MOS_LINE = re.compile(r"^(X\S+(?:\s+\S+){4}\s+" + KIT_PREFIX + r"[np]fet_01v8_lvt\s+w=(\S+)\s+l=\S+\s+nf=(\d+))\s*$")
 
 # cells that hold only instances of the others
 TOP = ("chopper_amp",)
@@ -268,8 +279,14 @@ def check_design(design, path):
             minimum = MIN_BLOCKING_PMOS_LENGTH_UM if name in BLOCKING_PMOS[cell] else MIN_LENGTH_UM
             checked[cell][name] = check_mos(path, key, _lookup(design, key), device, minimum)
     for cell, devices in PASSIVES.items():
-        checked[cell] = {name: check_repeated(path, f"{cell}.{name}", _lookup(design, f"{cell}.{name}"), device)
-                         for name, device in devices.items()}
+        checked[cell] = {}
+        for name, device in devices.items():
+            key = f"{cell}.{name}"
+            if device in MOS_DEVICES:
+                minimum = MIN_BLOCKING_PMOS_LENGTH_UM if name in BLOCKING_PMOS.get(cell, ()) else MIN_LENGTH_UM
+                checked[cell][name] = check_mos(path, key, _lookup(design, key), device, minimum)
+            else:
+                checked[cell][name] = check_repeated(path, key, _lookup(design, key), device)
     for cell in TOP:
         checked[cell] = {}
     return checked
@@ -314,6 +331,26 @@ def expand_repeats(text, sizes):
     return "\n".join(lines) + "\n"
 
 
+def junctions(width, fingers):
+    """Drain and source areas and perimeters of a device of fingers, in um and um2."""
+    finger = width / fingers
+    drains, sources = (fingers + 1) // 2, (fingers + 2) // 2
+    return {"ad": drains * finger * DIFFUSION_UM, "as": sources * finger * DIFFUSION_UM,
+            "pd": 2 * drains * (finger + DIFFUSION_UM), "ps": 2 * sources * (finger + DIFFUSION_UM)}
+
+
+def with_junctions(text):
+    """Every MOS line of a rendered cell with its junction areas and perimeters."""
+    lines = []
+    for line in text.splitlines():
+        match = MOS_LINE.match(line)
+        if match:
+            areas = junctions(float(match.group(2)), int(match.group(3)))
+            line = match.group(1) + "".join(f" {name}={value:.6g}" for name, value in areas.items())
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
 def render_cell(cell, sizes, template_dir):
     values = {}
     for instance, entry in sizes.items():
@@ -329,7 +366,7 @@ def render_cell(cell, sizes, template_dir):
     except OSError as error:
         raise DesignError(f"{template_path}: can't be read ({error.strerror or error})") from error
     try:
-        return template.substitute(values)
+        return with_junctions(template.substitute(values))
     except KeyError as error:
         raise DesignError(f"{template_path}: placeholder {error.args[0]} has no design value") from error
 

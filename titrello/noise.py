@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 from scipy import signal
 
-from titrello import blockbench, netlist, ngspice, otabench, spec, theory
+from titrello import blockbench, netlist, ngspice, otabench, plan, spec, theory
 from titrello.noisebench import design_f_ck
 from titrello.ngspice import SimulationError
 
@@ -51,8 +51,8 @@ STATIC_SEED = 7
 STATIC_SEGMENT_S = 0.25e-3
 STATIC_PRE_ROLL_S = 20e-6
 
-# the filter's slowest pole lies above the 400 Hz bandwidth row, so 2 ms is at least five of its
-# time constants
+# the filter's slowest pole lies above the 400 Hz bandwidth row, so 2 ms from the release of the
+# outputs is at least five of its time constants
 CHOPPED_PRE_ROLL_S = 2e-3
 CHOPPED_SEGMENT_S = 20e-3
 CHOPPED_SEGMENTS = 3
@@ -533,31 +533,51 @@ def noisy_top(source, design=DESIGN, template_dir=CELLS):
 CHOPPED_NODES = ("v(outp)", "v(outn)", "v(xdut.ota_outp)", "v(xdut.ota_outn)")
 
 
+BENCH_TRAN = re.compile(r"^tran (\S+) (\S+) 0 \S+ uic$")
+
+
 def rail_guards(vdd):
     high, low = vdd + blockbench.RAIL_MARGIN_V, -blockbench.RAIL_MARGIN_V
     return "\n".join(f"stop when {node} > {high:g}\nstop when {node} < {low:g}" for node in CHOPPED_NODES)
 
 
-def chopped_deck(stop, step, vdd, seed=None):
-    """The transfer bench at zero input, with the clock running, recorded to stop with steps of at most step.
+def bench_timing(design=DESIGN, specification=None):
+    """Start of the block benches for a design, over every corner, as titrello netlist writes it."""
+    specification = spec.load_spec() if specification is None else specification
+    return plan.bench_timing(plan.load_plan(design, specification.corners), specification.corners)
+
+
+def chopped_deck(record_s, step, vdd, timing, seed=None):
+    """The transfer bench at zero input with the bench parameters of timing, recorded for record_s from the
+    release of the outputs with steps of at most step.
 
     With the noise source running, a run can step onto a false point at a clock edge, which carries the
     OTA's outputs past a supply and keeps them there (to 2.04 V in one 42 ms run at typical, to -0.86 V
     in another). The deck stops as soon as a recorded node leaves the rails by the post scripts' margin,
     rather than simulating the rest of a long record.
     """
-    body = _bench_circuit(TRANSFER_BENCH)
+    body = plan.without_rerun(plan.bench_body(TRANSFER_BENCH, plan.render_bench_parameters(timing, "titrello.noise")),
+                              str(TRANSFER_BENCH))
     if not re.search(r"\bvstep=\S+", body):
         raise SimulationError(f"{TRANSFER_BENCH}: no vstep parameter")
     body = re.sub(r"\bvstep=\S+", "vstep=0", body, count=1)
-    body = _replace_line(body, "tran ", f"{rail_guards(vdd)}\ntran {step:.6g} {stop:.6g} 0 {step:.6g}", TRANSFER_BENCH)
-    body = _replace_line(body, "write ", f"write chopped.raw {' '.join(CHOPPED_NODES)}\nrusage time", TRANSFER_BENCH)
+    body = _replace_line(body, ".csparam stop ", f".csparam stop = {timing.start + record_s:.9g}", TRANSFER_BENCH)
+
+    def tran(line):
+        match = BENCH_TRAN.match(line)
+        if not match:
+            raise SimulationError(f"{TRANSFER_BENCH}: {line!r} is not a uic transient from 0")
+        return f"{rail_guards(vdd)}\ntran {match.group(1)} {match.group(2)} {timing.start:.9g} {step:.6g} uic"
+
+    body = _edit_line(body, "tran ", tran, TRANSFER_BENCH)
+    body = _replace_line(body, "write transfer.raw ", f"write chopped.raw {' '.join(CHOPPED_NODES)}\nrusage time",
+                         TRANSFER_BENCH)
     return body if seed is None else f".option seed={seed}\n{body}"
 
 
 def run_chopped(deck, folder, vdd, timeout_s=7200):
     """Runs a chopped deck and returns its record; a run stopped by a rail guard raises with the node
-    and the time."""
+    and the time, and so does any node of nodes.raw past a supply."""
     try:
         ngspice.run(deck, folder, timeout_s=timeout_s, figures_needed=False, singular_allowed=True)
     except SimulationError:
@@ -565,6 +585,7 @@ def run_chopped(deck, folder, vdd, timeout_s=7200):
         if "condition met" in (Path(folder) / "run.log").read_text():
             blockbench.read_run(folder, "chopped", CHOPPED_NODES, vdd)
         raise
+    blockbench.bound_nodes(folder, vdd)
     return blockbench.read_run(folder, "chopped", CHOPPED_NODES, vdd)
 
 
@@ -604,7 +625,7 @@ class ChoppedNoise:
 
 
 def chopped_record(segment_s=CHOPPED_SEGMENT_S, segments=CHOPPED_SEGMENTS):
-    """Simulated time for the pre-roll and the given number of half-overlapping segments.
+    """Simulated time after the release for the pre-roll and the given number of half-overlapping segments.
 
     A hundredth of a segment is added, because the resampled record can end a grid step short of the
     last segment's end.
@@ -613,7 +634,7 @@ def chopped_record(segment_s=CHOPPED_SEGMENT_S, segments=CHOPPED_SEGMENTS):
 
 
 def chopped_noise(corner, netlists, folder, static=None, seed=None, segment_s=CHOPPED_SEGMENT_S,
-                  segments=CHOPPED_SEGMENTS, band=BASEBAND_HZ, design=DESIGN, timeout_s=7200):
+                  segments=CHOPPED_SEGMENTS, band=BASEBAND_HZ, design=DESIGN, timeout_s=7200, timing=None):
     """Input-referred baseband density of the whole block with the sized trnoise source at the OTA's
     input and CLK running: the Welch density of the differential output over band, each bin divided by
     the squared chopped gain alpha |A(0)| |F(f)|, with A the OTA's static closed-loop response and F
@@ -622,11 +643,12 @@ def chopped_noise(corner, netlists, folder, static=None, seed=None, segment_s=CH
     The prediction is S_BB/alpha, with S_BB the source's white density referred to the block's input
     by (H(0)/A(0))^2, H being the gain from the OTA's input. Every call is a new draw: trnoise does not
     repeat here even under a fixed '.option seed', so seed is written into the deck but does not make
-    the run repeatable.
+    the run repeatable. The bench start is timing, or that of design where none is given.
     """
     folder = Path(folder)
     if static is None:
         static = static_run(corner, netlists, folder / "static", design_f_ck(design))
+    timing = bench_timing(design) if timing is None else timing
     source = trnoise_line(static.sources)
     folder.mkdir(parents=True, exist_ok=True)
     top = folder / "chopper_amp_noise.spice"
@@ -634,9 +656,9 @@ def chopped_noise(corner, netlists, folder, static=None, seed=None, segment_s=CH
     others = [path for path in netlists if Path(path).stem != "chopper_amp"]
 
     step = static.sources.step
-    deck = chopped_deck(chopped_record(segment_s, segments), step, corner.vdd, seed)
+    deck = chopped_deck(chopped_record(segment_s, segments), step, corner.vdd, timing, seed)
     time, run = run_chopped(ngspice.header(corner, [*others, top]) + deck, folder, corner.vdd, timeout_s)
-    spectrum = welch(time, run["v(outp)"] - run["v(outn)"], step, segment_s, start=CHOPPED_PRE_ROLL_S)
+    spectrum = welch(time, run["v(outp)"] - run["v(outn)"], step, segment_s, start=timing.start + CHOPPED_PRE_ROLL_S)
     if spectrum.segments < segments:
         raise SimulationError(f"{folder}: the record holds {spectrum.segments} of {segments} segments")
 

@@ -61,16 +61,10 @@ def _run(folder, name, names):
 
 
 def operating_point(folder, vdd):
-    """The operating point's vectors; every node of the block that it holds must lie near the supplies."""
+    """The operating point's vectors; every node that it holds must lie near the supplies."""
     path = Path(folder) / "op.raw"
-    raw = read_raw(path)
-    for name, values in raw.items():
-        if name.startswith("v(xdut.") or name in ("v(outp)", "v(outn)"):
-            value = float(np.real(values[0]))
-            if not -blockbench.RAIL_MARGIN_V <= value <= vdd + blockbench.RAIL_MARGIN_V:
-                raise SimulationError(f"{path}: {name} is {value:.4g} V at the operating point, more than "
-                                      f"{blockbench.RAIL_MARGIN_V:g} V past a supply")
-    return path, raw
+    blockbench.bound_nodes(folder, vdd, "op")
+    return path, read_raw(path)
 
 
 def resistances(folder, vdd):

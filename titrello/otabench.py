@@ -12,6 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
+from titrello import blockbench
 from titrello.ngspice import SimulationError, read_raw
 
 SWING_GAIN_TOLERANCE = 0.003
@@ -32,11 +33,12 @@ GROUPS = (
     ("cascode_sources", r"xota\.xload"),
     ("second_stage", r"xota\.x(drive|source)"),
     ("cmfb", r"xota\.x(tail|steer|cm|sense|divide|trim)"),
+    ("clamps", r"xota\.xclamp"),
     ("bias", r"xbias\."),
     ("resistors", r"\.x(r1|r2|rf)[pn]\.|(^|\.)rs[pn]$"),
     ("switches", r"\.x(sw|oc)\."),
 )
-OTA_GROUPS = ("pair", "sinks", "cascodes", "cascode_sources", "second_stage", "cmfb", "bias")
+OTA_GROUPS = ("pair", "sinks", "cascodes", "cascode_sources", "second_stage", "cmfb", "clamps", "bias")
 
 
 def return_ratio(voltage_run, current_run):
@@ -156,7 +158,8 @@ def figures(folder, vdd):
     folder = Path(folder)
     out = {}
 
-    # operating point
+    # operating point, every node within the supplies
+    blockbench.bound_nodes(folder, vdd, "op")
     point = read_raw(folder / "op.raw")
     outp, outn = float(np.real(point["v(ota_outp)"][0])), float(np.real(point["v(ota_outn)"][0]))
     out["output_cm_error_mv"] = ((outp + outn) / 2 - vdd / 2) * 1e3

@@ -40,6 +40,8 @@ FIXED_TAIL_UA = 4
 TOP_BRANCH_UA = 2
 SENSE_UNIT_UM = 34.0
 FINGER_TARGET_UM = 50.0
+# the clamps are the narrowest finger, off the 0.05 um grid of the others
+CLAMP = {"w": 0.42, "l": 4.0, "nf": 1}
 
 
 @dataclass(frozen=True)
@@ -108,7 +110,8 @@ def entries(values):
         "miller": _passive(cap, _grid(values["miller_side"]), values["miller_side"]),
         "sense": _passive(res, 0.35, 14 * SENSE_UNIT_UM),
         "divide": _passive(res, 0.35, SENSE_UNIT_UM),
-        "sensecap": _passive(cap, 6.0, 6.0),
+        # 8 um, because output gates three times wider took the CMFB margin at 6 um from 61 to 57 degrees
+        "sensecap": _passive(cap, 8.0, 8.0),
         "dividecap": _passive(cap, divide_side, divide_side),
         "cmtail": _mos(p, 2 * unit_w, unit_l, 2),
         "cmpair": _mos(p, values["cmpair_w"], 2.0, cmpair_fingers),
@@ -121,6 +124,8 @@ def entries(values):
         "trimload": _mos(n, 2.0, 4.0, 1),
         "trimcap": _passive(cap, _grid(values["trimcap_side"]), values["trimcap_side"]),
         "trim": _mos(n, 2.0, 4.0, 1),
+        "clampn": {"device": n, **CLAMP},
+        "clampp": {"device": p, **CLAMP},
     }
     bias = {
         "ref": _mos(n, 4.0, 12.0, 1),
@@ -132,6 +137,8 @@ def entries(values):
         "sinkdiode": _mos(n, sink_w, values["sink_l"], 1),
         "reftop": _passive(res, 0.35, 15 * SENSE_UNIT_UM),
         "refbottom": _passive(res, 0.35, SENSE_UNIT_UM),
+        "clampn": {"device": n, **CLAMP},
+        "clampp": {"device": p, **CLAMP},
     }
     return {"ota": ota, "bias": bias, "pair_current_ua": pair_ua}
 
@@ -367,7 +374,8 @@ def offset_estimate(per_corner, sized):
 
 
 # numerical failures of a candidate's own circuit; any other error of a run stops the search
-CANDIDATE_FAILURE = re.compile(r"out of range for|timestep too small|no convergence|singular matrix", re.IGNORECASE)
+CANDIDATE_FAILURE = re.compile(r"out of range for|timestep too small|no convergence|singular matrix|past a supply",
+                               re.IGNORECASE)
 
 
 def candidate_failure(message):

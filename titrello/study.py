@@ -21,6 +21,8 @@ import numpy as np
 from titrello import blockbench, netlist, ngspice, otabench, spec, theory
 from titrello.checks import read_toml
 from titrello.ngspice import SimulationError
+from titrello.plan import (BENCH_INCLUDE, BENCH_PARAMETERS, BenchTiming, bench_body as block_bench_body, bench_timing,
+                            deck_body, load_plan, render_bench_parameters, without_rerun)
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -50,7 +52,6 @@ PASS_COST = (2.5, 6.0)
 # bandwidth: sines around the rise-time bandwidth, each read over its last whole periods
 SINE_FACTORS = (0.8, 0.9, 1.0, 1.12, 1.25)
 SINE_AMPLITUDE_V = 2e-3
-SINE_PRE_ROLL_S = 2e-3
 SINE_PERIODS = 2
 HALF_POWER_DB = -10 * math.log10(2)
 
@@ -86,17 +87,18 @@ def _positive(name, value):
 
 # decks
 
-def bench_body(name, folder=BENCHES):
-    """A bench deck without its title line and .end."""
+def bench_body(name, folder=BENCHES, parameters=None):
+    """A bench deck without its title line and .end; a block bench takes parameters in place of its include."""
     path = Path(folder) / f"{name}.sp"
     try:
-        text = path.read_text()
-    except OSError as error:
-        raise StudyError(f"{path}: can't be read ({error.strerror or error})") from error
-    body = text.split("\n", 1)[1] if "\n" in text else ""
-    if ".end" not in body:
-        raise StudyError(f"{path}: no .end line")
-    return body[:body.rindex(".end")]
+        if parameters is not None:
+            return without_rerun(block_bench_body(path, parameters), str(path))
+        body = deck_body(path)
+    except SimulationError as error:
+        raise StudyError(str(error)) from error
+    if BENCH_INCLUDE.search(body):
+        raise StudyError(f"{path}: includes {BENCH_PARAMETERS}, so it needs the bench parameters")
+    return body
 
 
 def replaced(text, pairs, source="bench"):
@@ -113,13 +115,20 @@ def replaced(text, pairs, source="bench"):
     return text
 
 
-TRANSFER_CLOCK = "vclk clk 0 pulse(0 {vdd} 50u 10n 10n {50u-10n} 100u)"
+BENCH_CLOCK = "vclk clk 0 pulse(0 {vdd} {clock_period/2} 10n 10n {clock_period/2-10n} {clock_period})"
+BENCH_SUPPLIES = (("vdd vdd 0 pwl(0 0 {ramp} {vdd})", "vdd vdd 0 {vdd}"),
+                  ("viref vref 0 pwl(0 0 {ramp} {vdd})", "viref vref 0 {vdd}"),
+                  ("iref vref iref pwl(0 0 {ramp} 1u)", "iref vref iref 1u"))
+BENCH_HOLD = re.compile(r"^bhold[pn] .*\n", re.MULTILINE)
+BENCH_STOP = re.compile(r"^\.csparam stop = .*$", re.MULTILINE)
+BENCH_BOUND = re.compile(r"^\.csparam bound_\w+ = .*\n", re.MULTILINE)
+BENCH_OPTIONS = re.compile(r"^option method=gear$", re.MULTILINE)
+BENCH_LINEARIZE = re.compile(r"^linearize\n", re.MULTILINE)
 TRANSFER_PLUS = "vinp sp cm pwl(0 {-vstep/2} {tstep} {-vstep/2} {tstep+0.1u} {vstep/2})"
 TRANSFER_MINUS = "vinn sn cm pwl(0 {vstep/2} {tstep} {vstep/2} {tstep+0.1u} {-vstep/2})"
-TRANSFER_START = (".ic v(xdut.midp)={vdd/2-gain*vstep/2} v(xdut.midn)={vdd/2+gain*vstep/2}\n"
-                  "+ v(outp)={vdd/2-gain*vstep/2} v(outn)={vdd/2+gain*vstep/2}")
-TRANSFER_OPTIONS = "option method=gear pivrel=1e-8"
-TRANSFER_TRAN = "tran 1u 3m"
+TRANSFER_HOLD_PLUS = "({vdd/2-gain*vstep/2})"
+TRANSFER_HOLD_MINUS = "({vdd/2+gain*vstep/2})"
+TRANSFER_TRAN = re.compile(r"^tran (\S+) \$&stop 0 \S+ uic$", re.MULTILINE)
 TRANSFER_WRITE = re.compile(r"^write transfer\.raw (.*)$", re.MULTILINE)
 
 STATIC_RAW = ("v(sp)", "v(sn)", "v(xdut.ota_outp)", "v(xdut.ota_outn)", "v(xdut.demp)", "v(xdut.demn)")
@@ -129,24 +138,32 @@ CHOPPED_RAW = ("v(clk)", "v(xdut.phi1)", "v(xdut.phi2)", "v(xdut.demp)", "v(xdut
 
 def static_deck(body, level_v=LEVEL_V):
     """The transfer bench with CLK held low: .ac from 1 Hz to 100 MHz, and a DC sweep of the differential
-    input from -level_v to +level_v."""
+    input from -level_v to +level_v. nodes.raw holds every node of the sweep."""
     control = (f"ac dec 40 1 100meg\nwrite static_ac.raw {' '.join(STATIC_RAW)}\n"
                f"dc vinp {-level_v / 2:.6g} {level_v / 2:.6g} {level_v / 2:.6g}\n"
                f"write static_dc.raw {' '.join(STATIC_RAW)}")
+
+    # the operating point needs the full supply and IREF, and the hold would load both outputs
     return replaced(body, [
-        (TRANSFER_CLOCK, "vclk clk 0 0"),
+        (BENCH_CLOCK, "vclk clk 0 0"),
+        *BENCH_SUPPLIES,
         (TRANSFER_PLUS, "vinp sp cm dc 0 ac 0.5"),
         (TRANSFER_MINUS, "einn sn cm sp cm -1"),
-        (TRANSFER_START, ""),
+        (BENCH_HOLD, ""),
+        (BENCH_HOLD, ""),
+        (BENCH_STOP, ""),
+        (BENCH_BOUND, ""),
+        (BENCH_BOUND, ""),
         (TRANSFER_TRAN, control),
         (TRANSFER_WRITE, ""),
+        (BENCH_LINEARIZE, ""),
     ], "static deck")
 
 
-def clock_source(f_ck):
-    """CLK from 0 at t = 0, rising at once, so that the first half period is already chopped."""
+def clock_source(f_ck, delay_s):
+    """CLK at f_ck with the bench's edges, low until delay_s."""
     period = 1 / _positive("f_ck", f_ck)
-    return f"vclk clk 0 pulse(0 {{vdd}} 0 10n 10n {period / 2 - 10e-9:.9g} {period:.9g})"
+    return f"vclk clk 0 pulse(0 {{vdd}} {delay_s:.9g} 10n 10n {period / 2 - 10e-9:.9g} {period:.9g})"
 
 
 @dataclass(frozen=True)
@@ -155,21 +172,28 @@ class Record:
     settle_periods: int
     periods: int
     stop_s: float
+    release_s: float = 0.0
+    clock_delay_s: float = 0.0
 
     def step_s(self, index):
         _, per_period, largest = PASSES[index]
         return min(largest, 1 / (self.f_ck * per_period))
 
 
-def record(f_ck):
-    """Periods to settle and periods to average at one clock frequency, each at least some time."""
+def record(f_ck, release_s=0.0, ramp_s=0.0):
+    """Periods to settle and periods to average at one clock frequency, each at least some time, counted
+    from the first rising edge of CLK at or after the release of the outputs."""
     f_ck = _positive("f_ck", f_ck)
     settle = max(SETTLE_PERIODS, math.ceil(SETTLE_S * f_ck - 1e-9))
     periods = max(WINDOW_PERIODS, math.ceil(WINDOW_S * f_ck - 1e-9))
 
+    # CLK stays low through the supply ramp and rises on a half period, as the bench's does at its own f_ck
+    delay = (max(0, math.ceil(ramp_s * f_ck - 0.5 - 1e-9)) + 0.5) / f_ck
+    first = delay + max(0, math.ceil((release_s - delay) * f_ck - 1e-9)) / f_ck
+
     # the record stops a quarter period after the last rising edge
-    stop = (settle + periods + 0.25) / f_ck
-    return Record(f_ck, settle, periods, stop)
+    stop = first + (settle + periods + 0.25) / f_ck
+    return Record(f_ck, settle, periods, stop, release_s, delay)
 
 
 def cpu_estimate_s(simulated_s, f_ck):
@@ -178,30 +202,34 @@ def cpu_estimate_s(simulated_s, f_ck):
 
 
 def chopped_deck(body, plan, index, input_v, start_v):
-    """The transfer bench at plan.f_ck with a constant differential input and the filter started at start_v."""
+    """The transfer bench at plan.f_ck with a constant differential input and both outputs held at start_v
+    until the release; the record starts there."""
     reltol = PASSES[index][0]
-    half = f"{start_v / 2:.9g}"
-    start = (f".ic v(xdut.midp)={{vdd/2+{half}}} v(xdut.midn)={{vdd/2-{half}}}\n"
-             f"+ v(outp)={{vdd/2+{half}}} v(outn)={{vdd/2-{half}}}")
+
+    # ngspice pastes a braced expression into a B source's expression as it stands, so a level of
+    # {vdd/2-0.05} after a minus sign would hold the output at VDD/2 + 50 mV; the parentheses keep the sign
     return replaced(body, [
-        (TRANSFER_CLOCK, clock_source(plan.f_ck)),
+        (BENCH_CLOCK, clock_source(plan.f_ck, plan.clock_delay_s)),
         (TRANSFER_PLUS, f"vinp sp cm {input_v / 2:.9g}"),
         (TRANSFER_MINUS, f"vinn sn cm {-input_v / 2:.9g}"),
-        (TRANSFER_START, start),
-        (TRANSFER_OPTIONS, f"{TRANSFER_OPTIONS} reltol={reltol:g}"),
-        (TRANSFER_TRAN, f"tran {plan.step_s(index):.6g} {plan.stop_s:.9g}"),
-        (TRANSFER_WRITE, rf"write chopped.raw v(xdut.phi1) v(xdut.phi2) \1"),
+        (TRANSFER_HOLD_PLUS, f"({{vdd/2{start_v / 2:+.9g}}})"),
+        (TRANSFER_HOLD_MINUS, f"({{vdd/2{-start_v / 2:+.9g}}})"),
+        (BENCH_OPTIONS, f"option method=gear reltol={reltol:g}"),
+        (BENCH_STOP, f".csparam stop = {plan.stop_s:.9g}"),
+        (TRANSFER_TRAN, rf"tran \1 $&stop {plan.release_s:.9g} {plan.step_s(index):.6g} uic"),
+        (TRANSFER_WRITE, r"write chopped.raw v(xdut.phi1) v(xdut.phi2) \1"),
     ], "chopped deck")
 
 
-def sine_deck(body, frequency, pre_roll_s=SINE_PRE_ROLL_S, periods=SINE_PERIODS, amplitude_v=SINE_AMPLITUDE_V):
-    """The distortion bench with a sine of another frequency and amplitude, and no fourier."""
-    stop = pre_roll_s + periods / _positive("frequency", frequency)
+def sine_deck(body, frequency, periods=SINE_PERIODS, amplitude_v=SINE_AMPLITUDE_V):
+    """The distortion bench with a sine of another frequency and amplitude, stopped after periods of it that
+    follow the bench's pre-roll, and no fourier."""
+    length = periods / _positive("frequency", frequency)
     return replaced(body, [
         (".param amplitude=3.25m", f".param amplitude={amplitude_v:.6g}"),
         ("sin(0 {amplitude/2} 100)", f"sin(0 {{amplitude/2}} {frequency:.9g})"),
         ("sin(0 {-amplitude/2} 100)", f"sin(0 {{-amplitude/2}} {frequency:.9g})"),
-        ("tran 1u 11m", f"tran 1u {stop:.9g}"),
+        (".csparam stop = {start+pre_roll+10m}", f".csparam stop = {{start+pre_roll+{length:.9g}}}"),
         ("fourier 100 vd", ""),
     ], "sine deck")
 
@@ -601,7 +629,7 @@ def noise_bench(config, work, netlists):
 # runs
 
 SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-TRAN_LINE = re.compile(r"^tran (\S+)(.*)$", re.MULTILINE)
+TRAN_LINE = re.compile(r"^tran .*$", re.MULTILINE)
 
 
 def spice_number(text):
@@ -618,12 +646,24 @@ def spice_number(text):
 
 
 def halved_step(deck):
-    """The deck with the largest step of its one tran line halved."""
+    """The deck with the largest step of its one tran line halved: tmax where the line gives one, else tstep."""
     found = TRAN_LINE.findall(deck)
     if len(found) != 1:
         raise StudyError(f"{len(found)} tran lines where one is expected")
-    step = spice_number(found[0][0])
-    return TRAN_LINE.sub(lambda match: f"tran {step / 2:.6g}{match.group(2)}", deck, count=1)
+    fields = found[0].split()
+    if len(fields) < 3:
+        raise StudyError(f"{found[0]!r} gives no step and stop")
+    index = 4 if len(fields) > 4 and fields[4].lower() != "uic" else 1
+    fields[index] = f"{spice_number(fields[index]) / 2:.6g}"
+    return TRAN_LINE.sub(lambda _: " ".join(fields), deck, count=1)
+
+
+def bounded(read, vdd):
+    """read, after every node of the run's nodes.raw has been held within the supplies."""
+    def checked(folder):
+        blockbench.bound_nodes(folder, vdd)
+        return read(folder)
+    return checked
 
 
 class Runs:
@@ -690,6 +730,7 @@ class Results:
     retried: list = field(default_factory=list)
     wall_s: float = 0.0
     cpu_s: float = 0.0
+    timing: BenchTiming | None = None
 
 
 def _filter_sections(design):
@@ -720,12 +761,13 @@ def rewrite_doc(work, doc, out=sys.stdout):
     return results
 
 
-def estimate(plans, rise_hz, design_f_ck, noise_runs, noise_record_s):
+def estimate(plans, rise_hz, design_f_ck, noise_runs, noise_record_s, timing):
     """CPU seconds of each stage, before it runs."""
-    stages = {"static case, OTA bench and transfer bench": cpu_estimate_s(3e-3, design_f_ck) + 20}
+    transfer_s = timing.start + 2 * timing.pre_roll
+    stages = {"static case, OTA bench and transfer bench": cpu_estimate_s(transfer_s, design_f_ck) + 20}
     stages["gain loss"] = sum(2 * sum(PASS_COST) * cpu_estimate_s(plan.stop_s, plan.f_ck) for plan in plans)
-    stages["sines"] = sum(cpu_estimate_s(SINE_PRE_ROLL_S + SINE_PERIODS / (factor * rise_hz), design_f_ck)
-                          for factor in SINE_FACTORS)
+    stages["sines"] = sum(cpu_estimate_s(timing.start + timing.pre_roll + SINE_PERIODS / (factor * rise_hz),
+                                         design_f_ck) for factor in SINE_FACTORS)
     if noise_runs:
         stages["chopped trnoise runs"] = noise_runs * NOISE_COST * cpu_estimate_s(noise_record_s, design_f_ck)
     return stages
@@ -749,13 +791,18 @@ def study(design_path, limits_path, config_path, workers, work, doc, command, no
     except (KeyError, TypeError) as error:
         raise StudyError(f"{design_path}: clock.f_ck_hz is missing") from error
     sections = _filter_sections(design)
+    timing = bench_timing(load_plan(design_path, specification.corners), specification.corners)
+    parameters = render_bench_parameters(timing, f"titrello study from {_relative(design_path)} and "
+                                                 f"{_relative(limits_path)}")
 
     if work.exists():
         shutil.rmtree(work)
     written = netlist.write_netlists(design_path, work, ROOT / "cells")
     netlists = [path for path in written if path.suffix == ".spice"]
     header = ngspice.header(corner, netlists)
-    transfer_body, distortion_body, ota_body = bench_body("transfer"), bench_body("distortion"), bench_body("ota")
+    transfer_body = bench_body("transfer", parameters=parameters)
+    distortion_body = bench_body("distortion", parameters=parameters)
+    ota_body = bench_body("ota")
     runs = Runs(work, out)
 
     noise_module = None
@@ -776,13 +823,14 @@ def study(design_path, limits_path, config_path, workers, work, doc, command, no
         print(f"{workers} worker{'s' if workers != 1 else ''}, runs under {_relative(work)}", file=out, flush=True)
         runs.expect(3)
         static_job = pool.submit(runs.run, "static", header + static_deck(transfer_body),
-                                 "static case: .ac and DC gain", read_static, figures_needed=False,
-                                 singular_allowed=True)
+                                 "static case: .ac and DC gain", bounded(read_static, corner.vdd),
+                                 figures_needed=False, singular_allowed=True)
         ota_job = pool.submit(runs.run, "ota", header + ota_body, "OTA bench",
                               lambda folder: otabench.figures(folder, corner.vdd))
+        coefficients = blockbench.design_coefficients(design_path)
         transfer_job = pool.submit(runs.run, "transfer", header + transfer_body, "transfer bench",
-                                   lambda folder: blockbench.transfer(folder, corner.vdd, corner.temp,
-                                                                      blockbench.design_coefficients(design_path)),
+                                   bounded(lambda folder: blockbench.transfer(folder, corner.vdd, corner.temp,
+                                                                              coefficients), corner.vdd),
                                    figures_needed=False, singular_allowed=True)
         noise_static_job = None
         if noise_module:
@@ -803,9 +851,11 @@ def study(design_path, limits_path, config_path, workers, work, doc, command, no
         print(f"static gain {static.gain:.4f}, B {static.bandwidth / 1e3:.2f} kHz; transfer bench gain "
               f"{transfer['gain_db']:.3f} dB, rise-time bandwidth {rise:.1f} Hz", file=out, flush=True)
 
-        plans = [record(f_ck) for f_ck in clock_frequencies(static.bandwidth, design_f_ck)]
-        noise_record = noise_module.chopped_record(NOISE_SEGMENT_S, NOISE_SEGMENTS) if noise_module else 0.0
-        stages = estimate(plans, rise, design_f_ck, noise_runs if noise_module else 0, noise_record)
+        plans = [record(f_ck, timing.start, timing.ramp) for f_ck in clock_frequencies(static.bandwidth, design_f_ck)]
+        noise_record = 0.0
+        if noise_module:
+            noise_record = timing.start + noise_module.chopped_record(NOISE_SEGMENT_S, NOISE_SEGMENTS)
+        stages = estimate(plans, rise, design_f_ck, noise_runs if noise_module else 0, noise_record, timing)
         for name, seconds in stages.items():
             print(f"estimate: {name}, about {seconds / 60:.1f} min of CPU", file=out)
         print(f"estimate: in all about {sum(stages.values()) / 60:.0f} min of CPU, "
@@ -829,7 +879,7 @@ def study(design_path, limits_path, config_path, workers, work, doc, command, no
                         return name, noise_module.chopped_noise(corner, netlists, work / name,
                                                                 static=noise_static_run, seed=seed,
                                                                 segment_s=NOISE_SEGMENT_S, segments=NOISE_SEGMENTS,
-                                                                band=NOISE_BAND_HZ)
+                                                                band=NOISE_BAND_HZ, timing=timing)
                     finally:
                         runs.note(name, f"chopped trnoise run {index}, seed {seed}", time.monotonic() - begin)
 
@@ -853,7 +903,8 @@ def study(design_path, limits_path, config_path, workers, work, doc, command, no
                 name = f"gain/{plan.f_ck / 1e3:.4g}k_{'plus' if sign > 0 else 'minus'}_{index + 1}"
                 what = (f"f_ck {plan.f_ck / 1e3:.4g} kHz, input {sign * LEVEL_V * 1e3:+g} mV, pass {index + 1}")
                 levels.append(runs.run(name, header + chopped_deck(transfer_body, plan, index, sign * LEVEL_V, start),
-                                       what, lambda folder: read_chopped(folder, corner.vdd, plan.periods),
+                                       what, bounded(lambda folder: read_chopped(folder, corner.vdd, plan.periods),
+                                                     corner.vdd),
                                        figures_needed=False, singular_allowed=True))
                 start = levels[-1].demodulated
             return levels
@@ -881,7 +932,8 @@ def study(design_path, limits_path, config_path, workers, work, doc, command, no
             frequency = float(f"{factor * rise:.5g}")
             sine_jobs.append((frequency, pool.submit(runs.run, f"sine/{frequency:.5g}hz",
                                                      header + sine_deck(distortion_body, frequency),
-                                                     f"sine at {frequency:.5g} Hz", sine_read(frequency),
+                                                     f"sine at {frequency:.5g} Hz",
+                                                     bounded(sine_read(frequency), corner.vdd),
                                                      figures_needed=False, singular_allowed=True)))
 
         ota = ota_job.result()
@@ -927,7 +979,7 @@ def study(design_path, limits_path, config_path, workers, work, doc, command, no
     results = Results(command=command, corner=corner, design_f_ck=design_f_ck, static=static, ota=ota,
                       points=points, transfer=transfer, sines=sines, sine_failures=sine_failures,
                       filter_sections=sections, noise=noise_results, noise_bench=bench, runs=sorted(runs.done),
-                      retried=sorted(runs.retried))
+                      retried=sorted(runs.retried), timing=timing)
     results.wall_s = time.monotonic() - began
     results.cpu_s = (cpu_after.ru_utime + cpu_after.ru_stime) - (cpu_before.ru_utime + cpu_before.ru_stime)
     with open(work / RESULTS, "wb") as handle:
@@ -1088,6 +1140,16 @@ def _made_by(results, folders, seed="no random source"):
     return f"Made by `{results.command}` at {results.corner.name}, {seed}, runs in {where}."
 
 
+def _release(results):
+    timing = results.timing
+    return f"the release at {timing.start * 1e3:g} ms" if timing else "the release"
+
+
+def _pre_roll(results):
+    timing = results.timing
+    return f" of {timing.pre_roll * 1e3:g} ms from the release at {timing.start * 1e3:g} ms" if timing else ""
+
+
 def gain_loss_text(results):
     static, ota = results.static, results.ota
     points = measured_points(results)
@@ -1096,21 +1158,23 @@ def gain_loss_text(results):
         "The static case holds CLK low, so both choppers stay in phase 2. Its .ac from 1 Hz to 100 MHz gives "
         "the response H of the gain stage at the OTA outputs, and a DC sweep of the differential input from "
         f"-{LEVEL_V * 1e3:g} mV to +{LEVEL_V * 1e3:g} mV gives the static gain at the demodulator output. Each "
-        "chopped run holds a constant "
-        f"input of +{LEVEL_V * 1e3:g} mV or -{LEVEL_V * 1e3:g} mV with CLK starting at t = 0, and the chopped gain is "
-        "the difference of the demodulator output's means over the last whole clock periods divided by "
-        f"{2 * LEVEL_V * 1e3:g} mV. alpha is the chopped gain over the static gain at the same node.",
+        f"chopped run holds a constant input of +{LEVEL_V * 1e3:g} mV or -{LEVEL_V * 1e3:g} mV and starts as the "
+        "transfer bench does, with the supply and IREF ramped from zero, CLK at the run's f_ck low through the ramp "
+        f"and both outputs held until {_release(results)}. The chopped gain is the difference of the demodulator "
+        f"output's means over the last whole clock periods divided by {2 * LEVEL_V * 1e3:g} mV. alpha is the "
+        "chopped gain over the static gain at the same node.",
         "",
         "The demodulator output is read ahead of the filter. Its mean equals the filter output's mean once the "
         "filter has settled, because no DC current flows into the filter, while the filter itself would need "
         f"{theory.pre_roll(results.filter_sections) * 1e3:.1f} ms (eight time constants of its slowest pole) to "
         f"settle at every f_ck. The filter's {results.filter_sections[0][0] / 1e6:.1f} Mohm input resistor loads the "
-        "demodulator only through the current that flows while the filter moves, so its nodes start (.ic) at the "
+        "demodulator only through the current that flows while the filter moves, so both outputs are held at the "
         "chopped value from the response sum in the first pass and at the first pass's result in the second. "
         "The first pass runs at "
         f"reltol {PASSES[0][0]:g} with steps of at most P/{PASSES[0][1]} and {PASSES[0][2] * 1e6:g} us, the second "
-        f"at reltol {PASSES[1][0]:g} with P/{PASSES[1][1]} and {PASSES[1][2] * 1e6:g} us. Each run settles for at "
-        f"least {SETTLE_PERIODS} periods and {SETTLE_S * 1e6:g} us and averages over at least {WINDOW_PERIODS} "
+        f"at reltol {PASSES[1][0]:g} with P/{PASSES[1][1]} and {PASSES[1][2] * 1e6:g} us. From the first rising "
+        f"edge of CLK after the release, each run settles for at least {SETTLE_PERIODS} periods and "
+        f"{SETTLE_S * 1e6:g} us and averages over at least {WINDOW_PERIODS} "
         f"periods and {WINDOW_S * 1e6:g} us. The spread is the change from the first pass to the second plus the "
         "drift of the mean between the halves of the window.",
         "",
@@ -1382,7 +1446,7 @@ def bandwidth_text(results):
         f"{transfer['resistor_factor']:.4f}), with a chopped gain of {transfer['gain_db']:.3f} dB. The -3 dB point "
         f"is found from {len(SINE_FACTORS)} sines of {SINE_AMPLITUDE_V * 1e3:g} mV from "
         f"{SINE_FACTORS[0]:g} to {SINE_FACTORS[-1]:g} times the rise-time bandwidth, each run as the distortion "
-        f"bench with a pre-roll of {SINE_PRE_ROLL_S * 1e3:g} ms and read over its last {SINE_PERIODS} periods "
+        f"bench and read over {SINE_PERIODS} periods that follow the bench's pre-roll{_pre_roll(results)} "
         "against the chopped DC gain. The -3.01 dB point is interpolated in log f between the two sines that "
         "bracket it. Its spread is the largest change of a sine's level from its second-last period to its last, "
         "divided by the slope there. It leaves out the benches' own tolerance (reltol 1e-3, steps of at most "

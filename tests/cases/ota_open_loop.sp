@@ -19,7 +19,7 @@ rsn sn b 1k
 xsw a b c d vdd vss vss input_chopper
 
 * feedback network
-xgain c d ginn ginp fbp fbn vss gain_resistors
+xgain c d ginn ginp fbp fbn vdd vss gain_resistors
 
 * loop break and differential drive
 vtest ginp otainp dc 0 ac 0

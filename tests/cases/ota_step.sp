@@ -16,7 +16,7 @@ rsn sn b 1k
 xsw a b c d vdd vss vss input_chopper
 
 * feedback network
-xgain c d ginn ginp fbp fbn vss gain_resistors
+xgain c d ginn ginp fbp fbn vdd vss gain_resistors
 
 * common-mode step of 1 mV at 1 us at the OTA's reference, about 8 mV at the outputs
 * the reference is stepped, not the outputs driven, because the margin relation holds for tracking and not for a rejected load

@@ -36,35 +36,44 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | CLK | chopping clock at f_ck = 10 kHz, 0 to VDD, 50 % duty cycle within 50 +/- 0.90 % |
 | IREF | 1 uA sunk from a source tied to VDD |
 
-The OTA and the bias come from `titrello size --seed 1 --evaluations 288 --population 24` at commit 3f7a5d8. R2 and the filter come from `titrello size --block-only`, which centred each R2 on one snake of six runs of 98.5 um and chose a filter whose resistors are each one snake of 14 runs of 113 um (11.7 Mohm). A snake is one res_xhigh_po device, so no node of the block is held by two resistor bodies alone (see below). The figures below are the schematic's, from `signoff run signoff/chopper_amp.toml` on that design, run on the eight cores of this machine. No layout of these cells is drawn yet, so no figure is extracted.
+The OTA and the bias come from `titrello size --seed 1 --evaluations 288 --population 24` at commit 3f7a5d8, with the clamps, junction areas and 8 um sense capacitors of the bench step added (review rows 25 and 31). R2 and the filter come from `titrello size --block-only`, which centred each R2 on one snake of six runs of 98.3 um and chose a filter whose resistors are each one snake of 14 runs of 113 um (11.7 Mohm). A snake is one res_xhigh_po device, so no node of the block is held by two resistor bodies alone (see below). The output gates (n 180/0.35, p 360/0.5) and R1 (5.73 um by 113.55 um) are set in the design file by hand, for the reasons of review rows 25 and 31. The figures below are the schematic's, from `signoff run signoff/chopper_amp.toml` on that design, run on the eight cores of this machine in 8.0 minutes. The input and output choppers are drawn and their rows read the extracted cells. No other cell is drawn yet, so no block figure is extracted.
 
 | figure | typical | slow_cold | fast_hot | row |
 | --- | --- | --- | --- | --- |
-| gain (dB) | 39.94 | 39.93 | 39.82 | 39.5 to 40.5 |
-| supply current (uA) | 26.3 | 24.9 | 27.1 | <= 50 |
-| bandwidth, after the resistor's temperature factor (Hz) | 682 | 459 | 893 | >= 400 |
-| input noise, 10 to 100 Hz (nV/rtHz) | 48.0 | 44.5 | 53.3 | <= 80 |
-| THD at 100 Hz (dB) | -76.1 | -62.0 | -91.5 | <= -60 |
-| output amplitude of the THD run (mVpp) | 639 | 635 | 633 | >= 600 |
-| CMRR at 100 Hz (dB) | 240.6 | 190.3 | not measured | >= 100, stretch |
-| PSRR at 200 Hz (dB) | 228.0 | 180.1 | not measured | >= 90, stretch |
+| gain (dB) | 39.94 | 39.95 | 39.82 | 39.5 to 40.5 |
+| supply current (uA) | 26.3 | 24.9 | 27.2 | <= 50 |
+| bandwidth, after the resistor's temperature factor (Hz) | 681 | 455 | 893 | >= 400 |
+| input noise, 10 to 100 Hz (nV/rtHz) | 48.0 | 44.4 | 53.4 | <= 80 |
+| THD at 100 Hz (dB) | -90.6 | -76.2 | -76.9 | <= -60 |
+| output amplitude of the THD run (mVpp) | 639 | 636 | 633 | >= 600 |
+| CMRR at 100 Hz (dB) | 251.4 | 199.5 | 254.3 | >= 100, stretch |
+| PSRR at 200 Hz (dB) | 248.9 | 182.0 | 238.6 | >= 90, stretch |
 
-The residual input offset over 30 mismatch samples at typical is |mean| + 3 sigma = 0.62 uV against a row of 100 uV, with every sample measured. Nine of the ten slow_cold samples of thd_mismatch give -60.8 to -64.3 dB. Sample 4 ran to its end, but ngspice printed an overflow of a resistor body during source stepping at the operating point, and signoff voids a run that prints an error. With mismatch, CMRR at typical is 108.5 to 144.0 dB and PSRR 93.4 to 134.4 dB over 10 samples, while the corners read the floor of identical halves. The rejection run at fast_hot stops with a time step too small at a CLK edge. Both are listed in `signoff/pending`.
+The residual input offset over 30 mismatch samples at typical is |mean| + 3 sigma = 0.66 uV against a row of 100 uV. The ten slow_cold samples of thd_mismatch give -74.7 to -81.1 dB. With mismatch, CMRR at typical is 122.4 to 135.7 dB and PSRR 113.4 to 124.7 dB over 10 samples, while the corners read the floor of identical halves. Every sample of the run was measured, and none was made again at the tighter reltol (below).
 
-The clock's own bench gives a non-overlap of 35.8, 62.4 and 27.7 ns at typical, slow_cold and fast_hot, the last output edge done 133, 225 and 109 ns after the CLK edge, duties of 49.93 to 49.98 %, and 16 to 58 nA from VDD.
+The benches were also run over seeds 1 to 40 at every corner (`signoff sim signoff/chopper_amp.toml BENCH --schematic --corner CORNER --samples 40 -j 7`, on eight cores), and every sample gave a value. One offset and one distortion sample at slow_cold were made again at the tighter reltol.
+
+| campaign | typical | slow_cold | fast_hot | wall time |
+| --- | --- | --- | --- | --- |
+| offset, input offset (uV) | -0.39 to 0.55 | -0.72 to 0.93 | -0.37 to 0.40 | 73, 88 and 63 s |
+| distortion, THD (dB) | -100.8 to -81.9 | -85.0 to -73.5 | -86.3 to -76.2 | 492, 541 and 423 s |
+
+The clock's own bench, with the extracted choppers as its load, gives a non-overlap of 56.8, 110.2 and 39.3 ns at typical, slow_cold and fast_hot, the last output edge done 197, 360 and 167 ns after the CLK edge, duties of 49.89 to 49.96 %, and 35 to 84 nA from VDD. The output gates, three times wider than at the block step, raised the last two from 225 ns and 58 nA.
 
 ### Benches
 
 | bench | method | figures |
 | --- | --- | --- |
-| `transfer` | DC input stepped from -2 mV to +2 mV at 1 ms, 3 ms in all; means over the last two whole clock periods before the step and at the end | `gain_db` with its sign, `supply_current_ua`, `bandwidth_hz` from the 10 to 90 % time, divided by the resistor's temperature factor where it exceeds 1 |
+| `transfer` | DC input stepped from -2 mV to +2 mV one pre-roll after the release, and one pre-roll after the step in all; means over the last two whole clock periods before the step and at the end | `gain_db` with its sign, `supply_current_ua`, `bandwidth_hz` from the 10 to 90 % time, divided by the resistor's temperature factor where it exceeds 1 |
 | `offset` | zero input, 30 fixed mismatch seeds at typical, 2 ms; mean over the last five clock periods divided by the design's gain of 100 | `input_offset_uv` |
-| `distortion` | a 100 Hz sine of 3.25 mV peak after a pre-roll of 1 ms; Fourier integrals over the last whole period on the simulator's own points, held within 1 dB of ngspice's `fourier` on the same run | `thd_db` from harmonics 2 to 5, `output_mvpp` |
+| `distortion` | a 100 Hz sine of 3.25 mV peak from t = 0, recorded over one whole period that starts one pre-roll after the release; Fourier integrals over that period on the simulator's own points, held within 1 dB of ngspice's `fourier` on the same run | `thd_db` from harmonics 2 to 5, `output_mvpp` |
 | `noise` | static case with CLK held: `.noise` at the OTA outputs and at the block outputs, `.ac` of the signal and of a current across each resistor, and the resistors alone by `.op`; the post script `titrello.noisebench` folds the spectrum at the OTA outputs with the odd harmonics of f_ck, adds the noise after the demodulator unfolded and divides by the chopped gain | `inband_noise_nv`, the mean power from 10 to 100 Hz referred to the input |
-| `rejection` | a 100 Hz sine of 50 mV on the input common mode and a 200 Hz sine of 10 mV on VDD, 11 ms; synchronous detection of the differential output at each frequency over the last 10 ms, divided by the design's gain of 100 | `cmrr_db`, `psrr_db`, at the corners and on 10 fixed mismatch seeds at typical |
+| `rejection` | a 100 Hz sine of 50 mV on the input common mode and a 200 Hz sine of 10 mV on VDD; synchronous detection of the differential output at each frequency over the last 10 ms, which start one pre-roll after the release, divided by the design's gain of 100 | `cmrr_db`, `psrr_db`, at the corners and on 10 fixed mismatch seeds at typical |
 | `clock` | the clock cell with both choppers as its load, two periods | non-overlap, edge time, duties, supply current |
 
-Every transient of the block starts from `.ic` on the filter nodes at their chopped value (VDD/2, or VDD/2 -/+ 100 mV for the first level of the transfer bench), because the static point holds the amplified OTA offset in the filter. `titrello plan` prints these starts and the pre-roll of eight time constants of the slowest pole. The decks carry numerical settings that the kit needs, each with its reason: Gear's rule, a largest step of 1 us, CLK edges of 10 ns, `pivrel` of 1e-8 for the singular first matrix of the operating point, source stepping in place of gmin stepping, and `.nodeset` on the OTA, the bias, the clock and the input side. The body of res_xhigh_po falls to zero and then turns negative a few hundred volts across it, so Newton can settle where a node held only by resistor bodies sits at kilovolts. With R2 as a chain of six segments, its inner nodes went to several kV at CLK edges and half of the mismatch samples were lost. R2 and the filter resistors are therefore single snake devices, which also runs every transient about twice as fast. The post script `titrello.blockbench` fails every run in which a written net, outputs and inner nets alike, is more than 0.5 V past a supply (review row 23).
+Every transient of the block starts from zero and solves no operating point (`uic`). VDD, IREF and its reference ramp up over 20 us while CLK stays low for half a period. The bench holds OUTP and OUTN at their chopped value (VDD/2, or VDD/2 -/+ 100 mV for the first level of the transfer bench) through 1 kohm until the filter's first node has settled, and lets go over one clock period. That hold is eight time constants of the first capacitor through both filter resistors at the slowest corner, 0.6 ms, and the outputs are free at 0.7 ms. Every record then starts at least one pre-roll after the release. The pre-roll is eight time constants of the slowest filter pole at the corner where it is longest (2.74 ms at slow_cold, in whole clock periods 2.8 ms), so every corner gets at least eight of its own. `titrello netlist` writes these times and the clock period from f_ck into `build/bench.spice`, which every block bench includes, and `titrello plan` prints them with the pre-roll of each corner. The decks keep Gear's rule, a largest step of 1 us and CLK edges of 10 ns, each with its reason.
+
+The kit's res_xhigh_po body falls to zero and then turns negative some hundreds of volts across it, and the schematic's MOS had no junctions, so Newton could settle, or step at a CLK edge, where a node held only by resistor bodies and gates sat at tens of volts to kilovolts. The design therefore gives every MOS its junction areas, as the kit's symbols compute them, and puts small clamp devices (0.42/4) on every node that a resistor body holds without a diffusion of each kind: the OTA's inputs and common-mode sense node, the divided reference and both cascode bias nodes of the bias cell, and the inputs of the gain resistors. R1 is drawn 5.73 um wide and 113.55 um long, where 0.69 um by 12.7 um gave the same 40 kohm but turned its body to zero at about 100 V, and single steps at CLK edges put its ends 50 to 80 V apart. The clock's cross-coupled stage is made of NAND gates, because the series PMOS of a NOR left a stack node that floated for half a period and went 2 to 11 V under VSS. Each deck writes every node on a 20 us grid to `nodes.raw` besides its own nets at every point, and `titrello.blockbench` fails a run in which any of them lies more than 0.5 V past a supply, naming the node furthest out. The noise and OTA benches write their whole operating point and are held to the same bound. Review rows 22, 23, 30 and 31 give the runs behind each choice.
 
 The noise row is computed from `.noise`, because trnoise does not repeat between runs. ngspice gives the res_xhigh_po body no thermal noise, so `titrello.noisebench` drives an `.ac` current across R1, R2 and each filter resistor and weights each transfer with 4kT/R, R from a lone copy of each resistor cell by `.op`. The devices and resistors ahead of the demodulator are folded from the odd harmonics of f_ck into the baseband with |C_k|^2, those after it are added unfolded, and the sum is divided by the squared chopped gain, the static gain times alpha from the static response. The resistor bodies give 39 of the 48 nV/rtHz at typical.
 
@@ -74,16 +83,16 @@ The amplifier between the choppers is a folded-cascode OTA with a PMOS input pai
 
 | figure | typical | slow_cold | fast_hot | row |
 | --- | --- | --- | --- | --- |
-| loop phase margin (deg) | 74.9 | 73.9 | 76.6 | >= 60 |
-| CMFB phase margin (deg) | 61.2 | 59.8 | 68.2 | >= 60 |
-| closed-loop bandwidth B (kHz) | 149.6 | 143.7 | 137.8 | >= 100 |
+| loop phase margin (deg) | 73.7 | 73.4 | 74.4 | >= 60 |
+| CMFB phase margin (deg) | 66.4 | 68.4 | 71.0 | >= 60 |
+| closed-loop bandwidth B (kHz) | 154.2 | 145.5 | 145.3 | >= 100 |
 | open-loop gain (dB) | 101.3 | 103.2 | 85.0 | >= 80 |
-| output swing, differential peak (V) | 0.935 | 0.864 | 0.769 | >= 0.55 |
+| output swing, differential peak (V) | 0.934 | 0.863 | 0.716 | >= 0.55 |
 | supply current, OTA and bias (uA) | 26.3 | 24.9 | 27.1 | <= 40 |
 | input noise, 20 to 100 kHz (nV/rtHz) | 24.7 | 21.5 | 29.9 | <= 40 |
-| flicker corner (kHz) | 1.70 | 2.00 | 1.32 | <= 2.5 |
+| flicker corner (kHz) | 1.70 | 1.99 | 1.32 | <= 2.5 |
 
-The input offset is 0.45 mV sigma over 30 mismatch samples at typical, against a row of 0.7 mV. The CMFB margin at slow_cold misses its row by 0.2 degrees in this run, while the sizer's run of the same bench read 60.2 degrees, and the miss is listed.
+The input offset is 0.40 mV sigma over 30 mismatch samples at typical, against a row of 0.7 mV. The OTA's inputs and its common-mode sense node each carry an NMOS and a PMOS clamp of 0.42/4, whose junctions keep Newton off the resistor body's negative region (review row 31). At fast_hot the PMOS clamp leaks 1.0 nA into its node and the NMOS 11 pA out of it (one `.op` of the pair at 0.2 V). At the inputs that current is chopped away like the OTA's offset, and at the sense node and at the divided reference it moves the output common mode by about 2 mV each, in opposite senses.
 
 ## The tool
 
@@ -91,7 +100,7 @@ The input offset is 0.45 mV sigma over 30 mismatch samples at typical, against a
 
 | command | result |
 | --- | --- |
-| `titrello netlist` | `build/netlist/*.spice` and `build/params.tcl` from the design file |
+| `titrello netlist` | `build/netlist/*.spice` and `build/params.tcl` from the design file, and `build/bench.spice`, the clock period and the start times that every block bench includes, from the design file and the specification's corners |
 | `titrello plan` | the budget table and the input-pair window check against the specification, from the equations of the reference, the `[plan]` figures of the design file and, where the design has them, the simulated figures of `[plan.simulated]`; each line says which it used |
 | `titrello plan --plot` | also `doc/plots/alpha.png`, the gain loss alpha against f_ck/B |
 | `titrello size` | sizes the OTA and the bias by differential evolution over the three corners, then centres R2 and sizes the output filter, and rewrites `design/chopper_amp.toml` |
@@ -101,9 +110,9 @@ The input offset is 0.45 mV sigma over 30 mismatch samples at typical, against a
 
 `titrello plan --spec FILE` takes another limits file. A bad design or limits file stops every command with a message that names the file and the key, and a non-zero exit.
 
-`titrello size --seed N --evaluations E --population P` runs E candidates in generations of P (E a multiple of P, P at least 5), each through `benches/ota.sp` at every corner, with `--workers` ngspice runs at once in their own folders under `build/size`. The cost is the largest supply current over the corners; the constraints are the OTA's rows of `signoff/chopper_amp.toml` at their worst corner, a spread of alpha of at most 0.15 dB, an output common mode within 50 mV of VDD/2, and saturated sinks, a saturated pair at the low end and a saturated tail at the high end of the input common-mode range of `[plan]`. The bench runs at 0.2 V, and the pair and tail headrooms are moved to each end by the full change of the common mode. The offset row is held by an estimate from the device tables, raised by 16 % because it read 14 to 16 % under the sigma of 30 samples on three sized designs, and then held 15 % under the limit because that sigma scatters by about 13 %. The same seed and count give the same file. The first line of the design file names the command that wrote it. The switches, the clock and `[plan]` are kept as they were, except the filter sections of `[plan]`, which the block stage rewrites. A candidate whose run fails numerically (time step too small, no convergence, a value out of range) counts as infeasible, and the summary gives their number. Any other failed run stops the search with the run's deck named and leaves the design file as it was.
+`titrello size --seed N --evaluations E --population P` runs E candidates in generations of P (E a multiple of P, P at least 5), each through `benches/ota.sp` at every corner, with `--workers` ngspice runs at once in their own folders under `build/size`. The cost is the largest supply current over the corners; the constraints are the OTA's rows of `signoff/chopper_amp.toml` at their worst corner, a spread of alpha of at most 0.15 dB, an output common mode within 50 mV of VDD/2, and saturated sinks, a saturated pair at the low end and a saturated tail at the high end of the input common-mode range of `[plan]`. The bench runs at 0.2 V, and the pair and tail headrooms are moved to each end by the full change of the common mode. The offset row is held by an estimate from the device tables, raised by 16 % because it read 14 to 16 % under the sigma of 30 samples on three sized designs, and then held 15 % under the limit because that sigma scatters by about 13 %. The same seed and count give the same file. The first line of the design file names the command that wrote it. The switches, the clock, R1, the gain resistors' clamps and `[plan]` are kept as they were, except the filter sections of `[plan]`, which the block stage rewrites. A candidate whose run fails numerically (time step too small, no convergence, a value out of range, a node past a supply) counts as infeasible, and the summary gives their number. Any other failed run stops the search with the run's deck named and leaves the design file as it was.
 
-The block stage follows the search. At each corner it runs the OTA bench with the sized OTA, a deck that measures each resistor segment and capacitor unit, and the chopper switch bench. R2's segment length is then set so that the gain R2/(R1 + R_s + R_sw) alpha (1 - 1/T), with alpha from the simulated B and T the simulated loop gain, lies midway in dB between its lowest and highest corner. This is done twice, because R2 moves B and T a little. For each resistor length of the filter, the stage takes the smallest capacitors whose two poles hold 440 Hz at every corner after the resistor's temperature factor (10 % over the row) and at least 26 dB of attenuation at f_ck. It then runs the distortion bench at slow_cold for each of these filters with an ideal source of +3 sigma of OTA offset at the OTA's input, which steps in 1 us after the operating point. The smallest filter whose THD is 6 dB under the row is kept, or the one with the lowest THD when none is. A filter whose run fails is left out and named.
+The block stage follows the search. At each corner it runs the OTA bench with the sized OTA, a deck that measures each resistor segment and capacitor unit, and the chopper switch bench. R2's segment length is then set so that the gain R2/(R1 + R_s + R_sw) alpha (1 - 1/T), with alpha from the simulated B and T the simulated loop gain, lies midway in dB between its lowest and highest corner. This is done twice, because R2 moves B and T a little. For each resistor length of the filter, the stage takes the smallest capacitors whose two poles hold 440 Hz at every corner after the resistor's temperature factor (10 % over the row) and at least 26 dB of attenuation at f_ck. It then runs the distortion bench at slow_cold for each of these filters, with the bench start of that filter and an ideal source of +3 sigma of OTA offset at the OTA's input. The smallest filter whose THD is 15 dB under the row (-75 dB) is kept, or the one with the lowest THD when none is, because the worst of ten mismatch seeds lay 4.2 dB above the +3-sigma case. A filter whose run fails, or leaves a node past a supply, is left out and named.
 
 ## Device tables
 
