@@ -79,12 +79,6 @@ def unit_deck(design):
     return "\n".join(lines) + "\n"
 
 
-def _body(path):
-    text = Path(path).read_text()
-    body = text.split("\n", 1)[1]
-    return body[:body.rindex(".end")]
-
-
 @dataclass(frozen=True)
 class CornerParts:
     """What the gain and the filter depend on at one corner."""
@@ -119,7 +113,7 @@ def corner_parts(corner, design, netlists, ota_figures, f_ck, folder):
     """Simulated resistances, capacitances and switch resistance of one corner, with the OTA's alpha and T."""
     values = {name: items[-1] for name, items in
               ngspice.run(ngspice.header(corner, netlists) + unit_deck(design), folder / "units").items()}
-    switch = ngspice.run(ngspice.header(corner, netlists) + _body(SWITCH_BENCH), folder / "switch")
+    switch = ngspice.run(ngspice.header(corner, netlists) + plan.deck_body(SWITCH_BENCH), folder / "switch")
     r2, run = design["gain_resistors"]["r2"], design["output_filter"]["r1"]["l"]
     slope = (values["r2_long_ohm"] - values["r2_ohm"]) / SLOPE_STEP_UM
     filter_slope = (values["filter_long_ohm"] - values["filter_ohm"]) / SLOPE_STEP_UM

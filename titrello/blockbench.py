@@ -75,18 +75,18 @@ def bound_nodes(folder, vdd, name="nodes"):
     voltages = {vector: np.real(values) for vector, values in raw.items() if vector.startswith("v(")}
     if not voltages:
         raise SimulationError(f"{path}: holds no node voltage")
-    worst = None
+    worst, outside = None, 0
     for vector, values in voltages.items():
         excess = np.maximum(-RAIL_MARGIN_V - values, values - vdd - RAIL_MARGIN_V)
         point = int(np.argmax(excess))
-        if excess[point] > 0 and (worst is None or excess[point] > worst[0]):
-            worst = (float(excess[point]), vector, float(values[point]), point)
+        if excess[point] > 0:
+            outside += 1
+            if worst is None or excess[point] > worst[0]:
+                worst = (float(excess[point]), vector, float(values[point]), point)
     if worst is None:
         return len(voltages)
     _, vector, value, point = worst
     where = f" at {np.real(raw[scale][point]) * 1e3:.4g} ms" if scale else ""
-    outside = sum(1 for values in voltages.values()
-                  if np.any((values < -RAIL_MARGIN_V) | (values > vdd + RAIL_MARGIN_V)))
     raise SimulationError(f"{path}: {vector} is {value:.4g} V{where}, more than {RAIL_MARGIN_V:g} V past a supply "
                           f"({outside} node{'s' if outside != 1 else ''} out)")
 

@@ -240,6 +240,10 @@ def check_repeated(path, key, entry, expected_device):
     return checked
 
 
+def _min_length(cell, name):
+    return MIN_BLOCKING_PMOS_LENGTH_UM if name in BLOCKING_PMOS.get(cell, ()) else MIN_LENGTH_UM
+
+
 def check_amplifier(design, path, cell):
     """Every device of the OTA or the bias, checked, with the OTA's bulk choice."""
     checked = {}
@@ -247,9 +251,7 @@ def check_amplifier(design, path, cell):
         key = f"{cell}.{name}"
         entry = _lookup(design, key)
         if device in MOS_DEVICES:
-            blocking = name in BLOCKING_PMOS[cell]
-            checked[name] = check_mos(path, key, entry, device,
-                                      MIN_BLOCKING_PMOS_LENGTH_UM if blocking else MIN_LENGTH_UM)
+            checked[name] = check_mos(path, key, entry, device, _min_length(cell, name))
         else:
             checked[name] = check_passive(path, key, entry, device)
     if cell == "ota":
@@ -276,15 +278,13 @@ def check_design(design, path):
         checked[cell] = {}
         for name, device in devices.items():
             key = f"{cell}.{name}"
-            minimum = MIN_BLOCKING_PMOS_LENGTH_UM if name in BLOCKING_PMOS[cell] else MIN_LENGTH_UM
-            checked[cell][name] = check_mos(path, key, _lookup(design, key), device, minimum)
+            checked[cell][name] = check_mos(path, key, _lookup(design, key), device, _min_length(cell, name))
     for cell, devices in PASSIVES.items():
         checked[cell] = {}
         for name, device in devices.items():
             key = f"{cell}.{name}"
             if device in MOS_DEVICES:
-                minimum = MIN_BLOCKING_PMOS_LENGTH_UM if name in BLOCKING_PMOS.get(cell, ()) else MIN_LENGTH_UM
-                checked[cell][name] = check_mos(path, key, _lookup(design, key), device, minimum)
+                checked[cell][name] = check_mos(path, key, _lookup(design, key), device, _min_length(cell, name))
             else:
                 checked[cell][name] = check_repeated(path, key, _lookup(design, key), device)
     for cell in TOP:

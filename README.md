@@ -36,7 +36,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | CLK | chopping clock at f_ck = 10 kHz, 0 to VDD, 50 % duty cycle within 50 +/- 0.90 % |
 | IREF | 1 uA sunk from a source tied to VDD |
 
-The OTA and the bias come from `titrello size --seed 1 --evaluations 288 --population 24` at commit 3f7a5d8, with the clamps, junction areas and 8 um sense capacitors of the bench step added (review rows 25 and 31). R2 and the filter come from `titrello size --block-only`, which centred each R2 on one snake of six runs of 98.3 um and chose a filter whose resistors are each one snake of 14 runs of 113 um (11.7 Mohm). A snake is one res_xhigh_po device, so no node of the block is held by two resistor bodies alone (see below). The output gates (n 180/0.35, p 360/0.5) and R1 (5.73 um by 113.55 um) are set in the design file by hand, for the reasons of review rows 25 and 31. The figures below are the schematic's, from `signoff run signoff/chopper_amp.toml` on that design, run on the eight cores of this machine in 8.0 minutes. The input and output choppers are drawn and their rows read the extracted cells. No other cell is drawn yet, so no block figure is extracted.
+The OTA and the bias come from `titrello size --seed 1 --evaluations 288 --population 24` at commit 3f7a5d8, with the clamps, junction areas and 8 um sense capacitors of the bench step added (review rows 25 and 31). R2 and the filter come from `titrello size --block-only`, which centred each R2 on one snake of six runs of 98.3 um and chose a filter whose resistors are each one snake of 14 runs of 113 um (11.7 Mohm). A snake is one res_xhigh_po device, so no node of the block is held by two resistor bodies alone (see below). The output gates (n 180/0.35, p 360/0.5) and R1 (5.73 um by 113.55 um) are entries of the design file that `titrello size` keeps as they are, chosen for the reasons of review rows 25 and 31. The figures below are the schematic's, from `signoff run signoff/chopper_amp.toml` on that design, run on the eight cores of this machine in 8.0 minutes. The input and output choppers are drawn and their rows read the extracted cells. No other cell is drawn yet, so no block figure is extracted.
 
 | figure | typical | slow_cold | fast_hot | row |
 | --- | --- | --- | --- | --- |
