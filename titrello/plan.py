@@ -151,9 +151,10 @@ def bench_timing(plan, corners):
     if len(plan["filter"]) < 2:
         raise DesignError("the bench start needs both sections of plan.filter")
     f_ck = plan["f_ck_hz"]
-    pre_rolls = {corner.name: theory.pre_roll(corner_filter(plan, corner), TIME_CONSTANTS) for corner in corners}
+    sections = {corner.name: corner_filter(plan, corner) for corner in corners}
+    pre_rolls = {name: theory.pre_roll(filter_sections, TIME_CONSTANTS) for name, filter_sections in sections.items()}
     slowest = max(pre_rolls, key=lambda name: (pre_rolls[name], name))
-    hold = whole_periods(max(hold_time(corner_filter(plan, corner)) for corner in corners), f_ck)
+    hold = whole_periods(max(hold_time(filter_sections) for filter_sections in sections.values()), f_ck)
     return BenchTiming(clock_period=1 / f_ck, ramp=RAMP_S, hold=hold, start=hold + 1 / f_ck,
                        pre_roll=whole_periods(pre_rolls[slowest], f_ck), pre_rolls=pre_rolls, slowest=slowest)
 
