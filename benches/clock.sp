@@ -19,8 +19,8 @@ vmid mid 0 {vdd/2}
 xout mid mid mid mid phi1 phi1b phi2 phi2b vdd vss output_chopper
 
 .control
-* the trapezoidal rule rings on the NOR stack nodes, which float between edges, and takes them
-* volts under VSS; Gear's rule does not
+* Gear's rule is kept from the earlier NOR stage, whose stack node floated between edges and rang
+* volts under VSS with the trapezoidal rule
 option method=gear
 tran 10n $&stop
 

@@ -123,7 +123,7 @@ The OTA figures of rows 13 to 21 are those of the OTA step's design, from ``sign
      - The kit's pfet_01v8_lvt carries a gate-to-drain transcapacitance even when it is off. A 1/4 device at zero V_SG has cdg = -0.81 fF at fast_hot, and the schematic's devices have no junction area to hold a node. A node that floats between two off PMOS then takes the charge that every gate edge moves. An isolated stack of two 1/4 devices goes to -62 V at fast_hot in simulation, and the NOR stack node of the first clock went to -10 to -28 V. With 1 um devices the same stack stays within 0.27 V of its rails, but the trapezoidal rule still rang the clock's stack node to -5.8 V at fast_hot.
      - false transient points in every bench that holds the clock
      - The clock's cross-coupled stage is made of NAND gates, so that no PMOS stack is left, and its PMOS are 4 um long for leakage. Every MOS of the schematic carries its junction areas and perimeters, as the kit's symbols compute them. Every transient bench of the clock and the block uses Gear's rule. With the NOR stage, junction areas and the bench step's start, the stack node still went 1.7 to 2.3 V under VSS in 29 of 40 offset samples at slow_cold and 5.0 to 5.9 V under VSS in 9 of 40 at typical, and without junction areas 8.9 to 11 V under VSS in most samples at slow_cold.
-     - ``tests/test_clock.py`` bounds every inner node of the clock within 0.5 V of the supplies at typical, and ``tests/test_netlist.py`` checks the junctions of every MOS against a hand calculation. Every block transient writes every node of the block to ``nodes.raw`` and fails past the same bound (row 31).
+     - ``tests/test_clock.py`` bounds every inner node of the clock within 0.5 V of the supplies at typical, and ``tests/test_netlist.py`` checks the junctions of every MOS against a hand calculation. Every block transient writes every node of the block to ``nodes.raw`` and fails past the same bound (row 31). The drawn clock gives every MOS its own guard ring, so each stack node has a well or substrate tie within its device's ring, and the clock rows hold on the extracted cell at all three corners.
    * - 23
      - The body of res_xhigh_po is 1.1228 - 0.1228 sqrt(1 + (1.304 |V| Efac)^2) times its nominal value, which falls to zero and turns negative past about 1100 V across a 99 um segment, 360 V across the OTA's 34 um divider and 100 V across R1. Newton can therefore settle where a node held only by resistor bodies sits at hundreds of volts, and the run goes on from there. With R2 drawn as a chain of six segments, one accepted step of 10.6 ns at a CLK edge put its inner nodes at -3556, +1064, +654 and +312 V while the written nets stayed within 1 V, and the outputs then ran to -0.8 V or VDD + 0.5 V. The operating point failed the same way, with the summing nodes near 3.1 kV after gmin stepping. At b2c0275, 3 of 30 offset samples, the fast_hot THD run and 5 of 10 thd_mismatch samples were lost, and with the rejection bench 6 of its 10 samples.
      - false figures, runs lost at random

@@ -29,6 +29,18 @@ def test_garbled_figure_fails(value):
         ngspice.parse_figures(f"r = {value}\n")
 
 
+@pytest.mark.parametrize("text, value", [("2", 2.0), ("1.58156k", 1581.56), ("11.7Meg", 11.7e6), ("5m", 5e-3),
+                                         ("5M", 5e-3), ("-.5u", -0.5e-6), ("1e-3n", 1e-12), ("2mil", 50.8e-6)])
+def test_spice_numbers_take_their_scale(text, value):
+    assert ngspice.spice_number(text) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["", "1x", "1.2.3", "k", "1 k", "nan", "1e"])
+def test_garbled_spice_number_fails(text):
+    with pytest.raises(ValueError, match="not a SPICE number"):
+        ngspice.spice_number(text)
+
+
 def test_run_returns_printed_figures(tmp_path):
     deck = "v1 a 0 2\nr1 a 0 1k\n.control\nop\nlet i = -i(v1)\necho \"current_ma = $&i\"\n.endc"
     figures = ngspice.run(deck, tmp_path)

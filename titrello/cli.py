@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from titrello import netlist, plan, spec, theory
+from titrello import netlist, plan, resistance, spec, theory
 from titrello.devices import DeviceError
 from titrello.ngspice import SimulationError
 from titrello.block import BlockError
@@ -81,6 +81,18 @@ def _study(args):
     return 0
 
 
+def _resistance(args):
+    corner = spec.load_spec(args.spec).corner(args.corner)
+    work = args.work or ROOT / "build" / "resistance" / args.schematic.stem
+    rows = resistance.check(args.schematic, args.extracted, corner, work, args.tolerance)
+    print(f"resistors of {_shown(args.extracted)} against {_shown(args.schematic)} at {corner.name}\n")
+    print(resistance.render(rows), end="")
+    failures = resistance.failures(rows, args.tolerance)
+    for failure in failures:
+        print(f"titrello: {failure}", file=sys.stderr)
+    return 1 if failures else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="titrello", description="Sizing of chopper-stabilised amplifiers.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -134,10 +146,26 @@ def main(argv=None):
                             help="write the document again from the results of the last run in --work")
     make_study.set_defaults(run=_study)
 
+    make_resistance = commands.add_parser(
+        "resistance", help="extracted resistors of a drawn cell against its schematic, paired by nets",
+        description="Only sky130_fd_pr__res_* instances are compared, and MOS devices, capacitors and wiring "
+                    "are passed over. Each resistor of both netlists is simulated alone at one corner. They "
+                    "pair by their two end nets in either order and their body net, and instances on the same "
+                    "nets pair in order of value. Exits with 1 where a resistor is off by more than the "
+                    "tolerance or has no partner, and with 2 where the check can't run.")
+    make_resistance.add_argument("--schematic", required=True, type=Path)
+    make_resistance.add_argument("--extracted", required=True, type=Path)
+    make_resistance.add_argument("--spec", default=spec.LIMITS, type=Path)
+    make_resistance.add_argument("--corner", default="typical")
+    make_resistance.add_argument("--tolerance", default=resistance.TOLERANCE, type=float, help="largest deviation, as a fraction")
+    make_resistance.add_argument("--work", type=Path,
+                                 help="folder of the ngspice run (default build/resistance/CELL)")
+    make_resistance.set_defaults(run=_resistance)
+
     argv = sys.argv[1:] if argv is None else list(argv)
     args = parser.parse_args(argv)
     errors = (netlist.DesignError, spec.SpecError, theory.TheoryError, SimulationError, SizingError, DeviceError,
-              BlockError)
+              BlockError, resistance.ResistanceError)
     try:
         return args.run(args)
     except errors as error:

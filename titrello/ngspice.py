@@ -11,12 +11,25 @@ MODEL_LIBRARY = PDK_ROOT / "sky130A" / "libs.tech" / "combined" / "sky130.lib.sp
 # a meas result trails the window it was taken over, as in "gain = 1.2e+01 from= 0 to= 1e-03"
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)(?:\s+(?:from|to|at|targ|trig)=.*)?\s*$")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+# a number as a deck or Magic writes it, with an optional scale (l=1.58156k is 1581.56 um)
+SPICE_NUMBER = re.compile(r"^(?P<mantissa>[-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(?P<scale>meg|mil|[tgkmunpfa])?$",
+                          re.IGNORECASE)
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+          "f": 1e-15, "a": 1e-18}
 ERROR = re.compile(r"^\s*(error|fatal)\b|\berror:|could not find a valid modelname|singular matrix"
                    r"|timestep too small|no convergence|simulation interrupted", re.IGNORECASE)
 
 # ngspice warns of a singular matrix where an operating point falls back to gmin stepping; signoff
 # accepts such a run, and a deck whose post script bounds every voltage may too
 SINGULAR = re.compile(r"warning: singular matrix", re.IGNORECASE)
+
+
+def spice_number(text):
+    """A SPICE number with its optional scale; anything else raises ValueError."""
+    match = SPICE_NUMBER.match(text)
+    if not match:
+        raise ValueError(f"{text!r} is not a SPICE number")
+    return float(match["mantissa"]) * SCALES.get((match["scale"] or "").lower(), 1.0)
 
 
 class SimulationError(RuntimeError):

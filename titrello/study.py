@@ -628,18 +628,15 @@ def noise_bench(config, work, netlists):
 
 # runs
 
-SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 TRAN_LINE = re.compile(r"^tran .*$", re.MULTILINE)
 
 
 def spice_number(text):
-    """A plain SPICE number with an optional f, p, n, u or m scale."""
-    scale = SPICE_SCALE.get(text[-1:].lower(), 1.0)
-    body = text[:-1] if text[-1:].lower() in SPICE_SCALE else text
+    """A SPICE number with its optional scale, finite."""
     try:
-        value = float(body) * scale
+        value = ngspice.spice_number(text)
     except ValueError as error:
-        raise StudyError(f"{text!r} is not a SPICE number") from error
+        raise StudyError(str(error)) from error
     if not math.isfinite(value):
         raise StudyError(f"{text!r} is not a finite number")
     return value

@@ -7,7 +7,7 @@ titrello sizes chopper-stabilised amplifiers and carries them to a signed-off la
 | command | result |
 | --- | --- |
 | `make` | builds every netlist and layout from `design/chopper_amp.toml` into `build/`, and prints the budget of `titrello plan` |
-| `make test` | runs pytest, then `signoff run signoff/chopper_amp.toml`, and prints `signoff/pending` |
+| `make test` | prints `signoff/pending`, runs pytest and the resistor check of the drawn cells, then `signoff run signoff/chopper_amp.toml` |
 
 Both commands set up what they need on a fresh machine. Python packages go into a virtual environment under `build/venv`.
 
@@ -26,7 +26,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 
 ## The block
 
-`chopper_amp` chops the input with four NMOS switches, amplifies it by 100 in an OTA with R1 and R2 feedback, demodulates it with four transmission gates and filters it with two RC sections per side. The two-phase clock makes non-overlapping phases and their complements from CLK. R1, R2 and the filter resistors are written as the series segments and the shorted dummies that the layout is to draw. The stage inverts, so the demodulator's outputs cross over to the filter, and the gain from INP-INN to OUTP-OUTN is positive.
+`chopper_amp` chops the input with four NMOS switches, amplifies it by 100 in an OTA with R1 and R2 feedback, demodulates it with four transmission gates and filters it with two RC sections per side. The two-phase clock makes non-overlapping phases and their complements from CLK. R1, R2, the filter resistors and R2's shorted dummies are each written as the one device that the layout draws. The stage inverts, so the demodulator's outputs cross over to the filter, and the gain from INP-INN to OUTP-OUTN is positive.
 
 | pin | function |
 | --- | --- |
@@ -36,7 +36,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | CLK | chopping clock at f_ck = 10 kHz, 0 to VDD, 50 % duty cycle within 50 +/- 0.90 % |
 | IREF | 1 uA sunk from a source tied to VDD |
 
-The OTA and the bias come from `titrello size --seed 1 --evaluations 288 --population 24` at commit 3f7a5d8, with the clamps, junction areas and 8 um sense capacitors of the bench step added (review rows 25 and 31). R2 and the filter come from `titrello size --block-only`, which centred each R2 on one snake of six runs of 98.3 um and chose a filter whose resistors are each one snake of 14 runs of 113 um (11.7 Mohm). A snake is one res_xhigh_po device, so no node of the block is held by two resistor bodies alone (see below). The output gates (n 180/0.35, p 360/0.5) and R1 (5.73 um by 113.55 um) are entries of the design file that `titrello size` keeps as they are, chosen for the reasons of review rows 25 and 31. The figures below are the schematic's, from `signoff run signoff/chopper_amp.toml` on that design, run on the eight cores of this machine in 8.0 minutes. The input and output choppers are drawn and their rows read the extracted cells. No other cell is drawn yet, so no block figure is extracted.
+The OTA and the bias come from `titrello size --seed 1 --evaluations 288 --population 24` at commit 3f7a5d8, with the clamps, junction areas and 8 um sense capacitors of the bench step added (review rows 25 and 31). R2 and the filter come from `titrello size --block-only`, which centred each R2 on one snake of six runs of 98.3 um and chose a filter whose resistors are each one snake of 14 runs of 113 um (11.7 Mohm). A snake is one res_xhigh_po device, so no node of the block is held by two resistor bodies alone (see below). The output gates (n 180/0.35, p 360/0.5) and R1 (5.73 um by 113.55 um) are entries of the design file that `titrello size` keeps as they are, chosen for the reasons of review rows 25 and 31. The figures below are the schematic's, from `signoff run signoff/chopper_amp.toml` on that design, run on the eight cores of this machine in 8.0 minutes. The input and output choppers and the clock are drawn, and their rows read the extracted cells. The gain resistors and the output filter are drawn too, but every block row still holds the schematic, because the OTA, the bias and the top level are not drawn yet (see Layout).
 
 | figure | typical | slow_cold | fast_hot | row |
 | --- | --- | --- | --- | --- |
@@ -58,7 +58,18 @@ The benches were also run over seeds 1 to 40 at every corner (`signoff sim signo
 | offset, input offset (uV) | -0.39 to 0.55 | -0.72 to 0.93 | -0.37 to 0.40 | 73, 88 and 63 s |
 | distortion, THD (dB) | -100.8 to -81.9 | -85.0 to -73.5 | -86.3 to -76.2 | 492, 541 and 423 s |
 
-The clock's own bench, with the extracted choppers as its load, gives a non-overlap of 56.8, 110.2 and 39.3 ns at typical, slow_cold and fast_hot, the last output edge done 197, 360 and 167 ns after the CLK edge, duties of 49.89 to 49.96 %, and 35 to 84 nA from VDD. The output gates, three times wider than at the block step, raised the last two from 225 ns and 58 nA.
+The clock's own bench runs the extracted clock with the extracted choppers as its load (`signoff sim signoff/chopper_amp.toml clock --corner CORNER`, one corner at a time).
+
+| figure | typical | slow_cold | fast_hot | row |
+| --- | --- | --- | --- | --- |
+| non-overlap (ns) | 70.2 | 145.1 | 47.0 | >= 5 |
+| complement inside its phase (ns) | 39.6 | 78.3 | 29.9 | >= 0 |
+| last output edge after CLK (ns) | 245 | 466 | 197 | <= 1000 |
+| duty of phi1 (%) | 49.93 | 49.85 | 49.95 | 49.5 to 50.5 |
+| duty of phi2 (%) | 49.92 | 49.84 | 49.95 | 49.5 to 50.5 |
+| current from the clock's VDD (nA) | 46.3 | 38.5 | 87.5 | <= 100 |
+
+The schematic clock on the same bench gives 36.4 to 100.1 ns of non-overlap, edges done in 157 to 330 ns and 31 to 78 nA, so the drawn cell's 308 fF of wiring slows every edge by about a third. The current at fast_hot keeps 12.5 nA of margin.
 
 ### Benches
 
@@ -94,6 +105,67 @@ The amplifier between the choppers is a folded-cascode OTA with a PMOS input pai
 
 The input offset is 0.40 mV sigma over 30 mismatch samples at typical, against a row of 0.7 mV. The OTA's inputs and its common-mode sense node each carry an NMOS and a PMOS clamp of 0.42/4, whose junctions keep Newton off the resistor body's negative region (review row 31). At fast_hot the PMOS clamp leaks 1.0 nA into its node and the NMOS 11 pA out of it (one `.op` of the pair at 0.2 V). At the inputs that current is chopped away like the OTA's offset, and at the sense node and at the divided reference it moves the output common mode by about 2 mV each, in opposite senses.
 
+## Layout
+
+Each drawn cell is a Magic script in `layout/` that reads the sizes from `build/params.tcl` and draws every device with the kit's generators, so a new design file reaches the netlist and the layout by one path. `layout/common.tcl` holds the shared placement and wiring procedures. `signoff run` checks DRC (Magic's full rules and the kit's KLayout deck), LVS and extraction, and gives each cell's area.
+
+| cell | area (um2) | wiring (fF) | drawing |
+| --- | --- | --- | --- |
+| `input_chopper` | 133 | 23 | four NMOS switches in one row, signal tracks over the diffusion |
+| `output_chopper` | 4467 | 1036 | four transmission gates, PMOS row over NMOS row |
+| `clock_phases` | 2510 | 308 | one row of 46 devices, phi1's half mirroring phi2's about the input inverter, a five-track channel above |
+| `gain_resistors` | 3358 | 19 | R1a, dummy, R2a, R2b, dummy, R1b in one substrate ring, PMOS clamps above |
+| `output_filter` | 8829 | 541 | four snakes under a MIM array of two columns |
+
+Every MOS is drawn with its own guard ring, a well tie for each PMOS and a substrate tie for each NMOS. In the clock this keeps a tie next to each stack node that floats between edges (review row 22). Supply sources tie to their own ring, and stack nodes and facing drains are joined by metal 1 across the rings.
+
+The gain resistors are one array, mirrored about its centre. Each R2 is one snake of six runs drawn by the kit's generator, and two snakes can't interleave in one poly layer without a jumper, which would split R2 into a chain (see The block). So the two R2 lie side by side in the same orientation between the two dummies, and the two R1 take the ends of the array, each 0.48 um from the next body as the generator spaces its runs. The substrate under the array is tied by its own ring. The generator counts each bend of a snake as one square, so the layout draws each run (n - 1) w / n shorter than the design's run, and the snake's length stays the design's.
+
+The output filter's MIM units lie over its four snakes. No rule of either deck keeps MIM off the res_xhigh_po bodies. The MIM's own spacings decide the array: metal 3 of another net keeps 1.34 um from a MIM (capm.11) and 1.2 um from its bottom plate (capm.2b), which sets the width of the bus channel between the two columns. The differential units are drawn in both orientations, as in the schematic. The generator joins the plates within a column, so bottom plates are joined in metal 3 and top plates by a metal 5 strap.
+
+The extracted netlist holds no node inside a resistor body, so the coupling of the plates to the snakes' bodies does not appear in it. Between the plates and the snakes' end nets it holds 4.5 fF from MIDN to OUTP, 1.5 fF from MIDP to OUTN and 1.7 fF from MIDP to OUTP. It also adds 203 fF between MIDP and MIDN and 135 fF between OUTP and OUTN, 5.4 % of the differential units. Magic adds about that share to every MIM: the generator's 3-by-2 array of 10 um units, with no wiring of the project, extracts with 19.4 fF beside each column of two units (4.7 %). Since the kit's MIM model already holds the plate capacitance, this reads as counted twice, and the block's bandwidth after extraction carries it (below).
+
+### Resistors after extraction
+
+LVS does not compare resistor bodies, so `make resistance` extracts `gain_resistors` and `output_filter` with `signoff extract` and `titrello resistance` holds each resistor to the schematic within 0.5 %. The values are ngspice's at typical.
+
+| cell | instances | design (ohm) | extracted (ohm) | deviation |
+| --- | --- | --- | --- | --- |
+| `gain_resistors` | Xr1a_1, Xr1b_1 | 40056.9 | 40056.9 | 0.000 % |
+| `gain_resistors` | Xr2a, Xr2b | 4350114.5 | 4350925.6 | +0.019 % |
+| `gain_resistors` | Xdummy1_1, Xdummy2_1 | 729635.9 | 729635.9 | 0.000 % |
+| `output_filter` | Xr1p, Xr1n, Xr2p, Xr2n | 11668519.0 | 11665273.6 | -0.028 % |
+
+### Block with extracted passives
+
+The transfer and distortion benches were run with the extracted `gain_resistors` and `output_filter` in place of their schematics and every other cell as schematic (`signoff sim signoff/chopper_amp.toml BENCH --schematic --samples 0` on a copy of the project whose `build/netlist` held the two extracted netlists).
+
+| figure | typical | slow_cold | fast_hot | schematic | row |
+| --- | --- | --- | --- | --- | --- |
+| gain (dB) | 39.94 | 39.95 | 39.82 | 39.94, 39.95, 39.82 | 39.5 to 40.5 |
+| bandwidth (Hz) | 652 | 438 | 853 | 681, 455, 893 | >= 400 |
+| THD at 100 Hz (dB) | -90.7 | -76.1 | -76.9 | -90.6, -76.2, -76.9 | <= -60 |
+| output amplitude (mVpp) | 638 | 635 | 632 | 639, 636, 633 | >= 600 |
+
+The bandwidth falls by 4 %, as the 5 % of extra capacitance above predicts, and slow_cold keeps 38 Hz of margin.
+
+### Floorplan
+
+The area row allows 50000 um2 for the block. The drawn cells are measured. The OTA and the bias are estimated from their devices, each drawn alone by the kit's generator as the project draws it (`layout/device_area.tcl`, run from `build/area` by `make floorplan`), with the MOS part scaled by the ratio of drawn area to device area of the choppers (1.58 for the input chopper, 1.87 for the output chopper) and resistors and MIM taken as drawn. The top level's routing and rings are taken as 10 % of the cells.
+
+| part | area (um2) | basis |
+| --- | --- | --- |
+| input and output choppers | 4599 | drawn |
+| clock_phases | 2510 | drawn |
+| gain_resistors | 3358 | drawn |
+| output_filter | 8829 | drawn |
+| ota | 25300 to 29200 | MOS 13442, resistors 1046, MIM 3023 |
+| bias | 2030 to 2260 | MOS 784, resistors 795 |
+| top-level routing and rings | 4660 to 5080 | 10 % of the above |
+| total | 51300 to 55800 | |
+
+So the block is likely to exceed the area row by 3 to 12 % unless the OTA is drawn tighter than the choppers. The OTA's input pair (two devices of 1169.55/3.65 in 23 fingers) takes 9790 of its 13442 um2 of MOS, and the OTA's MIM (3023 um2) can lie over its devices, which would bring the low end to 48000 um2.
+
 ## The tool
 
 `python -m titrello COMMAND` runs from the project's root, or `build/venv/bin/python -m titrello` after `make`.
@@ -106,6 +178,7 @@ The input offset is 0.40 mV sigma over 30 mismatch samples at typical, against a
 | `titrello size` | sizes the OTA and the bias by differential evolution over the three corners, then centres R2 and sizes the output filter, and rewrites `design/chopper_amp.toml` |
 | `titrello size --block-only` | keeps the design file's OTA and bias and sizes R2 and the filter only |
 | `titrello study` | `doc/study/`: the gain loss alpha against transient runs over f_ck/B from 0.05 to 1, chopped trnoise runs against S_BB/alpha, the chopper against auto-zero and CDS, and the rise-time bandwidth against sines; `make study` runs it, outside CI |
+| `titrello resistance` | each `sky130_fd_pr__res_*` instance of an extracted cell against the schematic's, by an ngspice `.op` of both at one corner; fails past 0.5 % or on an instance without a partner (pairs are found by their nets) |
 | `titrello crossings` | B, alpha and both loop margins of the OTA at the three corners and at ss with low passives and ff with high passives, and the spread of alpha over each set |
 
 `titrello plan --spec FILE` takes another limits file. A bad design or limits file stops every command with a message that names the file and the key, and a non-zero exit.
@@ -124,7 +197,7 @@ The block stage follows the search. At each corner it runs the OTA bench with th
 | --- | --- |
 | `design/chopper_amp.toml` | device sizes, one entry for each switch instance and for each matched group of the OTA and the bias |
 | `cells/` | SPICE templates of the cells |
-| `layout/` | Magic scripts, one for each cell |
+| `layout/` | Magic scripts, one for each drawn cell, `common.tcl` shared by them, and `device_area.tcl` for the floorplan |
 | `benches/` | ngspice testbenches; `ota.sp` holds the OTA and the bias in the block's loop, with `titrello.otabench` as its post script, `transfer.sp`, `offset.sp`, `distortion.sp` and `rejection.sp` hold the whole block, with `titrello.blockbench`, and `noise.sp` holds it with CLK held, with `titrello.noisebench` |
 | `titrello/` | the Python package |
 | `signoff/` | sign-off configuration, the locked specification and the pending list |
