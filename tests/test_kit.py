@@ -95,6 +95,22 @@ def test_missing_design_coefficient_is_named():
         "plan.res_tc2_per_k2 is missing; the kit gives 2.7e-06"]
 
 
+# logical lines
+
+def test_numbered_lines_drop_comments_and_join_continuations():
+    text = ("* title\n"
+            "R1 a b 1k $ inline\n"
+            "+ tc1=0 ; tail\n"
+            "\n"
+            "C1 a 0 1p\n")
+    assert kit.numbered_lines(text) == [(2, "R1 a b 1k tc1=0"), (5, "C1 a 0 1p")]
+    assert kit.logical_lines(text) == ["R1 a b 1k tc1=0", "C1 a 0 1p"]
+
+
+def test_leading_continuation_stays_a_line():
+    assert kit.numbered_lines("+ w=1\nR1 a b 1k\n") == [(1, "+ w=1"), (2, "R1 a b 1k")]
+
+
 # kit files that can't be read
 
 def test_missing_model_file_fails(tmp_path):

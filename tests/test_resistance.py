@@ -118,6 +118,7 @@ def test_extra_instance(netlists, values):
     ("unread_width", "no width that can be read"),
     ("no_ends", "has no .ends"),
     ("no_resistor", "holds no sky130_fd_pr__res_* instance"),
+    ("leading_continuation", "leading_continuation.spice:1: a continuation line with nothing to continue"),
     ("absent", "can't be read"),
 ])
 def test_unreadable_netlist(name, message):

@@ -53,19 +53,24 @@ def _read(path):
         raise KitError(f"{path}: can't be read ({getattr(error, 'strerror', None) or error})") from error
 
 
-def logical_lines(text):
-    """SPICE lines with comments removed and '+' continuations joined."""
+def numbered_lines(text):
+    """SPICE lines with comments ('*' lines, ' $' and ';' tails) removed and '+' continuations joined, each
+    with the number of its first line. A '+' line with nothing before it stays a line of its own."""
     lines = []
-    for line in text.splitlines():
-        line = line.split(";", 1)[0].rstrip()
-        stripped = line.strip()
+    for number, line in enumerate(text.splitlines(), start=1):
+        stripped = re.split(r"\s\$|;", line, maxsplit=1)[0].strip()
         if not stripped or stripped.startswith("*"):
             continue
         if stripped.startswith("+") and lines:
-            lines[-1] += " " + stripped[1:].strip()
+            lines[-1] = (lines[-1][0], f"{lines[-1][1]} {stripped[1:].strip()}")
         else:
-            lines.append(stripped)
+            lines.append((number, stripped))
     return lines
+
+
+def logical_lines(text):
+    """SPICE lines with comments removed and '+' continuations joined."""
+    return [line for _, line in numbered_lines(text)]
 
 
 def evaluate(expression, names, source):

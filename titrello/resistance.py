@@ -4,7 +4,7 @@ import re
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from titrello import ngspice
+from titrello import kit, ngspice
 
 RESISTOR_PREFIX = "sky130_fd_pr__res_"
 TOLERANCE = 0.005
@@ -68,17 +68,9 @@ def _logical_lines(path):
     except UnicodeDecodeError as error:
         raise ResistanceError(f"{path}: not a text netlist ({error.reason})") from error
 
-    lines = []
-    for number, raw in enumerate(text.splitlines(), start=1):
-        line = re.split(r"\s\$|;", raw, maxsplit=1)[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise ResistanceError(f"{path}:{number}: a continuation line with nothing to continue")
-            lines[-1] = (lines[-1][0], f"{lines[-1][1]} {line[1:].strip()}")
-            continue
-        lines.append((number, line))
+    lines = kit.numbered_lines(text)
+    if lines and lines[0][1].startswith("+"):
+        raise ResistanceError(f"{path}:{lines[0][0]}: a continuation line with nothing to continue")
     return lines
 
 
