@@ -116,6 +116,13 @@ def test_real_rawfile_is_read():
     assert list(vectors["time"]) == [0.0, 1e-3, 2e-3, 3e-3]
 
 
+@pytest.mark.parametrize("name", ["real.raw", "complex.raw"])
+def test_variable_count_matches_the_list(name):
+    header = (RAW / name).read_text().split("Variables:\n")[0]
+    assert "No. Variables: 3" in header
+    assert len(ngspice.read_raw(RAW / name)) == 3
+
+
 def test_complex_rawfile_is_read():
     vectors = ngspice.read_raw(RAW / "complex.raw")
     frequency = vectors["frequency"]
@@ -150,6 +157,12 @@ def test_rawfiles_written_by_ngspice_are_read(tmp_path):
     ("nan_real.raw", "not finite"),
     ("inf_complex.raw", "not finite"),
     ("no_points.raw", "no points"),
+    ("extra_variable.raw", "header gives 4 variables where 3 are listed"),
+    ("missing_variable.raw", "header gives 2 variables where 3 are listed"),
+    ("extra_variable_complex.raw", "header gives 4 variables where 3 are listed"),
+    ("missing_variable_complex.raw", "header gives 2 variables where 3 are listed"),
+    ("no_variable_count.raw", "no variable count"),
+    ("garbled_variable_count.raw", "no variable count"),
 ])
 def test_broken_rawfile_fails(name, words):
     with pytest.raises(ngspice.SimulationError, match=re.escape(words)) as caught:
@@ -162,8 +175,11 @@ def test_missing_rawfile_fails(tmp_path):
         ngspice.read_raw(tmp_path / "absent.raw")
 
 
-def test_binary_rawfile_fails(tmp_path):
-    deck = "v1 a 0 1\nr1 a 0 1k\n.control\nset filetype=binary\nop\nwrite op.raw v(a)\necho \"done = 1\"\n.endc"
+# values of 0 V are all zero bytes, which decode as text where 1 V does not
+@pytest.mark.parametrize("volts", [1, 0])
+def test_binary_rawfile_fails(tmp_path, volts):
+    deck = (f"v1 a 0 {volts}\nr1 a 0 1k\n.control\nset filetype=binary\nop\nwrite op.raw v(a)\n"
+            "echo \"done = 1\"\n.endc")
     ngspice.run(deck, tmp_path)
     with pytest.raises(ngspice.SimulationError, match="op.raw: not an ASCII rawfile"):
         ngspice.read_raw(tmp_path / "op.raw")

@@ -153,6 +153,12 @@ def read_raw(path):
         row += 1
     if row == len(lines) or not names:
         raise SimulationError(f"{path}: not an ASCII rawfile with values")
+    try:
+        variables = int(header["No. Variables"])
+    except (KeyError, ValueError) as error:
+        raise SimulationError(f"{path}: no variable count") from error
+    if variables != len(names):
+        raise SimulationError(f"{path}: header gives {variables} variables where {len(names)} are listed")
 
     try:
         points = int(header["No. Points"])
