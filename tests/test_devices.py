@@ -1,7 +1,9 @@
 """gm/Id tables and the mismatch estimate against direct runs of the same devices."""
 
 import math
+import os
 import pickle
+import re
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -229,6 +231,97 @@ def test_missing_kit_library_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(ngspice, "MODEL_LIBRARY", tmp_path / "nokit" / "sky130.lib.spice")
     with pytest.raises(ngspice.SimulationError, match="can't be read"):
         devices.lookup_table(NFET, corner("typical"), (1.0,), cache=tmp_path)
+
+
+def small_kit(folder):
+    """A model library whose tt section includes a model file, which includes a second one by a quoted path."""
+    (folder / "models").mkdir(parents=True)
+    (folder / "sky130.lib.spice").write_text(".lib tt\n.param mc_mm_switch=0\n.include models/fet.spice\n.endl tt\n\n"
+                                             ".lib tt_mm\n.param mc_mm_switch=1\n.include models/fet.spice\n"
+                                             ".endl tt_mm\n")
+    (folder / "models" / "fet.spice").write_text("* fet\n.include \"corner.spice\"\n.param toxe = 4.148e-09\n")
+    (folder / "models" / "corner.spice").write_text(".param vth0 = 0.4\n")
+    return folder / "sky130.lib.spice"
+
+
+def test_kit_files_follow_nested_includes(tmp_path, monkeypatch):
+    library = small_kit(tmp_path / "kit")
+    monkeypatch.setattr(ngspice, "MODEL_LIBRARY", library)
+    assert list(devices.kit_files("tt")) == [library, library.parent / "models" / "fet.spice",
+                                             library.parent / "models" / "corner.spice"]
+
+
+def test_kit_files_follow_a_library_call_but_not_a_section_start(tmp_path, monkeypatch):
+    library = small_kit(tmp_path / "kit")
+    models = library.parent / "models"
+    with open(models / "corner.spice", "a") as corner_file:
+        corner_file.write(".LIB 'extra.spice' fast\n")
+    (models / "extra.spice").write_text(".lib fast\n.param vth0_fast = 0.35\n.endl fast\n")
+    monkeypatch.setattr(ngspice, "MODEL_LIBRARY", library)
+    assert list(devices.kit_files("tt"))[-2:] == [models / "corner.spice", models / "extra.spice"]
+
+
+def test_kit_files_of_the_pdk_hold_the_lvt_models():
+    files = devices.kit_files("ss", "high", "low")
+    folder = ngspice.MODEL_LIBRARY.parent
+    assert folder / "continuous" / "models_fet.spice" in files
+    assert folder / "continuous" / "parameters_fet_ss.spice" in files
+    assert folder / "continuous" / "parameters_res_high.spice" in files
+    assert folder / "continuous" / "parameters_fet_tt.spice" not in files
+    models = (folder / "continuous" / "models_fet.spice").read_text()
+    assert ".subckt  sky130_fd_pr__nfet_01v8_lvt " in models and ".subckt  sky130_fd_pr__pfet_01v8_lvt " in models
+
+
+def test_same_kit_contents_give_the_same_key(tmp_path, monkeypatch):
+    first = small_kit(tmp_path / "first")
+    second = small_kit(tmp_path / "second")
+    monkeypatch.setattr(ngspice, "MODEL_LIBRARY", first)
+    key = devices.table_path(NFET, corner("typical"), (1.0,), cache=tmp_path)
+    assert devices.table_path(NFET, corner("typical"), (1.0,), cache=tmp_path) == key
+    monkeypatch.setattr(ngspice, "MODEL_LIBRARY", second)
+    assert devices.table_path(NFET, corner("typical"), (1.0,), cache=tmp_path) == key
+
+
+def stamp_later(path, seconds):
+    stamp = path.stat()
+    os.utime(path, ns=(stamp.st_atime_ns, stamp.st_mtime_ns + int(seconds * 1e9)))
+
+
+# the changed byte keeps the size, and the stamp is moved on by hand because some file systems keep
+# coarse times, under which two writes in one test can share a stamp
+@pytest.mark.parametrize("name", ["sky130.lib.spice", "models/fet.spice", "models/corner.spice"])
+def test_changed_model_byte_changes_the_key(tmp_path, monkeypatch, name):
+    library = small_kit(tmp_path / "kit")
+    monkeypatch.setattr(ngspice, "MODEL_LIBRARY", library)
+    table_key = devices.table_path(NFET, corner("typical"), (1.0,), cache=tmp_path)
+    mismatch_key = devices.mismatch_path(NFET, cache=tmp_path)
+
+    path = library.parent / name
+    text = path.read_text()
+    changed = re.sub(r"\d", lambda digit: str((int(digit[0]) + 1) % 10), text, count=1)
+    assert changed != text and len(changed) == len(text)
+    path.write_text(changed)
+    stamp_later(path, 1)
+    assert devices.table_path(NFET, corner("typical"), (1.0,), cache=tmp_path) != table_key
+    assert devices.mismatch_path(NFET, cache=tmp_path) != mismatch_key
+
+    path.write_text(text)
+    stamp_later(path, 2)
+    assert devices.table_path(NFET, corner("typical"), (1.0,), cache=tmp_path) == table_key
+
+
+@pytest.mark.parametrize("name", ["models/fet.spice", "models/corner.spice"])
+def test_missing_model_file_fails(tmp_path, monkeypatch, name):
+    library = small_kit(tmp_path / "kit")
+    monkeypatch.setattr(ngspice, "MODEL_LIBRARY", library)
+    devices.table_path(NFET, corner("typical"), (1.0,), cache=tmp_path)
+    (library.parent / name).unlink()
+    cache = tmp_path / "cache"
+    with pytest.raises(ngspice.SimulationError, match=f"{name}: PDK model file can't be read"):
+        devices.lookup_table(NFET, corner("typical"), (1.0,), cache=cache)
+    with pytest.raises(ngspice.SimulationError, match=f"{name}: PDK model file can't be read"):
+        devices.mismatch_coefficient(NFET, cache=cache)
+    assert not cache.exists()
 
 
 def test_missing_simulator_fails(tmp_path, monkeypatch):

@@ -5,6 +5,7 @@ import json
 import math
 import os
 import pickle
+import re
 import shutil
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
@@ -45,6 +46,11 @@ MISMATCH_TEMP_C = 27.0
 WORKERS = 6
 
 _TABLES = {}
+_KIT_FILES = {}
+
+# a file that a kit file reads, by .include, .inc or a .lib call with a section
+INCLUDE = re.compile(r"^\s*\.(?P<kind>include|inc|lib)\s+(?P<file>\"[^\"]+\"|'[^']+'|\S+)(?:\s+(?P<section>\S+))?",
+                     re.IGNORECASE)
 
 
 class DeviceError(ValueError):
@@ -97,17 +103,50 @@ def _lengths(lengths):
     return tuple(sorted(values))
 
 
-def _library():
+def _included(lines, folder):
+    files = []
+    for line in lines:
+        match = INCLUDE.match(line)
+        if match and (match["kind"].lower() != "lib" or match["section"]):
+            files.append(Path(os.path.normpath(folder / match["file"].strip("\"'"))))
+    return files
+
+
+def _kit_file(path):
+    """Digest and included files of one kit file, read again only when its size or time stamp changes."""
     try:
-        stamp = ngspice.MODEL_LIBRARY.stat()
+        stamp = path.stat()
+        signature = (stamp.st_mtime_ns, stamp.st_size)
+        if path in _KIT_FILES and _KIT_FILES[path][0] == signature:
+            return _KIT_FILES[path][1:]
+        data = path.read_bytes()
     except OSError as error:
-        raise ngspice.SimulationError(f"{ngspice.MODEL_LIBRARY}: PDK model library can't be read "
-                                      f"({error.strerror or error})") from error
-    return {"library": str(ngspice.MODEL_LIBRARY), "size": stamp.st_size, "mtime_ns": stamp.st_mtime_ns}
+        raise ngspice.SimulationError(f"{path}: PDK model file can't be read ({error.strerror or error})") from error
+    _KIT_FILES[path] = (signature, hashlib.sha256(data).hexdigest(),
+                        _included(data.decode("latin-1").splitlines(), path.parent))
+    return _KIT_FILES[path][1:]
 
 
-def _key_text(key):
-    return json.dumps({"format": FORMAT, **_library(), **key}, sort_keys=True)
+def kit_files(process, res="typical", cap="typical"):
+    """Digests of the model library and of every file a run at this corner reads from its section, nested, in
+    reading order; a missing file raises SimulationError."""
+    files = {ngspice.MODEL_LIBRARY: _kit_file(ngspice.MODEL_LIBRARY)[0]}
+    pending = _included(ngspice.model_lines(process, res, cap), ngspice.MODEL_LIBRARY.parent)[::-1]
+    while pending:
+        path = pending.pop()
+        if path not in files:
+            files[path], included = _kit_file(path)
+            pending += included[::-1]
+    return files
+
+
+def kit_digest(process, res="typical", cap="typical"):
+    """One digest of the contents of the kit files read at this corner."""
+    return hashlib.sha256("\n".join(kit_files(process, res, cap).values()).encode()).hexdigest()
+
+
+def _key_text(key, process, res="typical", cap="typical"):
+    return json.dumps({"format": FORMAT, "kit": kit_digest(process, res, cap), **key}, sort_keys=True)
 
 
 def _digest(text):
@@ -143,12 +182,12 @@ def _table_key(device, corner, lengths):
 
 
 def _table_file(device, corner, lengths, cache):
-    text = _key_text(_table_key(device, corner, lengths))
+    text = _key_text(_table_key(device, corner, lengths), corner.process, corner.res, corner.cap)
     return Path(cache) / f"{device}_{corner.process}_{corner.vdd:g}v_{corner.temp:g}c_{_digest(text)}.pkl", text
 
 
 def table_path(device, corner, lengths=LENGTHS_UM, cache=CACHE):
-    """Cache file of one table; its name carries a digest of the kit library, device, corner and grid."""
+    """Cache file of one table; its name carries a digest of the kit files read, device, corner and grid."""
     return _table_file(_device(device), _corner(corner), _lengths(lengths), cache)[0]
 
 
@@ -373,12 +412,12 @@ def pair_offsets_mv(device, sizes, seeds, cache=CACHE):
 def _mismatch_file(device, cache):
     text = _key_text({"device": device, "sizes_um": [list(size) for size in MISMATCH_SIZES_UM],
                       "density_a_per_um": MISMATCH_DENSITY_A_PER_UM, "seeds": list(MISMATCH_SEEDS),
-                      "vdd": MISMATCH_VDD_V, "temp": MISMATCH_TEMP_C})
+                      "vdd": MISMATCH_VDD_V, "temp": MISMATCH_TEMP_C}, "tt_mm")
     return Path(cache) / f"mismatch_{device}_{_digest(text)}.json", text
 
 
 def mismatch_path(device, cache=CACHE):
-    """Cache file of one device's mismatch coefficient, named by a digest of the kit library and the fit."""
+    """Cache file of one device's mismatch coefficient, named by a digest of the kit files read and the fit."""
     return _mismatch_file(_device(device), cache)[0]
 
 

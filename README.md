@@ -189,7 +189,7 @@ The block stage follows the search. At each corner it runs the OTA bench with th
 
 ## Device tables
 
-`titrello.devices` sweeps one nfet_01v8_lvt and one pfet_01v8_lvt finger of 10 um with ngspice at each corner and length in use, and caches the tables in `build/devices/`, keyed by the kit library, the device, the corner and the lengths. The tables are read through the `Lookup` class of pygmid; pygmid's own sweep drives Spectre only, so the ngspice sweep and a range check (pygmid extrapolates past its grid without warning) are written in titrello. The mismatch coefficient of each device is fitted from diode-connected pairs in the kit's tt_mm section at two areas and 40 fixed seeds, and the sizer estimates a candidate's offset from it. Fingers under about 7 um fall in other model bins than the 10 um reference, and there the tables can be off by a few percent.
+`titrello.devices` sweeps one nfet_01v8_lvt and one pfet_01v8_lvt finger of 10 um with ngspice at each corner and length in use, and caches the tables in `build/devices/`, keyed by the device, the corner, the lengths and the contents of every kit file that the sweep reads, which are the model library and the files that its corner section includes, followed through every level. Each file is hashed once a process and again only when its size or time stamp changes, and a missing file stops the lookup with an error. The tables are read through the `Lookup` class of pygmid; pygmid's own sweep drives Spectre only, so the ngspice sweep and a range check (pygmid extrapolates past its grid without warning) are written in titrello. The mismatch coefficient of each device is fitted from diode-connected pairs in the kit's tt_mm section at two areas and 40 fixed seeds, and the sizer estimates a candidate's offset from it. Its cache is keyed in the same way by the files of tt_mm. Fingers under about 7 um fall in other model bins than the 10 um reference, and there the tables can be off by a few percent.
 
 ## Sources
 
