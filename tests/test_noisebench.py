@@ -1,4 +1,5 @@
 import math
+import re
 import subprocess
 import sys
 import tomllib
@@ -6,8 +7,8 @@ import tomllib
 import numpy as np
 import pytest
 
-from conftest import DESIGN, ROOT, edited_design
-from titrello import netlist, ngspice, noisebench, spec, theory
+from conftest import CASES, DESIGN, ROOT, edited_design
+from titrello import netlist, ngspice, noisebench, otabench, spec, theory
 from titrello.ngspice import SimulationError
 
 F_CK = 10e3
@@ -17,6 +18,25 @@ KT4 = 4 * noisebench.BOLTZMANN * (27.0 + theory.KELVIN)
 PRE_DEVICE = "m.xdut.xota.xpair1.msky130_fd_pr__pfet_01v8_lvt"
 POST_DEVICE = "m.xdut.xoutput.xtg1n.msky130_fd_pr__nfet_01v8_lvt"
 RESISTANCES = {"r1": 40e3, "r2": 4e6, "rf1": 10e6, "rf2": 10e6}
+NOISE_BENCH = ROOT / "benches" / "noise.sp"
+FLAT = CASES / "flat"
+EXTRACTED_OTA = ROOT / "tests" / "fixtures" / "ota_extracted.spice"
+
+# the two devices that the synthetic runs name, in the block's instances
+SYNTHETIC_DECK = """synthetic noise bench
+xdut vdd vss inp inn outp outn clk iref chopper_amp
+.subckt chopper_amp VDD VSS INP INN OUTP OUTN CLK IREF
+Xota sump sumn ota_outp ota_outn ota_outp ota_outn vbp vbpc vbn vbnc vcmref VDD VSS ota
+Xoutput ota_outp ota_outn demn demp phi1 phi1b phi2 phi2b VDD VSS output_chopper
+.ends chopper_amp
+.subckt ota INP INN OUTP OUTN SENSEP SENSEN VBP VBPC VBN VBNC VCMREF VDD VSS
+Xpair1 fp INP tail VDD sky130_fd_pr__pfet_01v8_lvt
+.ends ota
+.subckt output_chopper INP INN OUTP OUTN PHI1 PHI1B PHI2 PHI2B VDD VSS
+Xtg1n INP PHI1 OUTP VSS sky130_fd_pr__nfet_01v8_lvt
+.ends output_chopper
+.end
+"""
 
 
 def write_raw(path, vectors, plot="AC Analysis"):
@@ -40,6 +60,7 @@ def synthetic_run(folder, pre=20e-9, post=50e-9, gain=100.0, filter_gain=0.5, tr
                   total_scale=1.0, ota_output=0.6):
     """A run with flat spectra: pre and post are device densities at the OTA and at the block outputs."""
     folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(SYNTHETIC_DECK)
     write_raw(folder / "op.raw", {
         **{f"v({node})": np.array([0.1]) for _, node in noisebench.RESISTANCES.values()},
         **{f"i({source})": np.array([-0.1 / RESISTANCES[name]]) for name, (source, _) in noisebench.RESISTANCES.items()},
@@ -161,6 +182,20 @@ def test_lone_resistor_that_carries_no_current_fails(tmp_path):
         noisebench.figures(folder, 27.0, VDD, F_CK)
 
 
+def test_run_without_its_deck_fails(tmp_path):
+    folder = synthetic_run(tmp_path / "run")
+    (folder / "run.sp").unlink()
+    with pytest.raises(SimulationError, match="run.sp: can't be read"):
+        noisebench.figures(folder, 27.0, VDD, F_CK)
+
+
+def test_contribution_of_no_device_fails(tmp_path):
+    folder = synthetic_run(tmp_path / "run")
+    (folder / "run.sp").write_text(SYNTHETIC_DECK.replace("Xtg1n", "Xtg2n"))
+    with pytest.raises(SimulationError, match="noise_ota.raw: the noise contribution m.xdut.xoutput.xtg1n"):
+        noisebench.figures(folder, 27.0, VDD, F_CK)
+
+
 @pytest.mark.parametrize("level, passes", [(1.69, True), (1.71, False), (-0.49, True), (-0.51, False)])
 def test_operating_point_past_a_supply_fails(tmp_path, level, passes):
     folder = synthetic_run(tmp_path / "run", ota_output=level)
@@ -182,6 +217,122 @@ def test_post_script_needs_its_temperature_and_supply(tmp_path):
     ran = subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
                          env={"SIGNOFF_TEMP": "27", "SIGNOFF_VDD": "1.2"})
     assert ran.returncode == 0 and ran.stdout.startswith("inband_noise_nv = ")
+
+
+# sides of the demodulator on the schematic and on renumbered netlists
+
+BLOCK_NETLISTS = [
+    pytest.param({}, id="schematic"),
+    pytest.param({"chopper_amp": FLAT / "chopper_amp.spice"}, id="flat_top"),
+    pytest.param({"ota": FLAT / "ota.spice"}, id="flat_ota"),
+    pytest.param({"ota": EXTRACTED_OTA}, id="extracted_ota", marks=pytest.mark.skipif(
+        not EXTRACTED_OTA.exists(), reason="the OTA is not drawn yet, so signoff extract has no netlist of it")),
+]
+SCHEMATIC_AFTER = ("xdut.xoutput.", "xdut.xfilter.", "xdut.xclock.")
+
+
+def write_run(folder, cells, replaced, extra=""):
+    """A noise bench run folder as signoff lays it out, with some cells replaced and extra lines in the
+    top level's subcircuit."""
+    folder.mkdir(parents=True, exist_ok=True)
+    texts = []
+    for cell, path in cells.items():
+        text = replaced.get(cell, path).read_text()
+        if cell == "chopper_amp" and extra:
+            head, _, tail = text.rpartition(".ends")
+            text = f"{head}{extra}\n.ends{tail}"
+        texts.append(text)
+    (folder / "cells.spice").write_text("\n".join(texts))
+    body = NOISE_BENCH.read_text().split("\n", 1)[1]
+    header = ngspice.header(spec.load_spec().corner("typical"))
+    (folder / "run.sp").write_text(f"* run at tt\n{header}.include cells.spice\n{body}")
+    return otabench.run_devices(folder)
+
+
+def noisy(device):
+    return device.kind == "r" or "fet" in device.model or "__res_" in device.model
+
+
+def signature(device):
+    """A device by what survives extraction, its type and its nets in the block's frame, or by its name
+    where it lies outside the block."""
+    nets = device.nets_in(noisebench.BLOCK_CELL)
+    if nets is None:
+        return device.name
+    kind = "pfet" if "pfet" in device.model else "nfet" if "nfet" in device.model else "res"
+    gates = tuple(net for net, role in zip(nets, device.roles) if role == "gate")
+    return kind, gates, frozenset(net for net, role in zip(nets, device.roles) if role == "channel")
+
+
+def signature_noise(devices):
+    """A noise run of flat densities, one for each signature, shared out among the devices that carry it."""
+    shared = {}
+    for device in devices.values():
+        if noisy(device):
+            shared.setdefault(signature(device), []).append(device)
+    contributions = {}
+    for index, key in enumerate(sorted(shared, key=repr)):
+        for device in shared[key]:
+            if device.kind == "r":
+                name = f"onoise_{device.name}"
+            elif "__res_" in device.model:
+                name = f"onoise_r.{device.name}.rend1"
+            else:
+                name = f"onoise.m.{device.name}.m{device.model}"
+            contributions[name] = np.full_like(FREQUENCY, (1 + index) * 1e-9 / math.sqrt(len(shared[key])))
+    total = np.sqrt(sum(density**2 for density in contributions.values()))
+    return {"frequency": FREQUENCY, "onoise_spectrum": total, **contributions}
+
+
+def test_schematic_sides_are_the_instances(cells, tmp_path):
+    devices = write_run(tmp_path, cells, {})
+    for device in devices.values():
+        if noisy(device):
+            expected = "after" if device.name.startswith(SCHEMATIC_AFTER) else "before"
+            assert noisebench.side(device) == expected, device.name
+
+
+@pytest.mark.parametrize("replaced", BLOCK_NETLISTS)
+def test_renumbered_netlists_keep_the_sides(cells, tmp_path, replaced):
+    sides = {}
+    for name, netlists in (("schematic", {}), ("renumbered", replaced)):
+        for device in write_run(tmp_path / name, cells, netlists).values():
+            if noisy(device):
+                sides.setdefault(name, {}).setdefault(noisebench.side(device), set()).add(signature(device))
+    assert sides["renumbered"] == sides["schematic"]
+
+
+@pytest.mark.parametrize("replaced", BLOCK_NETLISTS)
+def test_renumbered_netlists_split_the_power_as_the_schematic(cells, tmp_path, replaced):
+    schematic = write_run(tmp_path / "schematic", cells, {})
+    renumbered = write_run(tmp_path / "renumbered", cells, replaced)
+    _, before, after = noisebench.device_powers(signature_noise(renumbered), tmp_path / "noise_out.raw", renumbered)
+    _, expected_before, expected_after = noisebench.device_powers(signature_noise(schematic),
+                                                                  tmp_path / "noise_out.raw", schematic)
+    assert before == pytest.approx(expected_before, rel=1e-12)
+    assert after == pytest.approx(expected_after, rel=1e-12)
+    assert after.all() and before.all()
+
+
+@pytest.mark.parametrize("replaced", [{}, {"chopper_amp": FLAT / "chopper_amp.spice"}], ids=["schematic", "flat_top"])
+def test_unclassed_block_device_fails_with_its_name(cells, tmp_path, replaced):
+    devices = write_run(tmp_path, cells, replaced, extra="Xstray strayd strayg strays VSS sky130_fd_pr__nfet_01v8_lvt")
+    noise = signature_noise(devices)
+    noise["onoise.m.xdut.xstray.msky130_fd_pr__nfet_01v8_lvt"] = np.zeros_like(FREQUENCY)
+    with pytest.raises(SimulationError, match=r"noise_out.raw: xdut.xstray \(nets strayd strayg strays vss of the "
+                                              r"block\) is neither before nor after the demodulator"):
+        noisebench.device_powers(noise, tmp_path / "noise_out.raw", devices)
+
+
+@pytest.mark.parametrize("line, where", [
+    ("mstray a b c d nmodel", "mstray (the bench's own level)"),
+    ("xlone a b c d e f g h i j output_chopper", "xlone.xtg1n (cell output_chopper)"),
+], ids=["bench_level", "cell"])
+def test_unclassed_bench_device_fails_with_its_name(tmp_path, line, where):
+    (tmp_path / "run.sp").write_text(SYNTHETIC_DECK.replace(".end\n", f"{line}\n.end\n"))
+    stray = otabench.run_devices(tmp_path)[tuple(where.split()[0].split("."))]
+    with pytest.raises(SimulationError, match=re.escape(f"{where} is neither before nor after the demodulator")):
+        noisebench.side(stray)
 
 
 # doubling R1 on the simulated block

@@ -1,12 +1,14 @@
+import importlib.util
 import math
+import re
 import subprocess
 import sys
 
 import numpy as np
 import pytest
 
-from conftest import ROOT
-from titrello import otabench
+from conftest import CASES, ROOT
+from titrello import ngspice, otabench, spec
 from titrello.ngspice import SimulationError
 
 LOOP_FREQUENCY = np.logspace(1, 8, 7 * 40 + 1)
@@ -14,6 +16,14 @@ CLOSED_FREQUENCY = np.logspace(0, 8, 8 * 40 + 1)
 NOISE_FREQUENCY = 10 ** (np.arange(20, 107) / 20)
 RAWFILES = ("op.raw", "loop_dm_v.raw", "loop_dm_i.raw", "loop_cm_v.raw", "loop_cm_i.raw", "closed.raw",
             "refer.raw", "noise.raw", "swing.raw")
+OTA_BENCH = ROOT / "benches" / "ota.sp"
+FLAT = CASES / "flat"
+EXTRACTED_OTA = ROOT / "tests" / "fixtures" / "ota_extracted.spice"
+OTA_NETLISTS = [
+    pytest.param(FLAT / "ota.spice", id="flat"),
+    pytest.param(EXTRACTED_OTA, id="extracted", marks=pytest.mark.skipif(
+        not EXTRACTED_OTA.exists(), reason="the OTA is not drawn yet, so signoff extract has no netlist of it")),
+]
 
 
 def two_pole(frequency, gain, first, second):
@@ -140,17 +150,59 @@ def flicker(white, corner, frequency=NOISE_FREQUENCY):
     return white * np.sqrt(1 + corner / frequency)
 
 
-def noise_vectors(frequency=NOISE_FREQUENCY, ota=True):
+# the devices that the synthetic noise vectors name, in the bench's instances
+SYNTHETIC_DECK = """synthetic ota bench
+rsp sp a 1k
+rsn sn b 1k
+xsw a b c d vdd vss vss input_chopper
+xgain c d ginn ginp fbp fbn vdd vss gain_resistors
+xota otainp ginn ota_outp ota_outn senp senn vbp vbpc vbn vbnc vcmref vdd vss ota
+xbias iref vbp vbpc vbn vbnc vcmref vdd vss bias
+.subckt input_chopper INP INN OUTP OUTN PHI1 PHI2 VSS
+Xsw1 INP PHI1 OUTP VSS sky130_fd_pr__nfet_01v8_lvt
+.ends input_chopper
+.subckt gain_resistors INA INB SUMA SUMB OUTA OUTB VDD VSS
+Xr1a_1 INA SUMA VSS sky130_fd_pr__res_xhigh_po
+.ends gain_resistors
+.subckt ota INP INN OUTP OUTN SENSEP SENSEN VBP VBPC VBN VBNC VCMREF VDD VSS
+Xpair1 fp INP tail VDD sky130_fd_pr__pfet_01v8_lvt
+Xpair2 fn INN tail VDD sky130_fd_pr__pfet_01v8_lvt
+Xsink1 fp VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt
+Xload2 yn VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt
+.ends ota
+.subckt bias IREF VBP VBPC VBN VBNC VCMREF VDD VSS
+Xref IREF IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt
+.ends bias
+.end
+"""
+
+
+def synthetic_devices(tmp_path):
+    (tmp_path / "run.sp").write_text(SYNTHETIC_DECK)
+    return otabench.run_devices(tmp_path)
+
+
+def with_total(inputs, gain, frequency, scale=1.0):
+    """Noise vectors of input-referred device densities; ngspice's total is their sum times scale."""
+    flat = np.ones_like(frequency)
+    total = np.sqrt(sum(density**2 * flat for name, density in inputs.items()
+                        if not otabench.SOURCE_SUFFIX.search(name))) * scale
+    vectors = {"frequency": frequency, "inoise_spectrum": total, "onoise_spectrum": total * gain}
+    vectors |= {name: density * gain for name, density in inputs.items()}
+    return vectors
+
+
+def noise_vectors(frequency=NOISE_FREQUENCY, ota=True, scale=1.0):
     """Output densities of a noise run with a referral gain of 100 that falls above 50 kHz."""
     gain = 100 / np.sqrt(1 + (frequency / 50e3) ** 2)
     flat = np.ones_like(frequency)
     inputs = {
-        "onoise_r.xr1p.rend1": 2e-9 * flat,
+        "onoise_r.xgain.xr1a_1.rend1": 2e-9 * flat,
         "onoise_rsp": 4e-9 * flat,
         "onoise_rsn": 4e-9 * flat,
         "onoise.m.xsw.xsw1.msky130_fd_pr__nfet_01v8_lvt": 3e-9 * flat,
         # separate sources of devices already counted, which must be left out
-        "onoise_r.xr1p.rend1_thermal": 1e-6 * flat,
+        "onoise_r.xgain.xr1a_1.rend1_thermal": 1e-6 * flat,
         "onoise.m.xsw.xsw1.msky130_fd_pr__nfet_01v8_lvt.id": 1e-6 * flat,
     }
     if ota:
@@ -163,9 +215,7 @@ def noise_vectors(frequency=NOISE_FREQUENCY, ota=True):
             "onoise.m.xota.xload2.msky130_fd_pr__pfet_01v8_lvt": LOAD_WHITE * flat,
             "onoise.m.xbias.xref.msky130_fd_pr__nfet_01v8_lvt": BIAS_WHITE * flat,
         }
-    vectors = {"frequency": frequency, "inoise_spectrum": 1e-8 * flat, "onoise_spectrum": 1e-8 * gain}
-    vectors |= {name: density * gain for name, density in inputs.items()}
-    return vectors
+    return with_total(inputs, gain, frequency, scale)
 
 
 def expected_ota_noise():
@@ -177,8 +227,8 @@ def expected_ota_noise():
     return white, flicker_power / (2 * white**2 - white_power)
 
 
-def test_groups_are_referred_to_the_input():
-    frequency, groups = otabench.group_densities(noise_vectors())
+def test_groups_are_referred_to_the_input(tmp_path):
+    frequency, groups = otabench.group_densities(noise_vectors(), synthetic_devices(tmp_path))
     assert frequency == pytest.approx(NOISE_FREQUENCY)
     assert groups["pair"] == pytest.approx(flicker(PAIR_WHITE, PAIR_CORNER), rel=1e-9)
     assert groups["sinks"] == pytest.approx(flicker(SINK_WHITE, SINK_CORNER), rel=1e-9)
@@ -188,27 +238,324 @@ def test_groups_are_referred_to_the_input():
     assert not groups["cascodes"].any() and not groups["cmfb"].any()
 
 
-def test_source_resistors_are_in_the_resistor_group():
-    _, groups = otabench.group_densities(noise_vectors())
+def test_source_resistors_are_in_the_resistor_group(tmp_path):
+    _, groups = otabench.group_densities(noise_vectors(), synthetic_devices(tmp_path))
     assert groups["resistors"] == pytest.approx(math.sqrt(2**2 + 4**2 + 4**2) * 1e-9, rel=1e-9)
 
 
-def test_ota_noise_matches_white_plus_flicker():
-    white, corner = otabench.ota_noise(*otabench.group_densities(noise_vectors()))
+def test_ota_noise_matches_white_plus_flicker(tmp_path):
+    white, corner = otabench.ota_noise(*otabench.group_densities(noise_vectors(), synthetic_devices(tmp_path)))
     expected_white, expected_corner = expected_ota_noise()
     assert white == pytest.approx(expected_white, rel=1e-9)
     assert corner == pytest.approx(expected_corner, rel=2e-3)
 
 
-def test_noise_without_the_ota_fails():
+def test_noise_without_the_ota_fails(tmp_path):
     with pytest.raises(SimulationError, match="no noise contribution of the OTA"):
-        otabench.ota_noise(*otabench.group_densities(noise_vectors(ota=False)))
+        otabench.ota_noise(*otabench.group_densities(noise_vectors(ota=False), synthetic_devices(tmp_path)))
 
 
-def test_noise_run_short_of_the_white_band_fails():
+def test_noise_run_short_of_the_white_band_fails(tmp_path):
     frequency = NOISE_FREQUENCY[NOISE_FREQUENCY < 25e3]
     with pytest.raises(SimulationError, match="does not cover 20 to 100 kHz"):
-        otabench.ota_noise(*otabench.group_densities(noise_vectors(frequency)))
+        otabench.ota_noise(*otabench.group_densities(noise_vectors(frequency), synthetic_devices(tmp_path)))
+
+
+@pytest.mark.parametrize("scale, passes", [(1 + 0.45e-3, True), (1 + 0.55e-3, False), (1 - 0.45e-3, True),
+                                           (1 - 0.55e-3, False)])
+def test_contributions_just_inside_and_past_the_total(tmp_path, scale, passes):
+    # the agreement is on power, so a density scale of 1 + x moves it by about 2x
+    noise, devices = noise_vectors(scale=scale), synthetic_devices(tmp_path)
+    if passes:
+        otabench.group_densities(noise, devices)
+    else:
+        with pytest.raises(SimulationError, match="do not add up"):
+            otabench.group_densities(noise, devices)
+
+
+def test_schematic_paths_group_as_the_netlist(tmp_path):
+    _, by_paths = otabench.group_densities(noise_vectors())
+    _, by_nets = otabench.group_densities(noise_vectors(), synthetic_devices(tmp_path))
+    for name in otabench.GROUPS:
+        assert by_paths[name] == pytest.approx(by_nets[name], rel=1e-12, abs=0)
+
+
+def test_schematic_paths_stop_at_a_renumbered_device():
+    noise = with_total({"onoise.m.xota.x7.msky130_fd_pr__nfet_01v8_lvt": np.full(3, 1e-9)}, 100.0,
+                       np.array([1e3, 1e4, 1e5]))
+    with pytest.raises(SimulationError, match="xota.x7 is in no noise group"):
+        otabench.group_densities(noise)
+
+
+def test_contribution_of_no_device_fails(tmp_path):
+    noise = noise_vectors()
+    noise["onoise.m.xota.xghost.msky130_fd_pr__nfet_01v8_lvt"] = np.zeros_like(NOISE_FREQUENCY)
+    with pytest.raises(SimulationError, match="xota.xghost.msky130_fd_pr__nfet_01v8_lvt belongs to no device"):
+        otabench.group_densities(noise, synthetic_devices(tmp_path))
+
+
+# classing by nets on the schematic and on renumbered netlists
+
+SCHEMATIC_OTA_GROUPS = {
+    "pair": ("xpair1", "xpair2"),
+    "sinks": ("xsink1", "xsink2"),
+    "cascodes": ("xcasn1", "xcasn2", "xcasp1", "xcasp2"),
+    "cascode_sources": ("xload1", "xload2"),
+    "second_stage": ("xdrive1", "xdrive2", "xsource1", "xsource2"),
+    "cmfb": ("xtail", "xsteer", "xsense1", "xsense2", "xdivide", "xcmtail", "xcmpair1", "xcmpair2", "xcmload1",
+             "xcmload2", "xcmmirror", "xcmcas", "xsteerdiode", "xtrimtail", "xtrimpair1", "xtrimpair2",
+             "xtrimload1", "xtrimload2", "xtrim"),
+    "clamps": ("xclampinpn", "xclampinpp", "xclampinnn", "xclampinnp", "xclampcmsn", "xclampcmsp"),
+}
+SCHEMATIC_BENCH_GROUPS = {"xbias": "bias", "xsw": "switches", "xoc": "switches", "xgain": "resistors",
+                          "xfilter": "resistors", "rsp": "resistors", "rsn": "resistors"}
+
+
+def write_run(folder, cells, replaced=None, extra=""):
+    """A run folder as signoff lays it out: run.sp with the kit and cells.spice, which holds every cell
+    (the OTA replaced where asked, with extra lines in its subcircuit)."""
+    folder.mkdir(parents=True, exist_ok=True)
+    texts = []
+    for cell, path in cells.items():
+        text = (replaced if cell == "ota" and replaced else path).read_text()
+        if cell == "ota" and extra:
+            head, _, tail = text.rpartition(".ends")
+            text = f"{head}{extra}\n.ends{tail}"
+        texts.append(text)
+    (folder / "cells.spice").write_text("\n".join(texts))
+    body = OTA_BENCH.read_text().split("\n", 1)[1]
+    header = ngspice.header(spec.load_spec().corner("typical"))
+    (folder / "run.sp").write_text(f"* run at tt\n{header}.include cells.spice\n{body}")
+    return folder
+
+
+def noisy(device):
+    """Devices that give ngspice noise: MOS and resistors, not capacitors or sources."""
+    return device.kind == "r" or "fet" in device.model or "__res_" in device.model
+
+
+def signature(device, nets):
+    """What survives extraction of a device: its type and its nets, drain and source in either order."""
+    kind = "pfet" if "pfet" in device.model else "nfet" if "nfet" in device.model else "res"
+    gates = tuple(net for net, role in zip(nets, device.roles) if role == "gate")
+    return kind, gates, frozenset(net for net, role in zip(nets, device.roles) if role == "channel")
+
+
+def ota_signatures(devices):
+    """Signatures of the OTA's noisy devices in each group."""
+    groups = {}
+    for device in devices.values():
+        if device.nets_in("ota") is not None and noisy(device):
+            groups.setdefault(otabench.device_group(device), set()).add(signature(device, device.nets_in("ota")))
+    return groups
+
+
+def contribution_name(device):
+    if device.kind == "r":
+        return f"onoise_{device.name}" if len(device.path) == 1 else f"onoise_r.{device.name}"
+    if "__res_" in device.model:
+        return f"onoise_r.{device.name}.rend1"
+    return f"onoise.m.{device.name}.m{device.model}"
+
+
+def signature_noise(devices, frequency=NOISE_FREQUENCY):
+    """A noise run with a flat density for each signature in the OTA frame, shared out among the devices
+    that carry it, so that a device drawn in fingers adds the same power as the schematic's."""
+    shared = {}
+    for device in devices.values():
+        if device.nets_in("ota") is not None and noisy(device):
+            shared.setdefault(signature(device, device.nets_in("ota")), []).append(device)
+    inputs = {}
+    for index, key in enumerate(sorted(shared, key=repr)):
+        density = (1 + index) * 1e-9 / math.sqrt(len(shared[key]))
+        inputs |= {contribution_name(device): np.full_like(frequency, density) for device in shared[key]}
+    return with_total(inputs, 100.0, frequency)
+
+
+def test_schematic_devices_fall_in_their_groups(cells, tmp_path):
+    devices = otabench.run_devices(write_run(tmp_path, cells))
+    found = {}
+    for device in devices.values():
+        if noisy(device):
+            found[device.name] = otabench.device_group(device)
+    expected = {f"xota.{name}": group for group, names in SCHEMATIC_OTA_GROUPS.items() for name in names}
+    assert {name: group for name, group in found.items() if name.startswith("xota.")} == expected
+    for name, group in found.items():
+        if not name.startswith("xota."):
+            assert SCHEMATIC_BENCH_GROUPS[name.split(".")[0]] == group, name
+
+
+@pytest.mark.parametrize("ota", OTA_NETLISTS)
+def test_renumbered_ota_keeps_the_groups(cells, tmp_path, ota):
+    schematic = ota_signatures(otabench.run_devices(write_run(tmp_path / "schematic", cells)))
+    renumbered = ota_signatures(otabench.run_devices(write_run(tmp_path / "renumbered", cells, ota)))
+    assert renumbered == schematic
+
+
+@pytest.mark.parametrize("ota", OTA_NETLISTS)
+def test_renumbered_ota_noise_groups_are_the_schematic(cells, tmp_path, ota):
+    schematic = otabench.run_devices(write_run(tmp_path / "schematic", cells))
+    renumbered = otabench.run_devices(write_run(tmp_path / "renumbered", cells, ota))
+    _, expected = otabench.group_densities(signature_noise(schematic), schematic)
+    _, groups = otabench.group_densities(signature_noise(renumbered), renumbered)
+    for name in otabench.GROUPS:
+        assert groups[name] == pytest.approx(expected[name], rel=1e-12, abs=0), name
+    assert all(groups[name].all() for name in SCHEMATIC_OTA_GROUPS)
+
+
+@pytest.mark.parametrize("ota", OTA_NETLISTS)
+def test_unclassed_ota_device_fails_with_its_name(cells, tmp_path, ota):
+    stray = "Xstray strayd strayg strays VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1"
+    devices = otabench.run_devices(write_run(tmp_path, cells, ota, extra=stray))
+    noise = signature_noise(devices)
+    noise["onoise.m.xota.xstray.msky130_fd_pr__nfet_01v8_lvt"] = np.zeros_like(NOISE_FREQUENCY)
+    with pytest.raises(SimulationError, match=r"noise.raw: xota.xstray \(nets strayd strayg strays vss of the OTA\) "
+                                              r"is in no noise group"):
+        otabench.group_densities(noise, devices, tmp_path / "noise.raw")
+
+
+@pytest.mark.parametrize("lines, contribution, where", [
+    ("mstray a b c d nmodel", "mstray", "mstray (the bench's own level)"),
+    (".subckt spare A B\nR1 A B 1k\n.ends\nxlone a b spare", "r.xlone.r1", "xlone.r1 (cell spare)"),
+], ids=["bench_level", "cell"])
+def test_unclassed_bench_device_fails_with_its_name(tmp_path, lines, contribution, where):
+    (tmp_path / "run.sp").write_text(SYNTHETIC_DECK.replace(".end\n", f"{lines}\n.end\n"))
+    noise = noise_vectors()
+    noise[f"onoise.{contribution}"] = np.zeros_like(NOISE_FREQUENCY)
+    with pytest.raises(SimulationError, match=re.escape(f"{where} is in no noise group")):
+        otabench.group_densities(noise, otabench.run_devices(tmp_path))
+
+
+# the run's netlist
+
+def read_deck(tmp_path, text, **files):
+    for name, content in files.items():
+        (tmp_path / name).write_text(content)
+    (tmp_path / "run.sp").write_text(text)
+    return otabench.run_devices(tmp_path)
+
+
+def test_netlist_nets_in_every_frame(tmp_path):
+    devices = read_deck(tmp_path, "title\n.include /opt/pdk/nokit/models.spice\n.include cells.spice\n"
+                                  "xtop a 0 outer\n.control\nop\n.endc\n.end\nxafter a 0 outer\n",
+                        **{"cells.spice": ".subckt outer P G\nXin P mid inner\n.ends\n"
+                                          ".subckt inner A B\nR1 A B 1k\nM1 B A gnd G nfet\n.ends\n"})
+    assert sorted(devices) == [("xtop", "xin", "m1"), ("xtop", "xin", "r1")]
+    resistor, mos = devices[("xtop", "xin", "r1")], devices[("xtop", "xin", "m1")]
+    assert resistor.cells == ("outer", "inner")
+    assert resistor.frames == (("a", "xtop_mid"), ("p", "mid"), ("a", "b"))
+    assert mos.roles == otabench.MOS_ROLES and mos.model == "nfet"
+    assert mos.nets_in("outer") == ("mid", "p", "0", "xin_g")
+    assert mos.nets_in("inner") == ("b", "a", "0", "g")
+    assert mos.nets_in("nokit") is None
+
+
+def test_netlist_keeps_the_first_definition_as_ngspice_does(tmp_path):
+    devices = read_deck(tmp_path, "title\nx1 a b s\n.subckt s a b\nr1 a b 1k\n.ends\n.subckt s a b\nr2 a b 2k\n"
+                                  ".ends\n.end\n")
+    assert list(devices) == [("x1", "r1")]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("title\n.include missing.spice\n", "missing.spice: can't be read"),
+    ("title\n.lib models.lib tt\n", "lies outside the kit"),
+    ("title\n.subckt s a b\nr1 a b 1k\n", ".subckt s has no .ends"),
+    ("title\n.ends\n", ".ends without its .subckt"),
+    ("title\nx1 a s\n.subckt s a b\nr1 a b 1k\n.ends\n", "x1 gives s 1 nodes, where it has 2 ports"),
+    ("title\nx1 a b s\n.subckt s a b\nx2 a b s\n.ends\n", "x2 instantiates s inside itself"),
+    ("title\nr1 a\n", "r1 has 1 nodes, where it needs 2"),
+    ("title\nr1 a b 1k\nr1 a b 2k\n", "r1 is defined twice"),
+    ("title\n.include run.sp\n", "includes itself"),
+    ("title\n.control\nop\n", ".control without .endc"),
+])
+def test_garbled_netlist_fails(tmp_path, text, message):
+    with pytest.raises(SimulationError, match=message):
+        read_deck(tmp_path, text)
+
+
+def test_run_without_its_deck_fails(tmp_path):
+    with pytest.raises(SimulationError, match="run.sp: can't be read"):
+        otabench.run_devices(tmp_path)
+
+
+# the OTA bench on a renumbered OTA
+
+def noise_groups_apart(reference, other, tolerance=0.05, floor=0.01):
+    """Noise group figures of other that differ from reference by more than tolerance, as (figure,
+    reference, other). A group under floor times the largest group at the same frequency, in both, is
+    left out, because such a group can be the solver's rounding: the schematic's bias group at 50 kHz
+    reads 2.7e-7 nV/rtHz against 19 nV/rtHz of the sinks, and 12 % apart in a renumbered copy."""
+    apart = []
+    for frequency in ("10hz", "50khz"):
+        names = [f"noise_{group}_{frequency}_nv" for group in otabench.GROUPS]
+        missing = [name for name in names if name not in reference or name not in other]
+        if missing:
+            raise ValueError(f"no figure {', '.join(missing)}")
+        values = [(name, reference[name], other[name]) for name in names]
+        if not all(math.isfinite(value) and value >= 0 for _, *pair in values for value in pair):
+            raise ValueError(f"a noise group at {frequency} is not a density")
+        largest = max(max(pair) for _, *pair in values)
+        for name, first, second in values:
+            if max(first, second) >= floor * largest and abs(second - first) > tolerance * first:
+                apart.append((name, first, second))
+    return apart
+
+
+def ota_bench_figures(cells, ota, folder, corner="typical"):
+    """The OTA bench's figures at one corner with ota in place of the schematic OTA, through ngspice."""
+    corner = spec.load_spec().corner(corner)
+    netlists = [ota if cell == "ota" else path for cell, path in cells.items()]
+    body = OTA_BENCH.read_text().split("\n", 1)[1]
+    ngspice.run(ngspice.header(corner, netlists) + body[:body.rindex(".end")], folder)
+    return otabench.figures(folder, corner.vdd)
+
+
+def group_figures(values):
+    return {f"noise_{group}_{frequency}_nv": value for group in otabench.GROUPS
+            for frequency, value in (("10hz", values.get(group, 10.0)), ("50khz", values.get(group, 10.0)))}
+
+
+@pytest.mark.parametrize("scale, apart", [(1.049, False), (1.051, True), (0.951, False), (0.949, True)])
+def test_groups_just_inside_and_past_five_percent(scale, apart):
+    reference = group_figures({})
+    other = group_figures({"pair": 10.0 * scale})
+    found = noise_groups_apart(reference, other)
+    assert bool(found) == apart
+    assert bool(noise_groups_apart(other, reference)) == (abs(1 / scale - 1) > 0.05)
+
+
+@pytest.mark.parametrize("first, second", [(0.099, 0.05), (0.05, 0.099)])
+def test_groups_under_the_floor_in_both_are_left_out(first, second):
+    assert not noise_groups_apart(group_figures({"bias": first}), group_figures({"bias": second}))
+    assert noise_groups_apart(group_figures({"bias": 0.11}), group_figures({"bias": 0.05}))
+    assert noise_groups_apart(group_figures({"bias": 0.05}), group_figures({"bias": 0.11}))
+
+
+@pytest.mark.parametrize("garble", ["missing", "nan", "negative"])
+def test_groups_missing_or_garbled_fail(garble):
+    other = group_figures({})
+    if garble == "missing":
+        del other["noise_pair_10hz_nv"]
+    else:
+        other["noise_pair_10hz_nv"] = float("nan") if garble == "nan" else -1.0
+    with pytest.raises(ValueError):
+        noise_groups_apart(group_figures({}), other)
+
+
+def test_renumbered_ota_runs_as_the_schematic(cells, tmp_path):
+    # the copy is made from this design's netlist, because the committed case keeps the sizes it was made with
+    loaded = importlib.util.spec_from_file_location("flatten", FLAT / "flatten.py")
+    flatten = importlib.util.module_from_spec(loaded)
+    loaded.loader.exec_module(flatten)
+    subcircuits = {name: cell for path in cells.values() for name, cell in flatten.subcircuits(path).items()}
+    renumbered = tmp_path / "ota.spice"
+    flatten.write(renumbered, cells["ota"], "ota", *flatten.flat_lines(subcircuits, "ota"))
+
+    schematic = ota_bench_figures(cells, cells["ota"], tmp_path / "schematic")
+    figures = ota_bench_figures(cells, renumbered, tmp_path / "renumbered")
+    assert not noise_groups_apart(schematic, figures, tolerance=1e-6)
+    for name in ("input_noise_nv", "flicker_corner_khz", "loop_phase_margin_deg", "output_swing_v"):
+        assert figures[name] == pytest.approx(schematic[name], rel=1e-6), name
 
 
 # one synthetic bench run
@@ -237,6 +584,7 @@ CM_LOOP = (300.0, 1e3, 2e6)
 
 def write_bench_run(folder):
     folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(SYNTHETIC_DECK)
     write_raw(folder / "op.raw", "Operating Point", {"v(ota_outp)": [0.6035], "v(ota_outn)": [0.6015]})
 
     # loops
@@ -304,6 +652,28 @@ def test_figures_without_a_rawfile_fail(tmp_path, missing):
     folder = write_bench_run(tmp_path / "run")
     (folder / missing).unlink()
     with pytest.raises(SimulationError, match=f"{missing}: can't be read"):
+        otabench.figures(folder, 1.2)
+
+
+@pytest.mark.parametrize("rawfile, vector", [
+    ("op", "v(ota_outn)"), ("loop_dm_v", "v(fbp)"), ("loop_dm_i", "i(vdn)"), ("loop_cm_v", "i(vcp)"),
+    ("loop_cm_i", "v(senn)"), ("closed", "v(ginn)"), ("refer", "v(ota_outp)"), ("noise", "inoise_spectrum"),
+    ("noise", "onoise_spectrum"), ("swing", "v(sp)")])
+def test_figures_without_a_vector_name_the_rawfile(tmp_path, rawfile, vector):
+    folder = write_bench_run(tmp_path / "run")
+    path = folder / f"{rawfile}.raw"
+    plot = next(line for line in path.read_text().splitlines() if line.startswith("Plotname:")).split(": ", 1)[1]
+    vectors = ngspice.read_raw(path)
+    del vectors[vector]
+    write_raw(path, plot, vectors)
+    with pytest.raises(SimulationError, match=f"^{path}: no vector {vector}$".replace("(", r"\(").replace(")", r"\)")):
+        otabench.figures(folder, 1.2)
+
+
+def test_figures_without_the_run_deck_fail(tmp_path):
+    folder = write_bench_run(tmp_path / "run")
+    (folder / "run.sp").unlink()
+    with pytest.raises(SimulationError, match="run.sp: can't be read"):
         otabench.figures(folder, 1.2)
 
 

@@ -6,7 +6,6 @@ $SIGNOFF_DIR, the temperature taken from $SIGNOFF_TEMP and the supply from $SIGN
 
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -27,11 +26,23 @@ BOLTZMANN = 1.380649e-23
 # the fold's stated tail may be at most this share of the folded density
 FOLD_TAIL = 0.01
 
-# the device contributions must add up to ngspice's own total within this share of its power
-CONTRIBUTION_AGREEMENT = 1e-3
+# the block's devices by their nets in the block's own frame, which extraction keeps; the output
+# chopper's gates and the filter reach the outputs unfolded, and so does the held clock. Note that the
+# phases count only on a channel, because they also drive the input switches' gates.
+BLOCK_CELL = "chopper_amp"
+SIDES = (
+    otabench.Rule("after", channel=frozenset({"demp", "demn", "midp", "midn", "outp", "outn", "clk", "phi1",
+                                              "phi1b", "phi2", "phi2b"})),
+    otabench.Rule("after", touches=frozenset({"clk"}), inside=("xclock",)),
+    otabench.Rule("before", touches=frozenset({"inp", "inn", "chopp", "chopn", "sump", "sumn", "ota_outp",
+                                               "ota_outn", "iref", "vbp", "vbpc", "vbn", "vbnc", "vcmref"}),
+                  inside=("xinput", "xgain", "xota", "xbias")),
+    # shorted dummies on the ideal supplies add nothing
+    otabench.Rule("before", only=frozenset({"vdd", "vss"})),
+)
 
-# devices after the demodulator, by their instance path; their noise reaches the output unfolded
-POST_DEMODULATOR = re.compile(r"(^|\.)xdut\.x(output|filter|clock)\.")
+# the bench's lone resistor cells are not wired to the block, so they add nothing either
+LONE_CELLS = ("gain_resistors", "output_filter")
 
 # resistor current sources of the deck, the resistance that weights each, and its side of the demodulator
 INJECTIONS = {
@@ -88,25 +99,42 @@ def differential(vectors):
     return np.asarray(vectors[0], dtype=complex) - np.asarray(vectors[1], dtype=complex)
 
 
-def device_powers(noise, path):
+def side(device):
+    """Before or after the demodulator, for one device of the noise bench."""
+    nets = device.nets_in(BLOCK_CELL)
+    if nets is not None:
+        found = otabench.first_group(SIDES, device, nets)
+        where = f"nets {' '.join(nets)} of the block"
+    elif device.cells:
+        found = "before" if device.cells[0] in LONE_CELLS else None
+        where = f"cell {device.cells[0]}"
+    else:
+        # the source resistors drive the input
+        found = "before" if device.kind == "r" else None
+        where = "the bench's own level"
+    if found is None:
+        raise SimulationError(f"{device.name} ({where}) is neither before nor after the demodulator")
+    return found
+
+
+def device_powers(noise, path, devices):
     """Output noise power of the devices before and after the demodulator, checked against ngspice's total."""
+    if "frequency" not in noise:
+        raise SimulationError(f"{path}: no vector frequency")
     frequency = np.real(noise["frequency"])
-    if "onoise_spectrum" not in noise:
-        raise SimulationError(f"{path}: no onoise_spectrum")
-    before, after = np.zeros_like(frequency), np.zeros_like(frequency)
+    powers = {"before": np.zeros_like(frequency), "after": np.zeros_like(frequency)}
     found_after = 0
-    for device, density in otabench.noise_contributions(noise).items():
-        if POST_DEMODULATOR.search(device):
-            after += density**2
-            found_after += 1
-        else:
-            before += density**2
+    for name, density in otabench.noise_contributions(noise).items():
+        try:
+            found = side(otabench.contribution_device(name, devices))
+        except SimulationError as error:
+            raise SimulationError(f"{path}: {error}") from error
+        powers[found] += density**2
+        found_after += found == "after"
     if not found_after:
         raise SimulationError(f"{path}: no device of the output chopper, the filter or the clock in the noise run")
-    total = np.real(noise["onoise_spectrum"])**2
-    if np.max(np.abs(before + after - total) / total) > CONTRIBUTION_AGREEMENT:
-        raise SimulationError(f"{path}: the device contributions do not add up to ngspice's total")
-    return frequency, before, after
+    otabench.check_total(noise, powers["before"] + powers["after"], path)
+    return frequency, powers["before"], powers["after"]
 
 
 def figures(folder, temp, vdd, f_ck):
@@ -124,9 +152,10 @@ def figures(folder, temp, vdd, f_ck):
     chopped_gain = gain * alpha
 
     # device noise, split at the demodulator
+    devices = otabench.run_devices(folder)
     paths = {name: folder / f"noise_{name}.raw" for name in ("ota", "out")}
-    noise_frequency, before, _ = device_powers(read_raw(paths["ota"]), paths["ota"])
-    out_frequency, _, after = device_powers(read_raw(paths["out"]), paths["out"])
+    noise_frequency, before, _ = device_powers(read_raw(paths["ota"]), paths["ota"], devices)
+    out_frequency, _, after = device_powers(read_raw(paths["out"]), paths["out"], devices)
     for grid, name in ((noise_frequency, "noise_ota"), (out_frequency, "noise_out")):
         same_grid(grid, frequency, folder / f"{name}.raw")
 

@@ -88,6 +88,26 @@ The kit's res_xhigh_po body falls to zero and then turns negative some hundreds 
 
 The noise row is computed from `.noise`, because trnoise does not repeat between runs. ngspice gives the res_xhigh_po body no thermal noise, so `titrello.noisebench` drives an `.ac` current across R1, R2 and each filter resistor and weights each transfer with 4kT/R, R from a lone copy of each resistor cell by `.op`. The devices and resistors ahead of the demodulator are folded from the odd harmonics of f_ck into the baseband with |C_k|^2, those after it are added unfolded, and the sum is divided by the squared chopped gain, the static gain times alpha from the static response. The resistor bodies give 39 of the 48 nV/rtHz at typical.
 
+### Noise by device
+
+signoff's extracted netlist of a drawn cell is flat and numbers its devices X0, X1 and so on, but every net keeps its schematic name, and a net x1/n inside an instance becomes x1_n. The noise post scripts therefore class each device by the nets it touches, read from the run's own deck (`run.sp` in the run folder and the netlists that it includes, as ngspice reads them there). Files under `$PDK_ROOT` are not read, because they hold the kit's models and no device of the project. A repeated subcircuit counts once, with its first definition, as in ngspice, because signoff's `cells.spice` repeats the cells that a bench also places alone.
+
+`titrello.otabench` groups the OTA's devices by their nets in the OTA's own frame, and the first row below that takes a device gives its group. The bias, the two choppers, the gain resistors and the filter stay separate instances in the OTA bench and are grouped by their cell. The bias cell is the group `bias`, the choppers are `switches`, and the gain resistors and the filter (their clamps and dummies included) are `resistors` with the source resistors. The OTA's noise rows sum the groups `pair` to `clamps` and `bias`.
+
+| group | a device of the OTA whose |
+| --- | --- |
+| `clamps` | gate is on VDD or VSS |
+| `pair` | gate is on INP or INN |
+| `sinks` | gate is on VBN |
+| `cascodes` | gate is on VBNC or VBPC, with a channel end on fp, fn, xp, xn, yp or yn |
+| `cascode_sources` | channel end is on yp or yn |
+| `second_stage` | channel end is on OUTP or OUTN |
+| `cmfb` | terminal is on tail, vtc, etail, ea, eb, xc, stail, sd, sint, cms, SENSEP or SENSEN |
+
+`titrello.noisebench` takes a device of the block as after the demodulator when a channel end lies on demp, demn, midp, midn, OUTP, OUTN, CLK or a phase, or when it touches a net inside the clock (Xclock_n after extraction). A phase on a gate does not count, because the phases also drive the input switches. A device is before the demodulator when it touches INP, INN, chopp, chopn, sump, sumn, ota_outp, ota_outn, IREF or a bias net, or a net inside the input chopper, the gain resistors, the OTA or the bias, and so is a shorted dummy with every terminal on the supplies. The source resistors and the bench's lone resistor cells, which are not wired to the block, count as before it.
+
+A device that no rule takes stops either script with its name, as does a noise contribution of no device in the netlist, or device contributions that differ from ngspice's total by more than 0.1 % of its power. `titrello.noise`, which makes the static runs of `titrello study`, gives the OTA bench's grouping no netlist, so there the devices are grouped by the schematic's instance paths, and a renumbered OTA stops it.
+
 ## The OTA
 
 The amplifier between the choppers is a folded-cascode OTA with a PMOS input pair (bulk at VDD), NMOS folding sinks and cascodes, a Miller-compensated NMOS second stage, and a common-mode loop with a fast path that steers the pair's tail and a slow integrating path that removes its static error. The bias cell makes every bias from IREF, and the common-mode reference VDD/16 is compared with the outputs through a resistive divide-by-8. The figures below are from the same `signoff run`, in the block's loop with its own R1, R2, output chopper and filter.
