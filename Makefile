@@ -7,11 +7,11 @@ PY := $(VENV)/bin/python
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 CELLS := input_chopper output_chopper ota bias clock_phases gain_resistors output_filter chopper_amp
-DRAWN := input_chopper output_chopper bias clock_phases gain_resistors output_filter
+DRAWN := input_chopper output_chopper ota bias clock_phases gain_resistors output_filter
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 # drawn cells whose resistor bodies are held to the design after extraction
-RESISTORS := bias gain_resistors output_filter
+RESISTORS := ota bias gain_resistors output_filter
 
 .PHONY: all netlists layouts plan test pytest signoff resistance floorplan pending study clean
 

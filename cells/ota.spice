@@ -26,12 +26,13 @@ Xsource2 OUTN VBP VDD VDD ${source_device} w=${source_w} l=${source_l} nf=${sour
 Xmiller1 xp OUTP ${miller_device} w=${miller_w} l=${miller_l}
 Xmiller2 xn OUTN ${miller_device} w=${miller_w} l=${miller_l}
 
-* common-mode sense, divided by 8 so that a PMOS pair can compare it at every corner
+* common-mode sense, divided by 8 so that a PMOS pair can compare it at every corner; each MIM's
+* bottom plate is on its lower-impedance node
 Xsense1 SENSEP cms VSS ${sense_device} w=${sense_w} l=${sense_l}
 Xsense2 SENSEN cms VSS ${sense_device} w=${sense_w} l=${sense_l}
 Xdivide cms VSS VSS ${divide_device} w=${divide_w} l=${divide_l}
-Xsensecap1 SENSEP cms ${sensecap_device} w=${sensecap_w} l=${sensecap_l}
-Xsensecap2 SENSEN cms ${sensecap_device} w=${sensecap_w} l=${sensecap_l}
+Xsensecap1 cms SENSEP ${sensecap_device} w=${sensecap_w} l=${sensecap_l}
+Xsensecap2 cms SENSEN ${sensecap_device} w=${sensecap_w} l=${sensecap_l}
 Xdividecap cms VSS ${dividecap_device} w=${dividecap_w} l=${dividecap_l}
 
 * fast common-mode amplifier into the tail
@@ -44,13 +45,16 @@ Xcmmirror xc eb VSS VSS ${cmmirror_device} w=${cmmirror_w} l=${cmmirror_l} nf=${
 Xcmcas vtc VBNC xc VSS ${cmcas_device} w=${cmcas_w} l=${cmcas_l} nf=${cmcas_nf}
 Xsteerdiode vtc vtc VDD VDD ${steerdiode_device} w=${steerdiode_w} l=${steerdiode_l} nf=${steerdiode_nf}
 
-* slow integrating common-mode path
+* slow integrating common-mode path; its capacitor is four units, because the kit's MIM is at most 30 um a side
 Xtrimtail stail VBP VDD VDD ${trimtail_device} w=${trimtail_w} l=${trimtail_l} nf=${trimtail_nf}
 Xtrimpair1 sd cms stail VDD ${trimpair_device} w=${trimpair_w} l=${trimpair_l} nf=${trimpair_nf}
 Xtrimpair2 sint VCMREF stail VDD ${trimpair_device} w=${trimpair_w} l=${trimpair_l} nf=${trimpair_nf}
 Xtrimload1 sd sd VSS VSS ${trimload_device} w=${trimload_w} l=${trimload_l} nf=${trimload_nf}
 Xtrimload2 sint sd VSS VSS ${trimload_device} w=${trimload_w} l=${trimload_l} nf=${trimload_nf}
-Xtrimcap sint VSS ${trimcap_device} w=${trimcap_w} l=${trimcap_l}
+Xtrimcap1 sint VSS ${trimcap_device} w=${trimcap_w} l=${trimcap_l}
+Xtrimcap2 sint VSS ${trimcap_device} w=${trimcap_w} l=${trimcap_l}
+Xtrimcap3 sint VSS ${trimcap_device} w=${trimcap_w} l=${trimcap_l}
+Xtrimcap4 sint VSS ${trimcap_device} w=${trimcap_w} l=${trimcap_l}
 Xtrim xc sint VSS VSS ${trim_device} w=${trim_w} l=${trim_l} nf=${trim_nf}
 
 * junctions on the nodes that only resistor bodies and gates hold; the kit's resistor body turns

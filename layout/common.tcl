@@ -116,6 +116,7 @@ proc place_device {name key x y options} {
     foreach {option value} $options {
         dict set parameters $option $value
     }
+    set nf [dict get $parameters nf]
 
     set bbox [generate_at $name $model $parameters $x $y 0]
 
@@ -429,7 +430,7 @@ proc place_capacitor {name key x y columns flip} {
         }
         rect m5 [lindex $contacts 0 0] [expr {$middle - 0.8}] [lindex $contacts end 2] [expr {$middle + 0.8}]
     }
-    return [dict create name $name bbox $bbox bottom $bottom top [layer_bbox $bbox mimcc]]
+    return [dict create name $name bbox $bbox bottom $bottom top [layer_bbox $bbox mimcc] contacts $contacts]
 }
 
 # channel routing

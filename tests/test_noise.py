@@ -502,7 +502,9 @@ def test_static_runs_of_every_corner(corners):
 
 @pytest.mark.parametrize("name", ["typical", "slow_cold", "fast_hot"])
 def test_static_sizing_agrees_with_the_ota_bench(corners, static_folder, name):
-    frequency, groups = otabench.group_densities(ngspice.read_raw(static_folder / name / "noise.raw"))
+    folder = static_folder / name
+    frequency, groups = otabench.group_densities(ngspice.read_raw(folder / "noise.raw"), otabench.run_devices(folder),
+                                                 folder / "noise.raw")
     white, corner = otabench.ota_noise(frequency, groups)
     assert math.sqrt(corners[name].sources.white) == pytest.approx(white, rel=1e-9)
     assert corners[name].sources.corner_hz == pytest.approx(corner, rel=1e-9)

@@ -365,8 +365,9 @@ def signature_noise(devices, frequency=NOISE_FREQUENCY):
     for device in devices.values():
         if device.nets_in("ota") is not None and noisy(device):
             shared.setdefault(signature(device, device.nets_in("ota")), []).append(device)
+    # the layout's shorted end fingers come last, so that the others keep the schematic's densities
     inputs = {}
-    for index, key in enumerate(sorted(shared, key=repr)):
+    for index, key in enumerate(sorted(shared, key=lambda key: (len(set(key[1]) | key[2]) == 1, repr(key)))):
         density = (1 + index) * 1e-9 / math.sqrt(len(shared[key]))
         inputs |= {contribution_name(device): np.full_like(frequency, density) for device in shared[key]}
     return with_total(inputs, 100.0, frequency)
@@ -389,7 +390,21 @@ def test_schematic_devices_fall_in_their_groups(cells, tmp_path):
 def test_renumbered_ota_keeps_the_groups(cells, tmp_path, ota):
     schematic = ota_signatures(otabench.run_devices(write_run(tmp_path / "schematic", cells)))
     renumbered = ota_signatures(otabench.run_devices(write_run(tmp_path / "renumbered", cells, ota)))
+    # the layout's end fingers, each with its gate and channel on one net, are its own
+    dummies = renumbered.pop("dummies", set())
     assert renumbered == schematic
+    assert all(len(set(gates) | channel) == 1 for _, gates, channel in dummies)
+
+
+def test_layout_dummies_are_shorted_fingers(cells, tmp_path):
+    shorted = "Xdummy1 fp fp fp VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1"
+    devices = otabench.run_devices(write_run(tmp_path / "shorted", cells, extra=shorted))
+    assert otabench.device_group(devices[("xota", "xdummy1")]) == "dummies"
+    # a finger tied to its drain but not its source is no dummy, and no class takes it
+    stray = "Xdummy2 fp fp fn VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1"
+    devices = otabench.run_devices(write_run(tmp_path / "stray", cells, extra=stray))
+    with pytest.raises(SimulationError, match=r"xota.xdummy2 \(nets fp fp fn vdd of the OTA\) is in no noise group"):
+        otabench.device_group(devices[("xota", "xdummy2")])
 
 
 @pytest.mark.parametrize("ota", OTA_NETLISTS)
@@ -399,7 +414,8 @@ def test_renumbered_ota_noise_groups_are_the_schematic(cells, tmp_path, ota):
     _, expected = otabench.group_densities(signature_noise(schematic), schematic)
     _, groups = otabench.group_densities(signature_noise(renumbered), renumbered)
     for name in otabench.GROUPS:
-        assert groups[name] == pytest.approx(expected[name], rel=1e-12, abs=0), name
+        if name != "dummies":
+            assert groups[name] == pytest.approx(expected[name], rel=1e-12, abs=0), name
     assert all(groups[name].all() for name in SCHEMATIC_OTA_GROUPS)
 
 
@@ -720,3 +736,25 @@ def test_module_exits_non_zero_without_the_supply(tmp_path):
     result = subprocess.run([sys.executable, "-m", "titrello.otabench"], cwd=ROOT, env=environment,
                             capture_output=True, text=True)
     assert result.returncode == 2
+
+
+# listed miss: at 50 kHz the small groups move with the layout's asymmetric coupling, the cascodes by
+# +6.5 %, the second stage by +17 %, the bias and the common-mode loop from under 1e-4 to 0.37 and
+# 0.19 nV/rtHz, each under 2 % of the input noise density; pair, sinks and loads stay within 0.1 %
+@pytest.mark.xfail(reason="small noise groups of the extracted OTA move by more than 5 % at 50 kHz", strict=True)
+@pytest.mark.skipif(not EXTRACTED_OTA.exists(), reason="the OTA is not drawn yet, so signoff extract has no netlist of it")
+def test_extracted_ota_noise_groups_are_the_schematic(cells, tmp_path):
+    schematic = ota_bench_figures(cells, cells["ota"], tmp_path / "schematic")
+    extracted = ota_bench_figures(cells, EXTRACTED_OTA, tmp_path / "extracted")
+    assert not noise_groups_apart(schematic, extracted)
+
+
+@pytest.mark.skipif(not EXTRACTED_OTA.exists(), reason="the OTA is not drawn yet, so signoff extract has no netlist of it")
+def test_extracted_ota_main_noise_groups_are_the_schematic(cells, tmp_path):
+    schematic = ota_bench_figures(cells, cells["ota"], tmp_path / "schematic")
+    extracted = ota_bench_figures(cells, EXTRACTED_OTA, tmp_path / "extracted")
+    for group in ("pair", "sinks", "cascode_sources"):
+        for frequency in ("10hz", "50khz"):
+            name = f"noise_{group}_{frequency}_nv"
+            assert extracted[name] == pytest.approx(schematic[name], rel=0.05), name
+    assert extracted["input_noise_nv"] == pytest.approx(schematic["input_noise_nv"], rel=0.05)

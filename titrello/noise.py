@@ -439,7 +439,7 @@ def static_run(corner, netlists, folder, f_ck=None):
     refer_frequency, refer = _differential(ngspice.read_raw(refer_path), refer_path, "v(ota_outp)", "v(ota_outn)")
 
     noise = ngspice.read_raw(folder / "noise.raw")
-    noise_frequency, groups = otabench.group_densities(noise)
+    noise_frequency, groups = otabench.group_densities(noise, otabench.run_devices(folder), folder / "noise.raw")
     input_density = np.sqrt(sum(groups[name]**2 for name in otabench.OTA_GROUPS))
     noise_gain = np.real(noise["onoise_spectrum"]) / np.real(noise["inoise_spectrum"])
     return StaticRun(corner.name, f_ck, noise_frequency, input_density, input_density * noise_gain,

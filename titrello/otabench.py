@@ -30,21 +30,23 @@ CONTRIBUTION_AGREEMENT = 1e-3
 
 # noise groups of the bench; ngspice gives the body of res_xhigh_po no thermal noise, so the resistor
 # group holds only the kit resistors' heads and the source
-GROUPS = ("pair", "sinks", "cascodes", "cascode_sources", "second_stage", "cmfb", "clamps", "bias", "resistors",
-          "switches")
-OTA_GROUPS = ("pair", "sinks", "cascodes", "cascode_sources", "second_stage", "cmfb", "clamps", "bias")
+GROUPS = ("pair", "sinks", "cascodes", "cascode_sources", "second_stage", "cmfb", "clamps", "dummies", "bias",
+          "resistors", "switches")
+OTA_GROUPS = ("pair", "sinks", "cascodes", "cascode_sources", "second_stage", "cmfb", "clamps", "dummies", "bias")
 
 
 @dataclass(frozen=True)
 class Rule:
     """Takes a device by its nets: a gate in gate, a channel end in channel, any terminal in touches or
-    inside one of the instances named in inside, and every terminal in only. Empty conditions hold."""
+    inside one of the instances named in inside, every terminal in only, and where shorted, the gate and
+    both channel ends on one net. Empty conditions hold."""
     group: str
     gate: frozenset = frozenset()
     channel: frozenset = frozenset()
     touches: frozenset = frozenset()
     inside: tuple = ()
     only: frozenset = frozenset()
+    shorted: bool = False
 
     def takes(self, device, nets):
         gates = {net for net, role in zip(nets, device.roles) if role == "gate"}
@@ -52,13 +54,16 @@ class Rule:
         touched = not (self.touches or self.inside) or any(
             net in self.touches or net.startswith(tuple(f"{instance}_" for instance in self.inside)) for net in nets)
         return (touched and (not self.gate or gates & self.gate) and (not self.channel or channel & self.channel)
-                and (not self.only or set(nets) <= self.only))
+                and (not self.only or set(nets) <= self.only)
+                and (not self.shorted or bool(gates) and len(gates | channel) == 1))
 
 
 # the OTA's devices by their nets in the OTA's own frame, which extraction keeps; the first rule that
 # takes a device gives its group
 OTA_CELL = "ota"
 OTA_RULES = (
+    # the layout's end fingers, whose gate and channel ends are tied together
+    Rule("dummies", shorted=True),
     Rule("clamps", gate=frozenset({"vdd", "vss"})),
     Rule("pair", gate=frozenset({"inp", "inn"})),
     Rule("sinks", gate=frozenset({"vbn"})),

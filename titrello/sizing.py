@@ -62,9 +62,10 @@ VARIABLES = (
     Variable("fold_res_l", 25.0, 50.0, False, "length of the resistor that sets the folding nodes"),
     Variable("stage2_current_ua", 2, 5, True, "current of each second-stage branch"),
     Variable("drive_w", 3.0, 20.0, False, "width of the second-stage NMOS, at 1 um"),
-    Variable("miller_side", 15.0, 40.0, False, "side of each Miller capacitor"),
+    # the kit's MIM generator draws at most 30 um a side
+    Variable("miller_side", 15.0, 30.0, False, "side of each Miller capacitor"),
     Variable("cmpair_w", 10.0, 80.0, False, "width of the common-mode amplifier's pair, at 2 um"),
-    Variable("trimcap_side", 30.0, 80.0, False, "side of the slow common-mode path's capacitor"),
+    Variable("trimcap_side", 30.0, 60.0, False, "side of the slow common-mode path's capacitor, four units"),
 )
 
 
@@ -122,7 +123,7 @@ def entries(values):
         "trimtail": _mos(p, 3.2, unit_l, 1),
         "trimpair": _mos(p, 8.0, 8.0, 1),
         "trimload": _mos(n, 2.0, 4.0, 1),
-        "trimcap": _passive(cap, _grid(values["trimcap_side"]), values["trimcap_side"]),
+        "trimcap": _passive(cap, _grid(values["trimcap_side"] / 2), values["trimcap_side"] / 2),
         "trim": _mos(n, 2.0, 4.0, 1),
         "clampn": {"device": n, **CLAMP},
         "clampp": {"device": p, **CLAMP},
