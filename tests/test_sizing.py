@@ -1,10 +1,14 @@
+import dataclasses
+import json
 import math
+import re
+import tomllib
 from pathlib import Path
 
 import pytest
 
 from conftest import CASES, DESIGN, ROOT, edited_design
-from titrello import cli, netlist, sizing, spec, theory
+from titrello import cli, devices, netlist, sizing, spec, theory
 
 ROWS = spec.own_rows(ROOT / "signoff" / "chopper_amp.toml", prefix="ota_")
 F_CK = 10e3
@@ -62,9 +66,84 @@ def test_candidate_just_past_a_limit_fails_and_just_inside_passes(row, figure, i
 
 
 def test_offset_estimate_is_held_under_the_row_by_the_guard():
-    limit = 0.7 * sizing.OFFSET_GUARD / sizing.OFFSET_ESTIMATE_LOW_BY
+    limit = 0.7 - sizing.GUARDS["ota_offset"]
+    assert limit == pytest.approx(0.595)
     assert found(corners(), limit - 1e-4)["ota_offset"].met
     assert not found(corners(), limit + 1e-4)["ota_offset"].met
+
+
+# guards
+
+@pytest.mark.parametrize("row, figure, guard, inside, outside", [
+    ("ota_cmfb_phase_margin", "cmfb_phase_margin_deg", 2.0, 62.01, 61.99),
+    ("ota_supply_current", "supply_current_ua", 3.0, 36.99, 37.01),
+])
+def test_candidate_just_inside_a_guarded_limit_is_feasible_and_just_past_it_is_not(monkeypatch, row, figure, guard,
+                                                                                   inside, outside):
+    monkeypatch.setitem(sizing.GUARDS, row, guard)
+    assert all(check.met for check in found(corners(**{figure: inside})).values())
+    checks = found(corners(**{figure: outside}))
+    assert not checks[row].met
+    assert [check.name for check in checks.values() if not check.met] == [row]
+
+
+def test_guards_at_their_present_values_hold_the_rows_themselves():
+    assert {row.name for row in ROWS} == set(sizing.GUARDS)
+    assert all(value == 0.0 for name, value in sizing.GUARDS.items() if name != "ota_offset")
+    checks = found(corners(cmfb_phase_margin_deg=60.0, supply_current_ua=40.0))
+    assert checks["ota_cmfb_phase_margin"].limit == 60.0 and checks["ota_supply_current"].limit == 40.0
+
+
+def test_guard_moves_the_swing_requirement_too(monkeypatch):
+    monkeypatch.setitem(sizing.GUARDS, "ota_output_swing", 0.1)
+    checks = found(corners(), 0.05)
+    assert checks["ota_output_swing"].limit == pytest.approx(0.65)
+
+
+def test_row_without_a_guard_fails(monkeypatch):
+    monkeypatch.delitem(sizing.GUARDS, "ota_bandwidth")
+    with pytest.raises(sizing.SizingError, match="ota_bandwidth has no guard"):
+        found(corners())
+
+
+def test_guard_of_a_row_that_the_configuration_lacks_fails(monkeypatch):
+    monkeypatch.setitem(sizing.GUARDS, "ota_slew_rate", 0.0)
+    with pytest.raises(sizing.SizingError, match="ota_slew_rate"):
+        found(corners())
+
+
+# offset estimate
+
+def estimate_point(monkeypatch):
+    """A candidate's devices and gm ratios, with mismatch coefficients of 5 (PMOS) and 6 (NMOS) mV um."""
+    coefficients = {"pfet_01v8_lvt": 5.0, "nfet_01v8_lvt": 6.0}
+    monkeypatch.setattr(devices, "mismatch_coefficient", lambda device, cache=None: coefficients[device])
+    sized = {"ota": {"pair": {"w": 25.0, "l": 1.0}, "sink": {"w": 36.0, "l": 4.0}, "load": {"w": 16.0, "l": 4.0}}}
+    per_corner = corners()
+    per_corner["typical"].update(gm_pair=100e-6, gm_sink=60e-6, gm_load=40e-6)
+    return per_corner, sized
+
+
+# pair 5/5 = 1, sinks 6/12 x 0.6 = 0.3, loads 5/8 x 0.4 = 0.25 mV, summed in power and raised by 16 %
+HAND_OFFSET_MV = math.sqrt(1.0 + 0.09 + 0.0625) * 1.16
+
+
+def test_offset_estimate_is_raised_by_hand(monkeypatch):
+    per_corner, sized = estimate_point(monkeypatch)
+    assert sizing.OFFSET_ESTIMATE_LOW_BY == 1.16
+    assert sizing.offset_estimate(per_corner, sized) == pytest.approx(HAND_OFFSET_MV, rel=1e-12)
+    assert HAND_OFFSET_MV == pytest.approx(1.24531, abs=1e-5)
+
+
+def test_required_swing_takes_the_raised_estimate(monkeypatch):
+    per_corner, sized = estimate_point(monkeypatch)
+    sigma = sizing.offset_estimate(per_corner, sized)
+    swing = max(sizing.required_swing(figures, F_CK, SIGNAL, sigma) for figures in per_corner.values())
+    unraised = max(sizing.required_swing(figures, F_CK, SIGNAL, sigma / 1.16) for figures in per_corner.values())
+    assert swing == pytest.approx(unraised + 3 * (HAND_OFFSET_MV - HAND_OFFSET_MV / 1.16) * 1e-3 * 96.7)
+    checks = found(per_corner, sigma)
+    assert checks["ota_output_swing"].limit == pytest.approx(swing)
+    assert checks["ota_offset"].value == sigma
 
 
 def test_alpha_spread_just_past_its_bound_fails():
@@ -226,7 +305,7 @@ def test_same_seed_and_count_give_the_same_file(tmp_path, quick_block):
         design = tmp_path / f"{run}.toml"
         design.write_text(DESIGN.read_text())
         assert cli.main(["size", "--design", str(design), "--evaluations", "5", "--population", "5",
-                         "--workers", "6", "--work", str(tmp_path / run)]) == 0
+                         "--workers", "4", "--work", str(tmp_path / run)]) == 0
         designs.append(design.read_bytes())
     assert designs[0] == designs[1]
     text = designs[0].decode()
@@ -255,7 +334,9 @@ def test_only_numerical_failures_make_a_candidate_infeasible(message, failure):
 
 
 def test_run_that_errors_stops_the_search_and_names_it(tmp_path, capsys, monkeypatch):
-    monkeypatch.setattr(sizing, "bench_body", lambda: "xbad a b nokit_subcircuit\n.control\nop\n.endc\n")
+    deck = tmp_path / "bad.sp"
+    deck.write_text("bad bench\nxbad a b nokit_subcircuit\n.control\nop\n.endc\n.end\n")
+    monkeypatch.setattr(sizing, "signoff_bench", lambda config: sizing.Bench("ota", deck, "true", {}, {}))
     design = tmp_path / "design.toml"
     design.write_text(DESIGN.read_text())
     assert cli.main(["size", "--design", str(design), "--evaluations", "5", "--population", "5",
@@ -268,3 +349,235 @@ def test_crossings_with_a_design_without_its_clock_stop_with_its_name(tmp_path, 
     design = edited_design(tmp_path, "clock", "f_ck_hz")
     assert cli.main(["crossings", "--design", str(design), "--work", str(tmp_path / "work")]) == 2
     assert "design.toml: clock.f_ck_hz" in capsys.readouterr().err
+
+
+# one bench with signoff
+
+# signoff sim signoff/chopper_amp.toml ota --corner slow_cold --samples 0, on the design and bench of
+# tests/cases/ota_bench: its run.sp and cells.spice, and the drawn cells from signoff extract
+SIGNOFF_RUN = ROOT / "tests" / "fixtures" / "ota_bench"
+BENCH_CASE = CASES / "ota_bench"
+# lines that signoff adds and no figure of a corner run depends on: its mismatch seed (the corner runs
+# leave MC_MM_SWITCH at 0), its spare parameters for trim searches, and header parameters set again
+SIGNOFF_ONLY = re.compile(r"^\.option seed=\d+$|^\.param signoff_spare0=0( signoff_spare\d+=0)*$")
+
+
+def logical(text, includes):
+    """The lines as ngspice reads them, without the title: comments and blank lines dropped, continuations
+    joined, numbers by value, each file of includes read in place of its .include, and the subcircuits
+    apart, by name."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if line.lower().startswith(".include ") and line.split(None, 1)[1] in includes:
+            lines += [part.strip() for part in Path(includes[line.split(None, 1)[1]]).read_text().splitlines()]
+        else:
+            lines.append(line)
+    joined = []
+    for line in lines:
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+
+    def by_value(word):
+        try:
+            return repr(float(word))
+        except ValueError:
+            return word
+
+    flat, subcircuits, current = [], {}, None
+    for line in joined:
+        line = " ".join(by_value(word) for word in line.split())
+        if line.lower().startswith(".subckt "):
+            current = line.split()[1].lower()
+            subcircuits[current] = []
+        if current:
+            subcircuits[current].append(line)
+            if line.lower().startswith(".ends"):
+                current = None
+        elif line not in flat or not line.startswith(".param "):
+            flat.append(line)
+    return [line for line in flat if not SIGNOFF_ONLY.match(line)], subcircuits
+
+
+def case_bench():
+    return dataclasses.replace(sizing.signoff_bench(), deck=BENCH_CASE / "ota.sp")
+
+
+def case_netlists(folder, drawn=None):
+    bench = case_bench()
+    design = tomllib.loads((BENCH_CASE / "design.toml").read_text())
+    sized = {"ota": {name: entry for name, entry in design["ota"].items() if isinstance(entry, dict)},
+             "bias": design["bias"]}
+    extracted = {cell: SIGNOFF_RUN / "extracted" / f"{cell}.spice" for cell in bench.drawn()}
+    if drawn is not None:
+        bench = dataclasses.replace(bench, layouts={cell: "drawn.gds" for cell in drawn})
+    return bench, sizing.cell_netlists(bench, sizing.candidate_design(design, sized), extracted, folder)
+
+
+def signoff_deck():
+    deck = (SIGNOFF_RUN / "run.sp").read_text().split("\n", 1)[1]
+    return logical(deck, {"cells.spice": SIGNOFF_RUN / "cells.spice"})
+
+
+def sizer_deck(bench, netlists, body=None):
+    _, deck = sizing.bench_deck(bench, spec.load_spec().corner("slow_cold"), netlists)
+    if body is not None:
+        deck = deck[:deck.index("vdd vdd 0")] + body
+    return logical(deck + ".end\n", {str(path.resolve()): path for path in netlists})
+
+
+def test_sizer_runs_the_deck_that_signoff_ran(tmp_path):
+    bench, netlists = case_netlists(tmp_path)
+    assert bench.cells() == ("input_chopper", "output_chopper", "ota", "bias", "gain_resistors", "output_filter")
+    assert bench.drawn() == ("input_chopper", "output_chopper", "gain_resistors", "output_filter")
+    ours, theirs = sizer_deck(bench, netlists), signoff_deck()
+    assert ours[1] == theirs[1]
+    assert ours[0] == theirs[0]
+
+
+def test_schematic_in_place_of_a_drawn_cell_is_a_different_deck(tmp_path):
+    bench, netlists = case_netlists(tmp_path, drawn=("input_chopper", "gain_resistors", "output_filter"))
+    ours, theirs = sizer_deck(bench, netlists), signoff_deck()
+    assert ours[0] == theirs[0]
+    assert ours[1]["output_chopper"] != theirs[1]["output_chopper"]
+
+
+def test_probe_added_to_the_deck_is_a_different_deck(tmp_path):
+    bench, netlists = case_netlists(tmp_path)
+    ours = sizer_deck(bench, netlists, sizing.bench_body(BENCH_CASE / "ota.sp"))
+    assert ours[1] == signoff_deck()[1]
+    assert ours[0] != signoff_deck()[0]
+
+
+def test_probe_deck_holds_the_bench_circuit_and_only_the_probe(tmp_path):
+    bench, netlists = case_netlists(tmp_path)
+    _, deck = sizing.probe_deck(bench, spec.load_spec().corner("slow_cold"), netlists)
+    _, body = sizing.bench_deck(bench, spec.load_spec().corner("slow_cold"), netlists)
+    circuit = body[:body.index(".control")]
+    assert deck.startswith(circuit)
+    assert deck[len(circuit):] == ".control" + sizing.PROBE + ".endc\n"
+
+
+def write_config(folder, text):
+    config = folder / "config.toml"
+    config.write_text(text)
+    return config
+
+
+OWN_BENCH = """
+[library]
+layout = "build/layout/{cell}.gds"
+
+[[cell]]
+name = "ota"
+
+[[cell]]
+name = "bias"
+layout = ""
+
+[[bench]]
+name = "ota"
+deck = "DECK"
+post = POST
+"""
+
+
+def own_bench(folder, post="true"):
+    deck = folder / "deck.sp"
+    deck.write_text("title\nxota a b c ota\nxbias a b bias\n.control\nop\n.endc\n.end\n")
+    config = write_config(folder, OWN_BENCH.replace("DECK", str(deck)).replace("POST", json.dumps(post)))
+    return sizing.signoff_bench(config)
+
+
+def test_sized_cells_stay_schematic_though_drawn(tmp_path):
+    bench = own_bench(tmp_path)
+    assert bench.cells() == ("ota", "bias")
+    assert bench.layouts["ota"] == "build/layout/ota.gds"
+    assert bench.drawn() == ()
+
+
+def test_bench_takes_the_configuration_deck_and_post():
+    bench = sizing.signoff_bench()
+    config = tomllib.loads(sizing.CONFIG.read_text())
+    entry = next(entry for entry in config["bench"] if entry["name"] == "ota")
+    assert bench.deck == ROOT / entry["deck"] and bench.post == entry["post"]
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda text: text + '\n[spice]\noptions = "reltol=1e-4"\n', "[spice]"),
+    (lambda text: text.replace('name = "ota"\ndeck', 'name = "other"\ndeck'), "0 [[bench]] entries"),
+    (lambda text: text.replace('post = "true"', ""), "has no post"),
+    (lambda text: text.replace('[[cell]]\nname = "bias"\nlayout = ""\n', ""), "bias of bench 'ota' have no [[cell]]"),
+    (lambda text: text + "\nnot toml [", "not valid TOML"),
+])
+def test_configuration_that_the_sizer_cannot_follow_fails(tmp_path, change, words):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\nxota a b ota\nxbias a bias\n.end\n")
+    config = write_config(tmp_path, change(OWN_BENCH.replace("DECK", str(deck)).replace("POST", '"true"')))
+    with pytest.raises(sizing.SizingError, match=re.escape(words)):
+        sizing.signoff_bench(config)
+
+
+@pytest.mark.parametrize("deck_text, words", [
+    ("title\n.include models.spice\nxota a ota\n.end\n", ".include or .lib"),
+    ("title\nxota a ota\n.control\nop\n.endc\n", "no .end line"),
+])
+def test_deck_that_signoff_would_run_otherwise_fails(tmp_path, deck_text, words):
+    deck = tmp_path / "deck.sp"
+    deck.write_text(deck_text)
+    with pytest.raises(sizing.SizingError, match=re.escape(words)):
+        sizing.bench_deck(sizing.Bench("ota", deck, "true", {}, {}), spec.load_spec().corner("typical"), [])
+
+
+def test_missing_deck_fails(tmp_path):
+    with pytest.raises(sizing.SizingError, match="none.sp: can't be read"):
+        sizing.Bench("ota", tmp_path / "none.sp", "true", {}, {}).cells()
+
+
+def test_post_script_runs_where_signoff_runs_it(tmp_path):
+    post = (f'echo "vdd_seen = $SIGNOFF_VDD"; test "$SIGNOFF_DIR" = "{tmp_path.resolve()}"; '
+            f'test "$PWD" = "{ROOT}"; echo "placed = 1"')
+    bench = own_bench(tmp_path, post)
+    figures = sizing.post_figures(bench, spec.load_spec().corner("slow_cold"), tmp_path)
+    assert figures == {"vdd_seen": [1.08], "placed": [1.0]}
+    assert "vdd_seen = 1.08" in (tmp_path / "post.log").read_text()
+
+
+@pytest.mark.parametrize("post, error, words", [
+    ("echo 'otabench: never falls below 1' >&2; exit 1", sizing.PostRefused, "never falls below 1"),
+    ("exit 2", sizing.SizingError, "exited with 2"),
+    ("nokit_post_script", sizing.SizingError, "exited with 127"),
+    ("echo 'gain = abc'", sizing.SizingError, "not a number"),
+    ("true", sizing.SizingError, "printed no figure"),
+])
+def test_post_script_that_fails_or_prints_no_number_fails(tmp_path, post, error, words):
+    bench = own_bench(tmp_path, post)
+    with pytest.raises(error, match=re.escape(words)) as raised:
+        sizing.post_figures(bench, spec.load_spec().corner("typical"), tmp_path)
+    if error is sizing.SizingError:
+        assert not isinstance(raised.value, sizing.PostRefused)
+
+
+def test_figure_printed_twice_or_by_two_steps_fails():
+    with pytest.raises(sizing.SizingError, match="gain is printed 2 times"):
+        sizing._single({"gain": [1.0, 2.0]}, "run.sp", {})
+    with pytest.raises(sizing.SizingError, match="gain is printed by two steps"):
+        sizing._single({"gain": [1.0]}, "post.log", {"gain": 1.0})
+
+
+def test_drawn_cell_whose_schematic_is_not_the_built_one_fails(tmp_path):
+    design_path = edited_design(tmp_path, "input_chopper.sw1", "w", "12.0")
+    design = tomllib.loads(design_path.read_text())
+    with pytest.raises(sizing.SizingError, match="input_chopper is drawn.*run make first"):
+        sizing.extract(sizing.signoff_bench(), design, design_path, sizing.CONFIG, 1, tmp_path / "extracted")
+
+
+def test_extraction_without_signoff_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    design = tomllib.loads(DESIGN.read_text())
+    with pytest.raises(sizing.SizingError, match="signoff is not on PATH"):
+        sizing.extract(sizing.signoff_bench(), design, DESIGN, sizing.CONFIG, 1, tmp_path / "extracted")

@@ -4,6 +4,7 @@ import math
 import os
 import re
 import shutil
+import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -11,19 +12,36 @@ from pathlib import Path
 
 import numpy as np
 
-from titrello import netlist, ngspice, otabench, spec, theory
+from titrello import netlist, ngspice, spec, theory
 from titrello.checks import read_toml
 
 ROOT = Path(__file__).resolve().parent.parent
-BENCH = ROOT / "benches" / "ota.sp"
 CONFIG = ROOT / "signoff" / "chopper_amp.toml"
+BENCH_NAME = "ota"
 GENERATOR = "titrello size"
+# the cells that the search sizes; every run takes their schematics, even once they are drawn
+SIZED_CELLS = ("ota", "bias")
+POST_TIMEOUT_S = 300
+EXTRACT_TIMEOUT_S = 1800
 
-# the sigma of 30 samples scatters by about 13 %, so the table estimate is held this far under the row;
-# the estimate also leaves out part of the OTA's mismatch and read 14 to 16 % under the 30-sample sigma
-# on three sized designs, so it is raised by that much first
-OFFSET_GUARD = 0.85
+# the table estimate leaves out part of the OTA's mismatch and read 14 to 16 % under the 30-sample sigma
+# on three sized designs, so offset_estimate raises it by that much
 OFFSET_ESTIMATE_LOW_BY = 1.16
+
+# margin on each OTA row's limit, in the row's unit, added to a min and taken off a max. The OTA is not
+# drawn yet, so the wiring's share is zero on every row until an extraction of the drawn OTA measures it.
+# The offset's 0.105 mV is 15 % of its row, because the sigma of 30 samples scatters by about 13 %.
+GUARDS = {
+    "ota_loop_phase_margin": 0.0,
+    "ota_cmfb_phase_margin": 0.0,
+    "ota_bandwidth": 0.0,
+    "ota_open_loop_gain": 0.0,
+    "ota_output_swing": 0.0,
+    "ota_supply_current": 0.0,
+    "ota_input_noise": 0.0,
+    "ota_flicker_corner": 0.0,
+    "ota_offset": 0.105,
+}
 ALPHA_SPREAD_DB = 0.15
 CM_ERROR_MV = 50.0
 PENALTY = 1000.0
@@ -247,15 +265,245 @@ echo "v_sd_tail = $&v_sd_tail"
 """
 
 
-def bench_body(bench=BENCH):
-    """The bench deck without its title and .end, with the sizer's operating-point probe added."""
-    text = Path(bench).read_text()
-    body = text.split("\n", 1)[1]
-    body = body[:body.rindex(".end")]
+def bench_body(bench=None):
+    """The OTA bench deck without its title and .end, with the sizer's operating-point probe added.
+
+    The block stage runs this; the search runs the deck unchanged and the probe apart (run_corner).
+    """
+    bench = signoff_bench().deck if bench is None else Path(bench)
+    _, body = _deck_parts(bench)
     if ".endc" not in body:
         raise SizingError(f"{bench}: no .control block to add the probe to")
     head, _, tail = body.rpartition(".endc")
     return head + PROBE + ".endc" + tail
+
+
+# the bench as signoff runs it
+
+INSTANCE = re.compile(r"^x\S*\s", re.IGNORECASE)
+CONTROL = re.compile(r"^[ \t]*\.control\b", re.IGNORECASE | re.MULTILINE)
+OWN_COPIES = re.compile(r"^[ \t]*\.(include|lib)\b", re.IGNORECASE | re.MULTILINE)
+
+
+@dataclass(frozen=True)
+class Bench:
+    """One [[bench]] of the sign-off configuration, with the layout and schematic that it names for each cell."""
+    name: str
+    deck: Path
+    post: str
+    layouts: dict
+    schematics: dict
+
+    def cells(self):
+        """The design's cells that the deck instantiates, in the netlist's order."""
+        lines = []
+        for line in _deck_parts(self.deck)[1].splitlines():
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            else:
+                lines.append(line)
+        used = set()
+        for line in lines:
+            words = [word for word in line.split()[1:] if "=" not in word]
+            if INSTANCE.match(line) and words:
+                used.add(words[-1].lower())
+        return tuple(cell for cell in netlist.CELLS if cell in used)
+
+    def drawn(self):
+        """Cells of the deck that signoff takes from their extraction; the sized cells never are."""
+        return tuple(cell for cell in self.cells() if self.layouts.get(cell) and cell not in SIZED_CELLS)
+
+
+def _deck_parts(deck):
+    """The title line of a deck and the text after it, up to its .end."""
+    try:
+        text = Path(deck).read_text()
+    except OSError as error:
+        raise SizingError(f"{deck}: can't be read ({error.strerror or error})") from error
+    title, _, body = text.partition("\n")
+    end = re.search(r"^[ \t]*\.end[ \t]*$", body, re.IGNORECASE | re.MULTILINE)
+    if not end:
+        raise SizingError(f"{deck}: no .end line")
+    body = body[:end.start()]
+    # signoff drops a deck's own models and cells, which this path would keep
+    if OWN_COPIES.search(body):
+        raise SizingError(f"{deck}: holds .include or .lib lines, which signoff would drop and titrello size keeps")
+    return title, body
+
+
+def _config_tables(path, seen=()):
+    """The configuration and the files that it includes, outermost first."""
+    path = Path(path)
+    if path.resolve() in seen:
+        raise SizingError(f"{path}: includes itself")
+    document = read_toml(SizingError, path)
+    included = document.get("include", [])
+    included = [included] if isinstance(included, str) else included
+    if not isinstance(included, list) or not all(isinstance(name, str) for name in included):
+        raise SizingError(f"{path}: include is {document.get('include')!r}, not a path or a list of paths")
+    documents = [document]
+    for name in included:
+        documents += _config_tables(ROOT / name, (*seen, path.resolve()))
+    return documents
+
+
+def signoff_bench(config_path=CONFIG, name=BENCH_NAME):
+    """The deck, post script and cell layouts that signoff uses for one bench."""
+    config_path = Path(config_path)
+    documents = _config_tables(config_path)
+    if any("spice" in document for document in documents):
+        raise SizingError(f"{config_path}: [spice] changes every signoff run, and titrello size does not apply it")
+    benches = [entry for document in documents for entry in document.get("bench", [])
+               if isinstance(entry, dict) and entry.get("name") == name]
+    if len(benches) != 1:
+        raise SizingError(f"{config_path}: {len(benches)} [[bench]] entries are named {name!r}, not one")
+    entry = benches[0]
+    for key in ("deck", "post"):
+        if not isinstance(entry.get(key), str) or not entry[key].strip():
+            raise SizingError(f"{config_path}: bench {name!r} has no {key}")
+
+    library = {}
+    for document in documents:
+        library.update(document.get("library", {}))
+    views = {"layout": {}, "schematic": {}}
+    for document in documents:
+        for cell in document.get("cell", []):
+            if not isinstance(cell, dict) or not isinstance(cell.get("name"), str):
+                continue
+            for view, paths in views.items():
+                value = cell.get(view, library.get(view, ""))
+                paths[cell["name"]] = value.replace("{cell}", cell["name"]) if isinstance(value, str) else ""
+    bench = Bench(name, ROOT / entry["deck"], entry["post"], views["layout"], views["schematic"])
+    missing = [cell for cell in bench.cells() if cell not in bench.layouts]
+    if missing:
+        raise SizingError(f"{config_path}: the cells {', '.join(missing)} of bench {name!r} have no [[cell]]")
+    return bench
+
+
+def extract(bench, design, design_path, config_path, workers, folder):
+    """The netlist of each drawn cell of the bench, from signoff extract, as signoff's own runs take it.
+
+    signoff extract matches the layout to the schematic that the configuration names, so every drawn
+    cell of the design must render to exactly that file.
+    """
+    drawn = bench.drawn()
+    if not drawn:
+        return {}
+    checked = netlist.check_design(design, design_path)
+    for cell in drawn:
+        built = ROOT / bench.schematics.get(cell, "")
+        if not built.is_file() or built.read_text() != netlist.render_cell(cell, checked[cell], ROOT / "cells"):
+            raise SizingError(f"{design_path}: {cell} is drawn, and {built} is not its schematic; run make first")
+
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    command = ["signoff", "extract", str(config_path), *drawn, "--out", str(folder / "signoff"), "--to", str(folder),
+               "-j", str(max(1, workers))]
+    try:
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=EXTRACT_TIMEOUT_S)
+    except FileNotFoundError as error:
+        raise SizingError("signoff is not on PATH, so the drawn cells can't be extracted") from error
+    except subprocess.TimeoutExpired as error:
+        raise SizingError(f"{' '.join(command)}: no result within {EXTRACT_TIMEOUT_S} s") from error
+    (folder / "extract.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise SizingError(f"{' '.join(command)} exited with {result.returncode}; see {folder / 'extract.log'}")
+    paths = {cell: folder / f"{cell}.spice" for cell in drawn}
+    for cell, path in paths.items():
+        if not path.is_file() or f".subckt {cell} " not in path.read_text().lower():
+            raise SizingError(f"{' '.join(command)} wrote no subcircuit {cell} in {path}")
+    return paths
+
+
+def cell_netlists(bench, design, extracted, folder):
+    """The netlist of each cell of the bench: the extraction where it is drawn, else the design's schematic."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    checked = netlist.check_design(design, folder / "design")
+    drawn = bench.drawn()
+    paths = []
+    for cell in bench.cells():
+        if cell in drawn:
+            if cell not in extracted:
+                raise SizingError(f"{cell} is drawn, and no extraction of it was given")
+            paths.append(Path(extracted[cell]))
+            continue
+        path = folder / f"{cell}.spice"
+        path.write_text(netlist.render_cell(cell, checked[cell], ROOT / "cells"))
+        paths.append(path)
+    return paths
+
+
+def bench_deck(bench, corner, netlists):
+    """The title and text of the bench's deck at one corner, the deck itself unchanged."""
+    title, body = _deck_parts(bench.deck)
+    return title, ngspice.header(corner, netlists) + body
+
+
+def probe_deck(bench, corner, netlists):
+    """The bench's circuit with the sizer's operating-point probe as its only analysis."""
+    title, body = _deck_parts(bench.deck)
+    control = CONTROL.search(body)
+    if not control:
+        raise SizingError(f"{bench.deck}: no .control block")
+    return title, ngspice.header(corner, netlists) + body[:control.start()] + ".control" + PROBE + ".endc\n"
+
+
+class PostRefused(SizingError):
+    """The post script found no figure in a run, as it does for a candidate whose loop never crosses unity."""
+
+
+def post_figures(bench, corner, folder):
+    """What the bench's post script prints for one run folder, started as signoff starts it."""
+    environment = {**os.environ, "SIGNOFF_DIR": str(Path(folder).resolve()), "SIGNOFF_CORNER": corner.name,
+                   "SIGNOFF_PROCESS": corner.process, "SIGNOFF_VDD": str(corner.vdd), "SIGNOFF_TEMP": str(corner.temp)}
+    command = ["bash", "-e", "-o", "pipefail", "-c", bench.post]
+    try:
+        result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True,
+                                timeout=POST_TIMEOUT_S)
+    except subprocess.TimeoutExpired as error:
+        raise SizingError(f"{folder}: {bench.post} gave no result within {POST_TIMEOUT_S} s") from error
+    (Path(folder) / "post.log").write_text(result.stdout + result.stderr)
+    # the post script exits with 1 where a run holds no figure and with 2 where it was called wrongly
+    if result.returncode == 1:
+        lines = result.stderr.strip().splitlines()
+        raise PostRefused(f"{folder}: {lines[-1] if lines else 'the post script exited with 1'}")
+    if result.returncode != 0:
+        raise SizingError(f"{folder}: {bench.post} exited with {result.returncode}: {result.stderr.strip()}")
+    try:
+        figures = ngspice.parse_figures(result.stdout, f"{folder}/post.log")
+    except ngspice.SimulationError as error:
+        raise SizingError(str(error)) from error
+    if not figures:
+        raise SizingError(f"{folder}: {bench.post} printed no figure")
+    return figures
+
+
+def _single(figures, source, into):
+    for name, values in figures.items():
+        if len(values) != 1:
+            raise SizingError(f"{source}: {name} is printed {len(values)} times, not once")
+        if name in into:
+            raise SizingError(f"{source}: {name} is printed by two steps of the run")
+        into[name] = values[0]
+    return into
+
+
+def run_corner(bench, corner, netlists, folder):
+    """Every figure of one corner: the deck and the post script as signoff runs them, then the probe.
+
+    Raises ngspice.SimulationError where ngspice fails and PostRefused where the post script finds no figure.
+    """
+    folder = Path(folder)
+    title, deck = bench_deck(bench, corner, netlists)
+    printed = ngspice.run(deck, folder, title=title)
+    figures = _single(printed, folder / "run.sp", {})
+    _single(post_figures(bench, corner, folder), folder / "post.log", figures)
+    title, deck = probe_deck(bench, corner, netlists)
+    probe = folder.with_name(f"{folder.name}_probe")
+    return _single(ngspice.run(deck, probe, title=title), probe / "run.sp", figures)
 
 
 @dataclass
@@ -311,26 +559,39 @@ def spread_db(alphas):
     return 20 * math.log10(max(alphas) / min(alphas))
 
 
-def checks(per_corner, offset_sigma_mv, rows, f_ck, signal_v, common_mode_v):
-    """Every constraint at its worst corner: the OTA's rows and the sizer's own bounds.
+def guarded(row, sense):
+    """The row's limit on one side, moved inward by the row's guard."""
+    if row.name not in GUARDS:
+        raise SizingError(f"the row {row.name} has no guard in titrello size")
+    limit = row.min if sense == "min" else row.max
+    if limit is None:
+        raise SizingError(f"the row {row.name} has no {sense}")
+    return limit + GUARDS[row.name] if sense == "min" else limit - GUARDS[row.name]
 
-    The pair and tail headrooms are simulated at the bench's common mode and moved by the distance
-    to each end of common_mode_v. With the bulk at VDD, V_SG rises as the common mode falls, so the
-    shift is slightly pessimistic at both ends.
+
+def checks(per_corner, offset_sigma_mv, rows, f_ck, signal_v, common_mode_v):
+    """Every constraint at its worst corner: the OTA's rows within their guards and the sizer's own bounds.
+
+    offset_sigma_mv is the raised estimate of offset_estimate. The pair and tail headrooms are simulated
+    at the bench's common mode and moved by the distance to each end of common_mode_v. With the bulk at
+    VDD, V_SG rises as the common mode falls, so the shift is slightly pessimistic at both ends.
     """
+    unknown = sorted(set(GUARDS) - {row.name for row in rows})
+    if unknown:
+        raise SizingError(f"titrello size guards {', '.join(unknown)}, which the configuration does not hold")
     found = []
     for row in rows:
         figure = row.figure.split(".", 1)[1]
         if row.samples:
-            limit = row.max * OFFSET_GUARD
-            found.append(Check(row.name, offset_sigma_mv * OFFSET_ESTIMATE_LOW_BY, limit, "max", "estimate"))
+            found.append(Check(row.name, offset_sigma_mv, guarded(row, "max"), "max", "estimate"))
             continue
         for sense, limit in (("min", row.min), ("max", row.max)):
             if limit is None:
                 continue
+            limit = guarded(row, sense)
             if figure == "output_swing_v":
                 limit = max(limit, max(required_swing(figures, f_ck, signal_v, offset_sigma_mv)
-                                       for figures in per_corner.values()))
+                                       for figures in per_corner.values()) + GUARDS[row.name])
             corner, value = worst(per_corner, figure, sense)
             found.append(Check(row.name, value, limit, sense, corner))
 
@@ -362,6 +623,7 @@ def cost_of(per_corner, found):
 
 
 def offset_estimate(per_corner, sized):
+    """Offset sigma of the pair, sinks and loads from the device tables, raised by OFFSET_ESTIMATE_LOW_BY."""
     from titrello import devices
 
     figures = per_corner["typical"] if "typical" in per_corner else next(iter(per_corner.values()))
@@ -371,7 +633,7 @@ def offset_estimate(per_corner, sized):
         ("nfet_01v8_lvt", ota["sink"]["w"], ota["sink"]["l"], figures["gm_sink"] / figures["gm_pair"]),
         ("pfet_01v8_lvt", ota["load"]["w"], ota["load"]["l"], figures["gm_load"] / figures["gm_pair"]),
     ]
-    return devices.offset_sigma_mv(parts)
+    return devices.offset_sigma_mv(parts) * OFFSET_ESTIMATE_LOW_BY
 
 
 # numerical failures of a candidate's own circuit; any other error of a run stops the search
@@ -387,46 +649,34 @@ def candidate_failure(message):
 class Runner:
     """Runs the bench of one candidate at every corner, one folder and one ngspice thread a run."""
 
-    def __init__(self, specification, rows, workdir, pool, base_design, f_ck, signal_v, common_mode_v):
+    def __init__(self, specification, rows, workdir, pool, base_design, f_ck, signal_v, common_mode_v, bench,
+                 extracted):
         self.spec = specification
         self.rows = rows
         self.workdir = Path(workdir)
         self.pool = pool
         self.base = read_toml(SizingError, base_design)
-        self.body = bench_body()
+        self.bench = bench
+        self.extracted = extracted
         self.f_ck = f_ck
         self.signal_v = signal_v
         self.common_mode_v = common_mode_v
         self.count = 0
 
     def _netlists(self, folder, sized):
-        design = dict(self.base)
-        design["ota"] = {"pair_bulk": "vdd", **sized["ota"]}
-        design["bias"] = sized["bias"]
-        checked = netlist.check_design(design, folder / "design")
-        paths = {}
-        for cell in netlist.CELLS:
-            path = folder / f"{cell}.spice"
-            path.write_text(netlist.render_cell(cell, checked[cell], ROOT / "cells"))
-            paths[cell] = path
-        return list(paths.values())
+        return cell_netlists(self.bench, candidate_design(self.base, sized), self.extracted, folder)
 
     def _corner(self, job):
         folder, netlists, corner = job
-        run_folder = folder / corner.name
         try:
-            figures = ngspice.run(ngspice.header(corner, netlists) + self.body, run_folder)
+            return corner.name, run_corner(self.bench, corner, netlists, folder / corner.name), None
         except ngspice.SimulationError as error:
             if not candidate_failure(str(error)):
                 raise
             return corner.name, None, str(error)
-        probe = {name: values[-1] for name, values in figures.items()}
-        try:
-            measured = otabench.figures(run_folder, corner.vdd)
-        except ngspice.SimulationError as error:
+        except PostRefused as error:
             # a candidate whose loop never crosses unity has no margin; it is infeasible, not a tool failure
             return corner.name, None, str(error)
-        return corner.name, {**probe, **measured}, None
 
     def evaluate_many(self, population):
         jobs, folders = [], []
@@ -459,6 +709,14 @@ class Runner:
         return evaluations
 
 
+def candidate_design(base, sized):
+    """The base design with the candidate's OTA and bias."""
+    design = dict(base)
+    design["ota"] = {"pair_bulk": "vdd", **sized["ota"]}
+    design["bias"] = sized["bias"]
+    return design
+
+
 def design_numbers(design_path):
     """f_ck, the signal peak and the input common-mode range of the design file."""
     design = read_toml(SizingError, design_path)
@@ -482,22 +740,22 @@ def crossing_corners(specification):
             spec.Corner("ff_high_passives", "ff", fast.vdd, fast.temp, "high", "high"))
 
 
-def crossings(design_path, limits_path, workers, workdir, out=sys.stdout):
+def crossings(design_path, limits_path, workers, workdir, out=sys.stdout, config_path=CONFIG):
     """B and alpha of the design's OTA at the corners and the crossings, and the spread of alpha."""
     specification = spec.load_spec(limits_path)
     f_ck, _, _ = design_numbers(design_path)
     folder = Path(workdir)
     if folder.exists():
         shutil.rmtree(folder)
-    written = netlist.write_netlists(design_path, folder, ROOT / "cells")
-    netlists = [path for path in written if path.suffix == ".spice"]
-    body = bench_body()
+    folder.mkdir(parents=True)
+    design = read_toml(SizingError, design_path)
+    bench = signoff_bench(config_path)
+    extracted = extract(bench, design, design_path, config_path, workers, folder / "extracted")
+    netlists = cell_netlists(bench, design, extracted, folder / "netlist")
     corners = crossing_corners(specification)
 
     def one(corner):
-        run_folder = folder / corner.name
-        ngspice.run(ngspice.header(corner, netlists) + body, run_folder)
-        return corner.name, otabench.figures(run_folder, corner.vdd)
+        return corner.name, run_corner(bench, corner, netlists, folder / corner.name)
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
         results = dict(pool.map(one, corners))
@@ -609,8 +867,12 @@ def size(design_path, limits_path, config_path, seed, evaluations, population, w
 
     from scipy.optimize import differential_evolution
 
+    bench = signoff_bench(config_path)
+    extracted = extract(bench, read_toml(SizingError, design_path), design_path, config_path, workers,
+                        workdir / "extracted")
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        runner = Runner(specification, rows, workdir, pool, design_path, f_ck, signal_v, common_mode_v)
+        runner = Runner(specification, rows, workdir, pool, design_path, f_ck, signal_v, common_mode_v, bench,
+                        extracted)
         seen = []
 
         def batch(function, vectors):
@@ -649,8 +911,7 @@ def size(design_path, limits_path, config_path, seed, evaluations, population, w
               f"{figures['closed_loop_bandwidth_khz']:.1f} kHz", file=out)
 
     sized = entries(best.values)
-    finish(design_path, specification, sized, best.offset_sigma_mv * OFFSET_ESTIMATE_LOW_BY, f_ck, workers, workdir,
-           command, out)
+    finish(design_path, specification, sized, best.offset_sigma_mv, f_ck, workers, workdir, command, out)
     return best
 
 
