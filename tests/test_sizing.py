@@ -61,6 +61,9 @@ def test_passing_candidate_meets_every_check():
 def test_candidate_just_past_a_limit_fails_and_just_inside_passes(row, figure, inside, outside):
     # a swing requirement above 0.55 V would move the bound, so keep the offset small for that row
     offset = 0.05 if row == "ota_output_swing" else 0.5
+    # the cases stand at the row's own limit, which the guard moves inward
+    shift = sizing.GUARDS.get(row, 0.0) * (1 if inside > outside else -1)
+    inside, outside = inside + shift, outside + shift
     assert found(corners(**{figure: inside}), offset)[row].met
     assert not found(corners(**{figure: outside}), offset)[row].met
 
@@ -87,11 +90,12 @@ def test_candidate_just_inside_a_guarded_limit_is_feasible_and_just_past_it_is_n
     assert [check.name for check in checks.values() if not check.met] == [row]
 
 
-def test_guards_at_their_present_values_hold_the_rows_themselves():
+def test_guards_move_the_rows_inward():
     assert {row.name for row in ROWS} == set(sizing.GUARDS)
-    assert all(value == 0.0 for name, value in sizing.GUARDS.items() if name != "ota_offset")
-    checks = found(corners(cmfb_phase_margin_deg=60.0, supply_current_ua=40.0))
-    assert checks["ota_cmfb_phase_margin"].limit == 60.0 and checks["ota_supply_current"].limit == 40.0
+    assert all(value >= 0.0 for value in sizing.GUARDS.values())
+    checks = found(corners(cmfb_phase_margin_deg=70.0, supply_current_ua=30.0))
+    assert checks["ota_cmfb_phase_margin"].limit == 60.0 + sizing.GUARDS["ota_cmfb_phase_margin"]
+    assert checks["ota_supply_current"].limit == 40.0 - sizing.GUARDS["ota_supply_current"]
 
 
 def test_guard_moves_the_swing_requirement_too(monkeypatch):

@@ -28,18 +28,21 @@ EXTRACT_TIMEOUT_S = 1800
 # on three sized designs, so offset_estimate raises it by that much
 OFFSET_ESTIMATE_LOW_BY = 1.16
 
-# margin on each OTA row's limit, in the row's unit, added to a min and taken off a max. The OTA is not
-# drawn yet, so the wiring's share is zero on every row until an extraction of the drawn OTA measures it.
-# The offset's 0.105 mV is 15 % of its row, because the sigma of 30 samples scatters by about 13 %.
+# Margin on each OTA row's limit, in the row's unit, added to a min and taken off a max. Each is the
+# largest move of the row over the three corners from the schematic to the extracted OTA and bias of
+# commit 2b889ea, rounded up: the loop's margin fell by up to 1.85 degrees, the common-mode loop's by
+# 3.26, the bandwidth by 4.6 kHz, the gain by 0.04 dB, and the current and the noise rose by 0.09 uA
+# and 0.18 nV/rtHz. The swing and the flicker corner moved by 0.002 or less or the right way. The
+# offset's 0.105 mV is 15 % of its row, because the sigma of 30 samples scatters by about 13 %.
 GUARDS = {
-    "ota_loop_phase_margin": 0.0,
-    "ota_cmfb_phase_margin": 0.0,
-    "ota_bandwidth": 0.0,
-    "ota_open_loop_gain": 0.0,
+    "ota_loop_phase_margin": 2.0,
+    "ota_cmfb_phase_margin": 3.5,
+    "ota_bandwidth": 5.0,
+    "ota_open_loop_gain": 0.1,
     "ota_output_swing": 0.0,
-    "ota_supply_current": 0.0,
-    "ota_input_noise": 0.0,
-    "ota_flicker_corner": 0.0,
+    "ota_supply_current": 0.2,
+    "ota_input_noise": 0.3,
+    "ota_flicker_corner": 0.01,
     "ota_offset": 0.105,
 }
 ALPHA_SPREAD_DB = 0.15
