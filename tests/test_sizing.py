@@ -357,19 +357,21 @@ def test_crossings_with_a_design_without_its_clock_stop_with_its_name(tmp_path, 
 
 # one bench with signoff
 
-# signoff sim signoff/chopper_amp.toml ota --corner slow_cold --samples 0, on the design and bench of
-# tests/cases/ota_bench: its run.sp and cells.spice, and the drawn cells from signoff extract
+# run.sp and cells.spice of the slow_cold run of signoff sim signoff/chopper_amp.toml ota --samples 0 on
+# the design and bench that tests/cases/ota_bench holds, with no layout given for ota and bias, which the
+# sizer takes as schematics, and the drawn cells from signoff extract
 SIGNOFF_RUN = ROOT / "tests" / "fixtures" / "ota_bench"
 BENCH_CASE = CASES / "ota_bench"
-# lines that signoff adds and no figure of a corner run depends on: its mismatch seed (the corner runs
-# leave MC_MM_SWITCH at 0), its spare parameters for trim searches, and header parameters set again
+# lines that signoff adds and no figure of a corner run depends on: its mismatch seed, which the corner
+# runs leave unused with MC_MM_SWITCH at 0, and its spare parameters, which no deck of the project reads
 SIGNOFF_ONLY = re.compile(r"^\.option seed=\d+$|^\.param signoff_spare0=0( signoff_spare\d+=0)*$")
 
 
 def logical(text, includes):
     """The lines as ngspice reads them, without the title: comments and blank lines dropped, continuations
-    joined, numbers by value, each file of includes read in place of its .include, and the subcircuits
-    apart, by name."""
+    joined, numbers by value, a .param line that repeats an earlier one dropped (signoff sets the header's
+    again after the control block), each file of includes read in place of its .include, and the
+    subcircuits apart, by name."""
     lines = []
     for raw in text.splitlines():
         line = raw.strip()

@@ -136,6 +136,8 @@ Each drawn cell is a Magic script in `layout/` that reads the sizes from `build/
 | `clock_phases` | 2510 | 308 | one row of 46 devices, phi1's half mirroring phi2's about the input inverter, a five-track channel above |
 | `gain_resistors` | 3358 | 19 | R1a, dummy, R2a, R2b, dummy, R1b in one substrate ring, PMOS clamps above |
 | `output_filter` | 8829 | 541 | four snakes under a MIM array of two columns |
+| `ota` | 36777 | 4364 | five device rows joined by channels and metal 3 lanes, the pair in two rows of half fingers, MIM over the pair, the sense resistors beside it |
+| `bias` | 2484 | 171 | the reference set and the PMOS set each in one ring with dummies, the resistor snakes in one ring |
 
 Every MOS is drawn with its own guard ring, a well tie for each PMOS and a substrate tie for each NMOS. In the clock this keeps a tie next to each stack node that floats between edges (review row 22). Supply sources tie to their own ring, and stack nodes and facing drains are joined by metal 1 across the rings.
 
@@ -145,9 +147,15 @@ The output filter's MIM units lie over its four snakes. No rule of either deck k
 
 The extracted netlist holds no node inside a resistor body, so the coupling of the plates to the snakes' bodies does not appear in it. Between the plates and the snakes' end nets it holds 4.5 fF from MIDN to OUTP, 1.5 fF from MIDP to OUTN and 1.7 fF from MIDP to OUTP. It also adds 203 fF between MIDP and MIDN and 135 fF between OUTP and OUTN, 5.4 % of the differential units. Magic adds about that share to every MIM: the generator's 3-by-2 array of 10 um units, with no wiring of the project, extracts with 19.4 fF beside each column of two units (4.7 %). Since the kit's MIM model already holds the plate capacitance, this reads as counted twice, and the block's bandwidth after extraction carries it (below).
 
+The OTA is five rows of devices, each under a channel of metal 2 tracks: the PMOS devices, the pair in two rows, and two NMOS rows. The pair's 23 fingers a side are drawn in halves of 25.43 um, so that no point of the diffusion lies 15 um or more from a tap (LU.3), on two rows of 46 live fingers each with a shorted dummy at both ends. Fingers that share a drain belong to one side, so each row holds pairs of fingers between source columns and one single finger at each end, ordered so that the two sides' centroids come within 0.04 finger pitches; the lower row swaps the sides, which cancels the rest. The sinks (7 fingers a side) take two rows of 4 and 3 fingers, and the loads one row as A B B A, both with shorted end dummies. LVS drops a dummy whose gate, source and drain are one net, and the extracted netlist keeps it, so `titrello.otabench` classes it as a dummy (0.001 nV/rtHz at 50 kHz). Each channel gives a net one track. A gate stub coming down from the row above ends above any riser of another net coming up under it, and nets that no other channel holds share tracks where they fit. The nets that span channels, and the ports, run to metal 3 lanes right of the rows, where the ports are labelled.
+
+Two choices came from the common-mode loop after extraction. The bias nets run between VSS and VDD in every channel and among the lanes, away from the signals. With the MIM over the sinks, the Miller capacitors' bottom plates (the outputs) coupled onto VBN, and the common-mode margin at typical read 58.1 degrees against 67.0 on the schematic. With the MIM over the pair it reads 63.7. Each MIM has its bottom plate on the lower-impedance node: the output for the Miller and sense capacitors, VSS for the divide and trim capacitors. The sense resistors are snakes of 14 runs, each as long as the divide resistor, which stands straight between them. The kit's MIM generator draws at most 30 um a side, so the trim capacitor is four units of half its side, in the schematic as in the layout.
+
+The bias draws its reference device and its two copies as one ring of five whole devices with a dummy at each end, and the PMOS diode and its two copies likewise. Its resistors are snakes in one substrate ring, the divided reference's two parts of run lengths 0.25 % apart.
+
 ### Resistors after extraction
 
-LVS does not compare resistor bodies, so `make resistance` extracts `gain_resistors` and `output_filter` with `signoff extract` and `titrello resistance` holds each resistor to the schematic within 0.5 %. The values are ngspice's at typical.
+LVS does not compare resistor bodies, so `make resistance` extracts `ota`, `bias`, `gain_resistors` and `output_filter` with `signoff extract` and `titrello resistance` holds each resistor to the schematic within 0.5 %. The values are ngspice's at typical.
 
 | cell | instances | design (ohm) | extracted (ohm) | deviation |
 | --- | --- | --- | --- | --- |
@@ -155,6 +163,12 @@ LVS does not compare resistor bodies, so `make resistance` extracts `gain_resist
 | `gain_resistors` | Xr2a, Xr2b | 4350114.5 | 4350925.6 | +0.019 % |
 | `gain_resistors` | Xdummy1_1, Xdummy2_1 | 729635.9 | 729635.9 | 0.000 % |
 | `output_filter` | Xr1p, Xr1n, Xr2p, Xr2n | 11668519.0 | 11665273.6 | -0.028 % |
+| `ota` | Xsense1, Xsense2 | 3510732.9 | 3507524.4 | -0.091 % |
+| `ota` | Xdivide | 250568.8 | 250568.8 | 0.000 % |
+| `bias` | Xpcasres | 294824.4 | 294750.7 | -0.025 % |
+| `bias` | Xncasres | 308101.1 | 308027.3 | -0.024 % |
+| `bias` | Xreftop | 3761514.8 | 3762178.6 | +0.018 % |
+| `bias` | Xrefbottom | 250568.8 | 250495.0 | -0.029 % |
 
 ### Block with extracted passives
 
