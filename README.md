@@ -217,7 +217,7 @@ So the block is likely to exceed the area row by 3 to 12 % unless the OTA is dra
 
 `titrello plan --spec FILE` takes another limits file. A bad design or limits file stops every command with a message that names the file and the key, and a non-zero exit.
 
-`titrello size --seed N --evaluations E --population P` runs E candidates in generations of P (E a multiple of P, P at least 5), each through the `ota` bench at every corner, with `--workers` ngspice runs at once in their own folders under `build/size`. The cost is the largest supply current over the corners; the constraints are the OTA's rows of `signoff/chopper_amp.toml` at their worst corner, a spread of alpha of at most 0.15 dB, an output common mode within 50 mV of VDD/2, and saturated sinks, a saturated pair at the low end and a saturated tail at the high end of the input common-mode range of `[plan]`. Each row is held within a guard, in the row's unit, that `GUARDS` in `titrello/sizing.py` adds to a lower limit or takes off an upper one. The guards stand for the wiring of the drawn OTA, so they are zero until an extraction of that layout gives them, except the offset's 0.105 mV (15 % of its row), because the sigma of 30 samples scatters by about 13 %. The bench runs at 0.2 V, and the pair and tail headrooms are moved to each end by the full change of the common mode. The offset row is held by an estimate from the device tables, which `offset_estimate` raises by 16 % because it read 14 to 16 % under the sigma of 30 samples on three sized designs. The swing requirement, `[plan.simulated]` and the block stage all take the raised estimate. The same seed and count give the same file. The first line of the design file names the command that wrote it. The switches, the clock, R1, the gain resistors' clamps and `[plan]` are kept as they were, except the filter sections of `[plan]`, which the block stage rewrites. A candidate whose run fails numerically (time step too small, no convergence, a value out of range, a node past a supply), or whose run the post script refuses, counts as infeasible, and the summary gives their number. Any other failed run stops the search with the run's deck named and leaves the design file as it was.
+`titrello size --seed N --evaluations E --population P` runs E candidates in generations of P (E a multiple of P, P at least 5), each through the `ota` bench at every corner, with `--workers` ngspice runs at once in their own folders under `build/size`. The cost is the largest supply current over the corners; the constraints are the OTA's rows of `signoff/chopper_amp.toml` at their worst corner, a spread of alpha of at most 0.15 dB, an output common mode within 50 mV of VDD/2, and saturated sinks, a saturated pair at the low end and a saturated tail at the high end of the input common-mode range of `[plan]`. Each row is held within a guard, in the row's unit, that `GUARDS` in `titrello/sizing.py` adds to a lower limit or takes off an upper one. The guards stand for the wiring of the drawn OTA and bias. Each is the largest move of its row over the three corners from the schematic to the extraction of commit 2b889ea, rounded up (2 degrees of loop margin, 3.5 degrees of common-mode margin, 5 kHz of B, 0.1 dB of gain, 0.2 uA, 0.3 nV/rtHz, 0.01 kHz of flicker corner, and none on the swing, which rose). The offset's guard is 0.105 mV (15 % of its row), because the sigma of 30 samples scatters by about 13 %. The bench runs at 0.2 V, and the pair and tail headrooms are moved to each end by the full change of the common mode. The offset row is held by an estimate from the device tables, which `offset_estimate` raises by 16 % because it read 14 to 16 % under the sigma of 30 samples on three sized designs. The swing requirement, `[plan.simulated]` and the block stage all take the raised estimate. The same seed and count give the same file. The first line of the design file names the command that wrote it. The switches, the clock, R1, the gain resistors' clamps and `[plan]` are kept as they were, except the filter sections of `[plan]`, which the block stage rewrites. A candidate whose run fails numerically (time step too small, no convergence, a value out of range, a node past a supply), or whose run the post script refuses, counts as infeasible, and the summary gives their number. Any other failed run stops the search with the run's deck named and leaves the design file as it was.
 
 The search and `titrello crossings` run the bench as `signoff run` does. The deck and the post script are those of the `[[bench]]` named `ota` in `signoff/chopper_amp.toml`, the deck is run unchanged with the kit's models of the corner, and the post script is started from the project's root with `SIGNOFF_DIR` and `SIGNOFF_VDD` set, so the figures are the digits that it prints. Every drawn cell of the bench (the input and output choppers, the gain resistors and the output filter) is taken from `signoff extract`, which runs once at the start into `build/size/extracted`, and the OTA and the bias are the candidate's schematics. The search stops where a drawn cell of the design file differs from its netlist in `build/netlist`, because that netlist is what the layout was matched to, so `make` must run after the design changes. The operating-point probe of the sizer (gm of the pair, sinks and loads, and the headrooms) is a separate `op` run of the bench's circuit. With the schematic choppers in their place, the sizer read a CMFB margin of 60.2 degrees at slow_cold on the design of commit 40e7752 where `signoff run` read 59.8. The extracted output chopper holds 432 transistors, one for each finger, against 8 in the schematic, so a bench run at typical takes 21 s in place of 2.5 s. The search holds the rows with the design file's own R2 and filter. The block stage then runs the OTA bench on the schematics of every cell, with the probe in the same deck, because it changes R2 and the filter, and `signoff run` takes the new ones only after `make` has drawn them.
 
