@@ -414,6 +414,37 @@ build_cell bias {
     lassign [small_row {pcas bias.pcasdiode sink bias.sinkdiode} \
                  [lindex [dict get $pset bbox] 2] right [lindex [dict get $pset bbox] 3] $down] pcas sink
 
+    # Their metal 3 risers must keep clear of the PMOS set's gate risers,
+    # which pass under them, so the pair moves left in steps until they do.
+    set below [lmap device [list $pcopy1 $pdiode $pcopy2] {
+        lassign [dict get $device gate] a b c d
+        expr {($a + $c) / 2.0}
+    }]
+    for {set step 0} {$step <= 40} {incr step} {
+        set risers [list [lindex [dict get $pcas columns] 0] [lindex [dict get $pcas columns] 1] \
+                        [lindex [dict get $sink columns] 1]]
+        foreach device [list $pcas $sink] {
+            lassign [dict get $device gate] a b c d
+            lappend risers [expr {($a + $c) / 2.0}]
+        }
+        set clash 0
+        foreach x $risers {
+            foreach other $below {
+                if {abs($x - $other) < 0.8} {
+                    set clash 1
+                }
+            }
+        }
+        if {!$clash} {
+            break
+        }
+        if {$step == 40} {
+            error "the cascode diode and the sink find no place clear of the PMOS set's gates"
+        }
+        set pcas [move_device $pcas -0.5 0]
+        set sink [move_device $sink -0.5 0]
+    }
+
     # their ties, drains and gates
     foreach {device net} [list $clampncp nc $clamprefp VCMREF $clamppcn pc] {
         column_tie_top $device right
@@ -452,6 +483,9 @@ build_cell bias {
     port_label VDD m1 [expr {$vdd_strap + 0.3}] [expr {$prail + $rail_width / 2.0}]
     rect nwell {*}[dict get $pset bbox]
     rect nwell {*}[dict get $pcas bbox]
+    # one well under the cascode diode and the PMOS set, which would stand under 1.27 um apart
+    lassign [dict get $pcas bbox] a b c d
+    rect nwell $a [lindex [dict get $pset bbox] 3] $c $b
     rect nwell {*}[row_extent [list $clampncp $clamprefp]]
 
     # Reference set under the channel, its ring's right side under the

@@ -537,7 +537,7 @@ build_cell ota {
     }
     # The pair's fingers are drawn in halves on two rows, so that no point
     # of its diffusion lies 15 um or more from a tap (LU.3).
-    set half [grid [expr {$param(ota.pair.w) / $param(ota.pair.nf) / 2.0}]]
+    set half [grid [expr {double($param(ota.pair.w)) / $param(ota.pair.nf) / 2.0}]]
     if {$half > 26.0} {
         error "the pair's half fingers of $half um reach 15 um from the rings"
     }
@@ -694,6 +694,14 @@ build_cell ota {
                 if {[lindex $terminal 0] eq $net} {
                     connect_terminal $terminal $y
                     lappend xs [lindex $terminal 2]
+                }
+            }
+            # a stub and a riser of one net that meet the track side by side
+            # share one pad of metal 1
+            set sorted [lsort -real $xs]
+            foreach left [lrange $sorted 0 end-1] right [lrange $sorted 1 end] {
+                if {$right - $left < 0.8} {
+                    rect m1 [expr {$left - 0.18}] [expr {$y - 0.13}] [expr {$right + 0.18}] [expr {$y + 0.13}]
                 }
             }
             set x0 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
