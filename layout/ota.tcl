@@ -576,7 +576,7 @@ build_cell ota {
     # Rows downwards, each under a channel that holds the stubs of the row
     # above in its upper part and the risers of its own row in its lower
     # part. The resistors stand right of the pair's rows and the capacitors
-    # over them, both with their terminals going down.
+    # over both, all with their terminals going down.
     # nets of each channel, and those met in more than one, with the
     # ports, which run to the lanes
     set passive_nets {}
@@ -638,7 +638,8 @@ build_cell ota {
             set terminals [concat $terminals $resistor_terminals]
         }
         if {$index == $capacitor_row} {
-            set right [expr {max([lindex $row_boxes end 2], [lindex $row_boxes end-1 2])}]
+            # the capacitors may also lie over the resistors, which no rule forbids
+            set right [expr {max([lindex $row_boxes end 2], [lindex $row_boxes end-1 2], [lindex $ring 2])}]
             lassign [place_capacitors $right $dy0] boxes capacitor_terminals
             set passives [concat $passives $boxes]
             set terminals [concat $terminals $capacitor_terminals]

@@ -185,20 +185,20 @@ The bandwidth falls by 4 %, as the 5 % of extra capacitance above predicts, and 
 
 ### Floorplan
 
-The area row allows 50000 um2 for the block. The drawn cells are measured. The OTA and the bias are estimated from their devices, each drawn alone by the kit's generator as the project draws it (`layout/device_area.tcl`, run from `build/area` by `make floorplan`), with the MOS part scaled by the ratio of drawn area to device area of the choppers (1.58 for the input chopper, 1.87 for the output chopper) and resistors and MIM taken as drawn. The top level's routing and rings are taken as 10 % of the cells.
+The area row allows 50000 um2 for the block. Every cell but the top level is drawn, and the top level's routing and rings are taken as 10 % of the cells.
 
-| part | area (um2) | basis |
-| --- | --- | --- |
-| input and output choppers | 4599 | drawn |
-| clock_phases | 2510 | drawn |
-| gain_resistors | 3358 | drawn |
-| output_filter | 8829 | drawn |
-| ota | 25300 to 29200 | MOS 13442, resistors 1046, MIM 3023 |
-| bias | 2030 to 2260 | MOS 784, resistors 795 |
-| top-level routing and rings | 4660 to 5080 | 10 % of the above |
-| total | 51300 to 55800 | |
+| part | area (um2) |
+| --- | --- |
+| input and output choppers | 4599 |
+| clock_phases | 2510 |
+| gain_resistors | 3358 |
+| output_filter | 8331 |
+| ota | 35432 |
+| bias | 2438 |
+| top-level routing and rings | 5667 |
+| total | 62335 |
 
-So the block is likely to exceed the area row by 3 to 12 % unless the OTA is drawn tighter than the choppers. The OTA's input pair (two devices of 1169.55/3.65 in 23 fingers) takes 9790 of its 13442 um2 of MOS, and the OTA's MIM (3023 um2) can lie over its devices, which would bring the low end to 48000 um2.
+So the block exceeds the area row by about 25 %. The OTA takes 57 % of the cells. Its devices, each drawn alone with its ring, come to about 17500 um2, and its channels, which give every net a track to the lanes, take about a third of its height.
 
 ## The tool
 
