@@ -264,6 +264,11 @@ def signature(device):
     return kind, gates, frozenset(net for net, role in zip(nets, device.roles) if role == "channel")
 
 
+def shorted(key):
+    """A signature whose gate and channel ends are one net, as the layout's end fingers are."""
+    return isinstance(key, tuple) and bool(key[1]) and len(set(key[1]) | key[2]) == 1
+
+
 def signature_noise(devices):
     """A noise run of flat densities, one for each signature, shared out among the devices that carry it."""
     shared = {}
@@ -271,7 +276,7 @@ def signature_noise(devices):
         if noisy(device):
             shared.setdefault(signature(device), []).append(device)
     contributions = {}
-    for index, key in enumerate(sorted(shared, key=repr)):
+    for index, key in enumerate(sorted(shared, key=lambda key: (shorted(key), repr(key)))):
         for device in shared[key]:
             if device.kind == "r":
                 name = f"onoise_{device.name}"
@@ -299,6 +304,10 @@ def test_renumbered_netlists_keep_the_sides(cells, tmp_path, replaced):
         for device in write_run(tmp_path / name, cells, netlists).values():
             if noisy(device):
                 sides.setdefault(name, {}).setdefault(noisebench.side(device), set()).add(signature(device))
+    # the layout's shorted end fingers, which the schematic lacks, lie before the demodulator
+    dummies = {key for side in sides["renumbered"].values() for key in side if shorted(key)}
+    assert dummies <= sides["renumbered"].get("before", set())
+    sides["renumbered"] = {side: keys - dummies for side, keys in sides["renumbered"].items()}
     assert sides["renumbered"] == sides["schematic"]
 
 

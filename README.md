@@ -36,22 +36,22 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | CLK | chopping clock at f_ck = 10 kHz, 0 to VDD, 50 % duty cycle within 50 +/- 0.90 % |
 | IREF | 1 uA sunk from a source tied to VDD |
 
-The OTA and the bias come from `titrello size --seed 1 --evaluations 288 --population 24` at commit 3f7a5d8, with the clamps, junction areas and 8 um sense capacitors of the bench step added (review rows 25 and 31). R2 and the filter come from `titrello size --block-only`, which centred each R2 on one snake of six runs of 98.3 um and chose a filter whose resistors are each one snake of 14 runs of 113 um (11.7 Mohm). A snake is one res_xhigh_po device, so no node of the block is held by two resistor bodies alone (see below). The output gates (n 180/0.35, p 360/0.5) and R1 (5.73 um by 113.55 um) are entries of the design file that `titrello size` keeps as they are, chosen for the reasons of review rows 25 and 31. The figures below are the schematic's, from `signoff run signoff/chopper_amp.toml` on that design, run on the eight cores of this machine in 8.0 minutes. The input and output choppers and the clock are drawn, and their rows read the extracted cells. The gain resistors and the output filter are drawn too, but every block row still holds the schematic, because the OTA, the bias and the top level are not drawn yet (see Layout).
+The OTA, the bias, R2 and the filter come from `titrello size --seed 1 --evaluations 288 --population 24` at commit 90df62c, whose guards come from the extraction of the drawn OTA and bias (see The tool). It centred each R2 on one snake of six runs of 99.5 um and chose a filter whose resistors are each one snake of 16 runs of 113 um (13.3 Mohm). A snake is one res_xhigh_po device, so no node of the block is held by two resistor bodies alone (see below). The output gates (n 180/0.35, p 360/0.5) and R1 (5.73 um by 113.55 um) are entries of the design file that `titrello size` keeps as they are, chosen for the reasons of review rows 25 and 31. The figures below are from `signoff run signoff/chopper_amp.toml` at commit 63705aa, run on the eight cores of this machine in 8.1 minutes. Every cell but the top level is drawn, and the rows of the choppers, the clock and the OTA read the extracted cells. The block's rows still hold the schematic, because the top level is not drawn yet (see Layout).
 
 | figure | typical | slow_cold | fast_hot | row |
 | --- | --- | --- | --- | --- |
-| gain (dB) | 39.94 | 39.95 | 39.82 | 39.5 to 40.5 |
-| supply current (uA) | 26.3 | 24.9 | 27.2 | <= 50 |
-| bandwidth, after the resistor's temperature factor (Hz) | 681 | 455 | 893 | >= 400 |
-| input noise, 10 to 100 Hz (nV/rtHz) | 48.0 | 44.4 | 53.4 | <= 80 |
-| THD at 100 Hz (dB) | -90.6 | -76.2 | -76.9 | <= -60 |
-| output amplitude of the THD run (mVpp) | 639 | 636 | 633 | >= 600 |
-| CMRR at 100 Hz (dB) | 251.4 | 199.5 | 254.3 | >= 100, stretch |
-| PSRR at 200 Hz (dB) | 248.9 | 182.0 | 238.6 | >= 90, stretch |
+| gain (dB) | 39.93 | 39.94 | 39.85 | 39.5 to 40.5 |
+| supply current (uA) | 26.4 | 24.9 | 27.4 | <= 50 |
+| bandwidth, after the resistor's temperature factor (Hz) | 659 | 442 | 865 | >= 400 |
+| input noise, 10 to 100 Hz (nV/rtHz) | 49.8 | 46.0 | 55.3 | <= 80 |
+| THD at 100 Hz (dB) | -95.3 | -75.9 | -78.3 | <= -60 |
+| output amplitude of the THD run (mVpp) | 638 | 634 | 635 | >= 600 |
+| CMRR at 100 Hz (dB) | 257.2 | 247.8 | 247.1 | >= 100, stretch |
+| PSRR at 200 Hz (dB) | 234.7 | 228.8 | 230.5 | >= 90, stretch |
 
-The residual input offset over 30 mismatch samples at typical is |mean| + 3 sigma = 0.66 uV against a row of 100 uV. The ten slow_cold samples of thd_mismatch give -74.7 to -81.1 dB. With mismatch, CMRR at typical is 122.4 to 135.7 dB and PSRR 113.4 to 124.7 dB over 10 samples, while the corners read the floor of identical halves. Every sample of the run was measured, and none was made again at the tighter reltol (below).
+The residual input offset over 30 mismatch samples at typical is |mean| + 3 sigma = 0.66 uV against a row of 100 uV. The ten slow_cold samples of thd_mismatch give -74.5 to -79.5 dB. With mismatch, CMRR at typical is 122.3 to 136.5 dB and PSRR 115.4 to 132.0 dB over 10 samples, while the corners read the floor of identical halves. Every sample of the run was measured.
 
-The benches were also run over seeds 1 to 40 at every corner (`signoff sim signoff/chopper_amp.toml BENCH --schematic --corner CORNER --samples 40 -j 7`, on eight cores), and every sample gave a value. One offset and one distortion sample at slow_cold were made again at the tighter reltol.
+On the design before this one (commit 94e1c8e), the benches were also run over seeds 1 to 40 at every corner (`signoff sim signoff/chopper_amp.toml BENCH --schematic --corner CORNER --samples 40 -j 7`, on eight cores), and every sample gave a value. One offset and one distortion sample at slow_cold were made again at the tighter reltol.
 
 | campaign | typical | slow_cold | fast_hot | wall time |
 | --- | --- | --- | --- | --- |
@@ -110,20 +110,20 @@ A device that no rule takes stops either script with its name, as does a noise c
 
 ## The OTA
 
-The amplifier between the choppers is a folded-cascode OTA with a PMOS input pair (bulk at VDD), NMOS folding sinks and cascodes, a Miller-compensated NMOS second stage, and a common-mode loop with a fast path that steers the pair's tail and a slow integrating path that removes its static error. The bias cell makes every bias from IREF, and the common-mode reference VDD/16 is compared with the outputs through a resistive divide-by-8. The figures below are from the same `signoff run`, in the block's loop with its own R1, R2, output chopper and filter.
+The amplifier between the choppers is a folded-cascode OTA with a PMOS input pair (bulk at VDD), NMOS folding sinks and cascodes, a Miller-compensated NMOS second stage, and a common-mode loop with a fast path that steers the pair's tail and a slow integrating path that removes its static error. The bias cell makes every bias from IREF, and the common-mode reference VDD/16 is compared with the outputs through a resistive divide-by-8. The figures below are from the same `signoff run`, on the extracted OTA and bias, in the block's loop with its own R1, R2, output chopper and filter, all extracted.
 
 | figure | typical | slow_cold | fast_hot | row |
 | --- | --- | --- | --- | --- |
-| loop phase margin (deg) | 73.7 | 73.4 | 74.4 | >= 60 |
-| CMFB phase margin (deg) | 66.4 | 68.4 | 71.0 | >= 60 |
-| closed-loop bandwidth B (kHz) | 154.2 | 145.5 | 145.3 | >= 100 |
-| open-loop gain (dB) | 101.3 | 103.2 | 85.0 | >= 80 |
-| output swing, differential peak (V) | 0.934 | 0.863 | 0.716 | >= 0.55 |
-| supply current, OTA and bias (uA) | 26.3 | 24.9 | 27.1 | <= 40 |
-| input noise, 20 to 100 kHz (nV/rtHz) | 24.7 | 21.5 | 29.9 | <= 40 |
-| flicker corner (kHz) | 1.70 | 1.99 | 1.32 | <= 2.5 |
+| loop phase margin (deg) | 77.3 | 77.5 | 76.7 | >= 60 |
+| CMFB phase margin (deg) | 71.7 | 75.9 | 69.0 | >= 60 |
+| closed-loop bandwidth B (kHz) | 110.5 | 102.9 | 112.7 | >= 100 |
+| open-loop gain (dB) | 102.5 | 103.9 | 88.7 | >= 80 |
+| output swing, differential peak (V) | 0.945 | 0.873 | 0.736 | >= 0.55 |
+| supply current, OTA and bias (uA) | 26.3 | 24.8 | 27.4 | <= 40 |
+| input noise, 20 to 100 kHz (nV/rtHz) | 27.5 | 24.2 | 32.7 | <= 40 |
+| flicker corner (kHz) | 0.97 | 1.14 | 0.75 | <= 2.5 |
 
-The input offset is 0.40 mV sigma over 30 mismatch samples at typical, against a row of 0.7 mV. The OTA's inputs and its common-mode sense node each carry an NMOS and a PMOS clamp of 0.42/4, whose junctions keep Newton off the resistor body's negative region (review row 31). At fast_hot the PMOS clamp leaks 1.0 nA into its node and the NMOS 11 pA out of it (one `.op` of the pair at 0.2 V). At the inputs that current is chopped away like the OTA's offset, and at the sense node and at the divided reference it moves the output common mode by about 2 mV each, in opposite senses.
+The input offset is 0.515 mV sigma over 30 mismatch samples at typical, against a row of 0.7 mV. Over the same seeds the output common mode lies 3.8 mV from VDD/2 on average with 33.8 mV sigma (-68.8 to +62.1 mV), and the swing falls to 0.840 V. The OTA's inputs and its common-mode sense node each carry an NMOS and a PMOS clamp of 0.42/4, whose junctions keep Newton off the resistor body's negative region (review row 31). On the design before this one, at fast_hot the PMOS clamp leaked 1.0 nA into its node and the NMOS 11 pA out of it (one `.op` of the pair at 0.2 V). At the inputs that current is chopped away like the OTA's offset, and at the sense node and at the divided reference it moves the output common mode by about 2 mV each, in opposite senses.
 
 ## Layout
 
@@ -135,9 +135,9 @@ Each drawn cell is a Magic script in `layout/` that reads the sizes from `build/
 | `output_chopper` | 4467 | 1036 | four transmission gates, PMOS row over NMOS row |
 | `clock_phases` | 2510 | 308 | one row of 46 devices, phi1's half mirroring phi2's about the input inverter, a five-track channel above |
 | `gain_resistors` | 3358 | 19 | R1a, dummy, R2a, R2b, dummy, R1b in one substrate ring, PMOS clamps above |
-| `output_filter` | 8829 | 541 | four snakes under a MIM array of two columns |
-| `ota` | 36777 | 4364 | five device rows joined by channels and metal 3 lanes, the pair in two rows of half fingers, MIM over the pair, the sense resistors beside it |
-| `bias` | 2484 | 171 | the reference set and the PMOS set each in one ring with dummies, the resistor snakes in one ring |
+| `output_filter` | 8331 | 459 | four snakes under a MIM array of two columns |
+| `ota` | 32496 | 4250 | five device rows joined by channels and metal 3 lanes, the pair in two rows of half fingers, MIM over the pair and the sense resistors beside it |
+| `bias` | 2438 | 171 | the reference set and the PMOS set each in one ring with dummies, the resistor snakes in one ring |
 
 Every MOS is drawn with its own guard ring, a well tie for each PMOS and a substrate tie for each NMOS. In the clock this keeps a tie next to each stack node that floats between edges (review row 22). Supply sources tie to their own ring, and stack nodes and facing drains are joined by metal 1 across the rings.
 
@@ -147,9 +147,9 @@ The output filter's MIM units lie over its four snakes. No rule of either deck k
 
 The extracted netlist holds no node inside a resistor body, so the coupling of the plates to the snakes' bodies does not appear in it. Between the plates and the snakes' end nets it holds 4.5 fF from MIDN to OUTP, 1.5 fF from MIDP to OUTN and 1.7 fF from MIDP to OUTP. It also adds 203 fF between MIDP and MIDN and 135 fF between OUTP and OUTN, 5.4 % of the differential units. Magic adds about that share to every MIM: the generator's 3-by-2 array of 10 um units, with no wiring of the project, extracts with 19.4 fF beside each column of two units (4.7 %). Since the kit's MIM model already holds the plate capacitance, this reads as counted twice, and the block's bandwidth after extraction carries it (below).
 
-The OTA is five rows of devices, each under a channel of metal 2 tracks: the PMOS devices, the pair in two rows, and two NMOS rows. The pair's 23 fingers a side are drawn in halves of 25.43 um, so that no point of the diffusion lies 15 um or more from a tap (LU.3), on two rows of 46 live fingers each with a shorted dummy at both ends. Fingers that share a drain belong to one side, so each row holds pairs of fingers between source columns and one single finger at each end, ordered so that the two sides' centroids come within 0.04 finger pitches; the lower row swaps the sides, which cancels the rest. The sinks (7 fingers a side) take two rows of 4 and 3 fingers, and the loads one row as A B B A, both with shorted end dummies. LVS drops a dummy whose gate, source and drain are one net, and the extracted netlist keeps it, so `titrello.otabench` classes it as a dummy (0.001 nV/rtHz at 50 kHz). Each channel gives a net one track. A gate stub coming down from the row above ends above any riser of another net coming up under it, and nets that no other channel holds share tracks where they fit. The nets that span channels, and the ports, run to metal 3 lanes right of the rows, where the ports are labelled.
+The OTA is five rows of devices, each under a channel of metal 2 tracks: the PMOS devices, the pair in two rows, and two NMOS rows. The pair's fingers (20 a side of 50.8 um) are drawn in halves of 25.4 um, so that no point of the diffusion lies 15 um or more from a tap (LU.3), on two rows of 40 live fingers each with a shorted dummy at both ends. Fingers that share a drain belong to one side, so each row holds pairs of fingers between source columns and one single finger at each end, ordered so that the two sides' centroids come together (within 0.04 finger pitches for an odd count a side, which the lower row's swapped sides cancel). The sinks (7 fingers a side) take two rows of 4 and 3 fingers, and the loads one row as A B B A, both with shorted end dummies. LVS drops a dummy whose gate, source and drain are one net, and the extracted netlist keeps it, so `titrello.otabench` classes it as a dummy (0.001 nV/rtHz at 50 kHz). Each channel gives a net one track. A gate stub coming down from the row above ends above any riser of another net coming up under it, and nets that no other channel holds share tracks where they fit. The nets that span channels, and the ports, run to metal 3 lanes right of the rows, where the ports are labelled.
 
-Two choices came from the common-mode loop after extraction. The bias nets run between VSS and VDD in every channel and among the lanes, away from the signals. With the MIM over the sinks, the Miller capacitors' bottom plates (the outputs) coupled onto VBN, and the common-mode margin at typical read 58.1 degrees against 67.0 on the schematic. With the MIM over the pair it reads 63.7. Each MIM has its bottom plate on the lower-impedance node: the output for the Miller and sense capacitors, VSS for the divide and trim capacitors. The sense resistors are snakes of 14 runs, each as long as the divide resistor, which stands straight between them. The kit's MIM generator draws at most 30 um a side, so the trim capacitor is four units of half its side, in the schematic as in the layout.
+Two choices came from the common-mode loop after extraction. The bias nets run between VSS and VDD in every channel and among the lanes, away from the signals. On the design before this one (commit 2b889ea), with the MIM over the sinks, the Miller capacitors' bottom plates (the outputs) coupled onto VBN, and the common-mode margin at typical read 58.1 degrees against 67.0 on the schematic. With the MIM over the pair it read 63.7. Each MIM has its bottom plate on the lower-impedance node: the output for the Miller and sense capacitors, VSS for the divide and trim capacitors. The sense resistors are snakes of 14 runs, each as long as the divide resistor, which stands straight between them. The kit's MIM generator draws at most 30 um a side, so the trim capacitor is four units of half its side, in the schematic as in the layout.
 
 The bias draws its reference device and its two copies as one ring of five whole devices with a dummy at each end, and the PMOS diode and its two copies likewise. Its resistors are snakes in one substrate ring, the divided reference's two parts of run lengths 0.25 % apart.
 
@@ -160,13 +160,13 @@ LVS does not compare resistor bodies, so `make resistance` extracts `ota`, `bias
 | cell | instances | design (ohm) | extracted (ohm) | deviation |
 | --- | --- | --- | --- | --- |
 | `gain_resistors` | Xr1a_1, Xr1b_1 | 40056.9 | 40056.9 | 0.000 % |
-| `gain_resistors` | Xr2a, Xr2b | 4350114.5 | 4350925.6 | +0.019 % |
+| `gain_resistors` | Xr2a, Xr2b | 4403221.3 | 4404032.5 | +0.018 % |
 | `gain_resistors` | Xdummy1_1, Xdummy2_1 | 729635.9 | 729635.9 | 0.000 % |
-| `output_filter` | Xr1p, Xr1n, Xr2p, Xr2n | 11668519.0 | 11665273.6 | -0.028 % |
+| `output_filter` | Xr1p, Xr1n, Xr2p, Xr2n | 13335480.7 | 13319769.9 | -0.118 % |
 | `ota` | Xsense1, Xsense2 | 3510732.9 | 3507524.4 | -0.091 % |
 | `ota` | Xdivide | 250568.8 | 250568.8 | 0.000 % |
 | `bias` | Xpcasres | 294824.4 | 294750.7 | -0.025 % |
-| `bias` | Xncasres | 308101.1 | 308027.3 | -0.024 % |
+| `bias` | Xncasres | 257575.9 | 257575.9 | 0.000 % |
 | `bias` | Xreftop | 3761514.8 | 3762178.6 | +0.018 % |
 | `bias` | Xrefbottom | 250568.8 | 250495.0 | -0.029 % |
 
