@@ -36,7 +36,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | CLK | chopping clock at f_ck = 10 kHz, 0 to VDD, 50 % duty cycle within 50 +/- 0.90 % |
 | IREF | 1 uA sunk from a source tied to VDD |
 
-The OTA, the bias, R2 and the filter come from `titrello size --seed 1 --evaluations 288 --population 24` at commit 90df62c, whose guards come from the extraction of the drawn OTA and bias (see The tool). It centred each R2 on one snake of six runs of 99.5 um and chose a filter whose resistors are each one snake of 16 runs of 113 um (13.3 Mohm). A snake is one res_xhigh_po device, so no node of the block is held by two resistor bodies alone (see below). The output gates (n 180/0.35, p 360/0.5) and R1 (5.73 um by 113.55 um) are entries of the design file that `titrello size` keeps as they are, chosen for the reasons of review rows 25 and 31. The figures below are from `signoff run signoff/chopper_amp.toml` at commit 63705aa, run on the eight cores of this machine in 8.1 minutes. Every cell but the top level is drawn, and the rows of the choppers, the clock and the OTA read the extracted cells. The block's rows still hold the schematic, because the top level is not drawn yet (see Layout).
+The OTA, the bias, R2 and the filter come from `titrello size --seed 1 --evaluations 288 --population 24` at commit 90df62c, whose guards come from the extraction of the drawn OTA and bias (see The tool). It centred each R2 on one snake of six runs of 99.5 um and chose a filter whose resistors are each one snake of 16 runs of 113 um (13.3 Mohm). A snake is one res_xhigh_po device, so no node of the block is held by two resistor bodies alone (see below). The output gates (n 180/0.35, p 360/0.5) and R1 (5.73 um by 113.55 um) are entries of the design file that `titrello size` keeps as they are, chosen for the reasons of review rows 25 and 31. The figures below are from `signoff run signoff/chopper_amp.toml` at commit 63705aa, run on the eight cores of this machine, where its spec group took 488 s. Every cell but the top level is drawn, and the rows of the choppers, the clock and the OTA read the extracted cells. The block's rows still hold the schematic, because the top level is not drawn yet (see Layout).
 
 | figure | typical | slow_cold | fast_hot | row |
 | --- | --- | --- | --- | --- |
