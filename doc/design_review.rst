@@ -3,7 +3,7 @@ Design review
 
 The plan of ``chopper_amp`` was reviewed before any design work, and a second review of the plan followed. Rows 12 and 13 were found when the first two steps were read against the kit's model files, and rows 14 to 18 when the OTA's own rows were checked against the budgets before the OTA step. Each row below is a failing case found there, the fix that the design carries, and the test or run that covers it. A test marked open is not written yet, and the step of the plan that writes it is named.
 
-The OTA figures of rows 13 to 21 are those of the OTA step's design, from ``signoff sim signoff/chopper_amp.toml ota --schematic``, and its crossings figures come from ``titrello crossings`` on that design. The block step's figures in rows 2, 5, 6, 9, 11 and 22 to 26 come from ``signoff run signoff/chopper_amp.toml`` at commit b2c0275 on the design written by ``titrello size --seed 1 --evaluations 288 --population 24`` with its block stage, and from the sizing runs of that step. Rows 22 to 26 were found while the block benches were brought up. The noise and rejection step's figures in rows 4, 10, 11, 19, 23 and 27 come from ``signoff run signoff/chopper_amp.toml`` on the design rewritten by ``titrello size --block-only`` in that step, which keeps the OTA and makes R2 and the filter resistors single snake devices, and row 27 was found in that step. Rows 28 and 29 come from the layout review. Row 28 is covered before the OTA and the top level are drawn, on flat and renumbered copies of their schematics and with ``signoff sim signoff/chopper_amp.toml BENCH --schematic --samples 0`` of the OTA and noise benches on the committed design, and row 29 comes with the top-level layout. Rows 30 and 31 come from the review of the block steps, and the bench step's runs behind them, and the updates of rows 22, 23 and 25, are the campaigns named in each row, made by ``signoff sim signoff/chopper_amp.toml BENCH --schematic --corner CORNER --samples 40`` on the committed design.
+The OTA figures of rows 13 to 21 are those of the OTA step's design, from ``signoff sim signoff/chopper_amp.toml ota --schematic``, and its crossings figures come from ``titrello crossings`` on that design. The block step's figures in rows 2, 5, 6, 9, 11 and 22 to 26 come from ``signoff run signoff/chopper_amp.toml`` at commit b2c0275 on the design written by ``titrello size --seed 1 --evaluations 288 --population 24`` with its block stage, and from the sizing runs of that step. Rows 22 to 26 were found while the block benches were brought up. The noise and rejection step's figures in rows 4, 10, 11, 19, 23 and 27 come from ``signoff run signoff/chopper_amp.toml`` on the design rewritten by ``titrello size --block-only`` in that step, which keeps the OTA and makes R2 and the filter resistors single snake devices, and row 27 was found in that step. Rows 28 and 29 come from the layout review. Row 28 is covered on flat and renumbered copies of the OTA's and the block's schematics, on the extracted OTA, and with ``signoff sim signoff/chopper_amp.toml BENCH --schematic --samples 0`` of the OTA and noise benches on the design of that step, and row 29 comes with the top-level layout. Rows 30 and 31 come from the review of the block steps, and the bench step's runs behind them, and the updates of rows 22, 23 and 25, are the campaigns named in each row, made by ``signoff sim signoff/chopper_amp.toml BENCH --schematic --corner CORNER --samples 40`` on the committed design.
 
 .. list-table::
    :header-rows: 1
@@ -153,7 +153,7 @@ The OTA figures of rows 13 to 21 are those of the OTA step's design, from ``sign
      - The noise post scripts grouped devices by instance path, the OTA bench's by ``xota.xpair``, ``xota.xsink`` and the like and the noise bench's by ``xdut.x(output|filter|clock).``. signoff's extracted netlist of a drawn cell is flat and renumbers its devices (X0, X1 and on, with a net x1/n written x1_n). With the OTA drawn its groups would match nothing, and a device that no group matched was dropped without a word, so ota_input_noise and ota_flicker_corner could pass on the bias alone. With the top level drawn the noise bench would find no device after the demodulator and stop at every corner. The paths also matched no device of the gain resistors' cell in the OTA bench, so its resistor heads and clamps were left out of the resistor group.
      - noise row fails on a good design, two OTA rows cannot fail
      - Both post scripts read the run's own deck and the netlists that it includes, as ngspice reads them in the run folder, and class each device by the nets it touches in the OTA's or the block's own frame, whose names extraction keeps. In the OTA bench the bias, the choppers, the gain resistors and the filter stay separate instances and are grouped by their cell. A device that no rule takes stops the run with its name, and so do a noise contribution of no device and device contributions that differ from ngspice's total by more than 0.1 % of its power. ``otabench.figures`` names the rawfile of a missing vector.
-     - ``tests/test_otabench.py`` and ``tests/test_noisebench.py`` read flat, renumbered copies of the OTA and of the top level (``tests/cases/flat/``, written by its ``flatten.py`` from the schematic netlists), hold every group and both sides of the demodulator to the schematic's, device by device through their nets and in the summed power, and fail on an added device that no rule takes, naming it. ``tests/test_otabench.py`` also runs the OTA bench at typical on a renumbered copy of the present OTA and gets the schematic's noise figures within 1e-6. On the schematic the OTA and noise benches print the same figures at every corner as with the instance paths, except the OTA bench's resistor group, which gains the gain resistors' cell (5.70 to 5.85 nV/rtHz at typical, no row reads it). The same tests run on the extracted OTA once ``tests/fixtures/ota_extracted.spice`` is committed, and skip until then. ``titrello.noise`` still groups its static runs by the schematic's instance paths, which stop on a renumbered OTA. Open: the extracted OTA's noise groups within 5 % of the schematic's at typical (OTA layout), and the noise bench on the extracted top level, whose nodesets wait for row 29.
+     - ``tests/test_otabench.py`` and ``tests/test_noisebench.py`` read flat, renumbered copies of the OTA and of the top level (``tests/cases/flat/``, written by its ``flatten.py`` from the schematic netlists), hold every group and both sides of the demodulator to the schematic's, device by device through their nets and in the summed power, and fail on an added device that no rule takes, naming it. ``tests/test_otabench.py`` also runs the OTA bench at typical on a renumbered copy of the present OTA and gets the schematic's noise figures within 1e-6. On the schematic the OTA and noise benches print the same figures at every corner as with the instance paths, except the OTA bench's resistor group, which gains the gain resistors' cell (5.70 to 5.85 nV/rtHz at typical, no row reads it). The same tests run on the extracted OTA of ``tests/fixtures/ota_extracted.spice``, made by ``signoff extract``, where the layout's end fingers, each with its gate and channel on one net, form a group of their own. ``titrello.noise`` groups its static runs by the nets of its own run folder too. On the extracted OTA at typical the pair, sinks and loads stay within 0.1 % of the schematic's, while at 50 kHz the cascodes move by 6.1 %, the second stage by 14.5 % and the bias and common-mode groups from under 1e-3 to 0.29 and 0.05 nV/rtHz, each under 2 % of the input noise density (a listed miss of the 5 % test). Open: the noise bench on the extracted top level, whose nodesets wait for row 29.
    * - 30
      - The distortion bench switched its sine on at t = 0 and took the record after a pre-roll of 1 ms, while the slowest filter pole at slow_cold has a time constant near 0.3 ms, so the record still held the decaying start. THD at slow_cold read -62.0 dB with harmonics 2 to 5 at -66 to -70 dB, and -75.1 to -75.3 dB with a pre-roll of 2 to 21 ms. The +3-sigma case of row 25 was this error.
      - a false near-miss of thd and thd_mismatch, and sizing that chased the wrong term
