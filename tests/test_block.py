@@ -4,21 +4,20 @@ import pytest
 
 from conftest import DESIGN
 from titrello import block, netlist, theory
-from titrello.kit import Coefficients
 
 UNITS = {"c1": 0.8e-12, "c1d": 0.2e-12, "c2": 0.2e-12, "c2d": 0.2e-12}
-COLD = Coefficients(-2.47e-3, 2.7e-6, 25.0)
 
 
-def parts(name="typical", temp=27.0, scale=1.0, switch=320.0, alpha=0.955, loop_gain=1200.0):
-    return block.CornerParts(name=name, temp=temp, r1=40e3 * scale, r2_intercept=2e3 * scale, r2_slope=7.3e3 * scale,
+def parts(name="typical", scale=1.0, switch=320.0, alpha=0.955, loop_gain=1200.0):
+    return block.CornerParts(name=name, r1=40e3 * scale, r2_intercept=2e3 * scale, r2_slope=7.3e3 * scale,
                              switch=switch, gate=5e3, alpha=alpha, loop_gain=loop_gain,
                              filter_intercept=200.0 * scale, filter_slope=(833e3 - 200.0) / 113.0 * scale,
                              filter_run=113.0, units=dict(UNITS))
 
 
-CORNERS = [parts(), parts("slow_cold", -40.0, 1.15, 410.0, 0.950, 1500.0),
-           parts("fast_hot", 125.0, 0.85, 320.0, 0.951, 135.0)]
+# each corner's resistors as simulated, with the body's temperature factor: 1.15 x 1.1817 at slow_cold
+# and 0.85 x 0.795 at fast_hot
+CORNERS = [parts(), parts("slow_cold", 1.359, 410.0, 0.950, 1500.0), parts("fast_hot", 0.676, 320.0, 0.951, 135.0)]
 
 
 # gain
@@ -75,9 +74,9 @@ def test_filter_resistance_of_a_chain_counts_every_segment_whole():
     assert CORNERS[0].filter_resistance(12, snake=True) < CORNERS[0].filter_resistance(12, snake=False)
 
 
-def test_filter_choices_hold_the_bandwidth_at_the_slowest_corner_after_its_factor():
+def test_filter_choices_hold_the_bandwidth_at_the_slowest_corner():
     design = netlist.load_design(DESIGN)
-    choices = block.filter_choices(CORNERS, design, COLD, 1e4, 400.0)
+    choices = block.filter_choices(CORNERS, design, 1e4, 400.0)
     assert [choice.area_um2 for choice in choices] == sorted(choice.area_um2 for choice in choices)
     for choice in choices:
         assert min(choice.bandwidths.values()) >= 440.0
@@ -96,7 +95,7 @@ def feasible(design, segments, first, second):
     counts = {name: design["output_filter"][name]["count"] for name in ("c1", "c2")}
     for corner in CORNERS:
         ladder = block.sections(corner, segments, first, second, counts)
-        bandwidth = theory.ladder_bandwidth(ladder) / max(COLD.factor(corner.temp), 1.0)
+        bandwidth = theory.ladder_bandwidth(ladder)
         if bandwidth < 440.0 or -20 * math.log10(theory.ladder_response(ladder, 1e4)) < block.RIPPLE_ATTENUATION_DB:
             return False
     return True
@@ -105,7 +104,7 @@ def feasible(design, segments, first, second):
 def test_filter_of_no_choice_fails():
     design = netlist.load_design(DESIGN)
     with pytest.raises(block.BlockError, match="no filter"):
-        block.filter_choices(CORNERS, design, COLD, 1e4, 40e3)
+        block.filter_choices(CORNERS, design, 1e4, 40e3)
 
 
 # offset source for the sizing bench

@@ -69,7 +69,7 @@ def runs(cells, tmp_path_factory):
     def transfer():
         ngspice.run(header + body("transfer"), folder / "transfer", figures_needed=False)
         blockbench.bound_nodes(folder / "transfer", corner.vdd)
-        return blockbench.transfer(folder / "transfer", corner.vdd, corner.temp, blockbench.design_coefficients())
+        return blockbench.transfer(folder / "transfer", corner.vdd)
 
     def offset():
         ngspice.run(header + offset_deck(), folder / "offset", figures_needed=False)
@@ -119,7 +119,7 @@ def test_offset_of_a_known_input(runs):
 
 
 def test_rise_time_bandwidth_against_a_sine(runs):
-    frequency = runs["transfer"]["bandwidth_simulated_hz"]
+    frequency = runs["transfer"]["bandwidth_hz"]
     folder = runs["folder"] / "sine"
     ngspice.run(runs["header"] + sine_deck(frequency), folder, figures_needed=False)
     time, run = blockbench.read_run(folder, "distortion", ("v(sp)", "v(sn)", "v(outp)", "v(outn)"), typical().vdd)

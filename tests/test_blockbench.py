@@ -9,7 +9,6 @@ import pytest
 
 from conftest import ROOT
 from titrello import blockbench
-from titrello.kit import Coefficients
 from titrello.ngspice import SimulationError, read_raw
 
 VDD = 1.2
@@ -17,13 +16,8 @@ CLOCK_PERIOD = 100e-6
 CLOCK_EDGE = 10e-9
 STEP_EDGE = 0.1e-6
 INPUT_LEVELS = (-2e-3, 2e-3)
-COLD = Coefficients(-2.47e-3, 2.7e-6, 25.0)
-COLD_FACTOR = 1.1719575
 DESIGN_TEXT = """[plan]
 gain = 100.0
-res_tc1_per_k = -2.47e-3
-res_tc2_per_k2 = 2.7e-6
-res_tc_nominal_c = 25.0
 """
 
 
@@ -125,7 +119,7 @@ TAIL = ((1220e-6, 1240e-6, 1260e-6), (0, -1, 0))
 def test_transfer_gain_and_current(tmp_path, gain, step_at):
     # 4 periods before the step and 7 after, or 8 before and 3 after
     write_transfer(tmp_path, gain=gain, step_at=step_at, bumps=(STARTUP, TAIL))
-    out = blockbench.transfer(tmp_path, VDD, 27.0, COLD)
+    out = blockbench.transfer(tmp_path, VDD)
     assert out["gain_db"] == pytest.approx(math.copysign(40, gain), rel=1e-7)
     assert out["output_step_v"] == pytest.approx(gain * 4e-3, rel=1e-7)
     assert out["supply_current_ua"] == pytest.approx(21, rel=1e-9)
@@ -137,47 +131,36 @@ def test_transfer_gain_and_current(tmp_path, gain, step_at):
 def test_transfer_bandwidth_of_a_first_order_step(tmp_path, gain, tau):
     # 10 to 90 % of 1 - exp(-t/tau) takes ln(9) tau
     write_transfer(tmp_path, gain=gain, tau=tau, ripple=0.0, bumps=(STARTUP, TAIL))
-    out = blockbench.transfer(tmp_path, VDD, 27.0, COLD)
-    assert out["bandwidth_simulated_hz"] == pytest.approx(1 / (2 * math.pi * tau), rel=1e-5)
-    assert out["bandwidth_hz"] == out["bandwidth_simulated_hz"]
-    assert out["resistor_factor"] == pytest.approx(COLD.factor(27.0), rel=1e-12)
-
-
-def test_transfer_bandwidth_is_lowered_at_the_cold_corner(tmp_path):
-    write_transfer(tmp_path, ripple=0.0)
-    out = blockbench.transfer(tmp_path, VDD, -40.0, COLD)
-    assert out["resistor_factor"] == pytest.approx(COLD_FACTOR, rel=1e-12)
-    assert out["bandwidth_hz"] == pytest.approx(1 / (2 * math.pi * 8e-6) / COLD_FACTOR, rel=1e-5)
+    out = blockbench.transfer(tmp_path, VDD)
+    assert out["bandwidth_hz"] == pytest.approx(1 / (2 * math.pi * tau), rel=1e-5)
 
 
 def test_transfer_figures_from_the_design_file(tmp_path):
     design = tmp_path / "design.toml"
     design.write_text(DESIGN_TEXT)
     write_transfer(tmp_path / "run", ripple=0.0)
-    out = blockbench.figures("transfer", tmp_path / "run", {"SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "-40"}, design)
-    assert list(out) == ["gain_db", "supply_current_ua", "bandwidth_hz", "bandwidth_simulated_hz", "resistor_factor",
-                         "output_step_v", "clock_period_us"]
-    assert out["resistor_factor"] == pytest.approx(COLD_FACTOR, rel=1e-12)
+    out = blockbench.figures("transfer", tmp_path / "run", {"SIGNOFF_VDD": "1.2"}, design)
+    assert list(out) == ["gain_db", "supply_current_ua", "bandwidth_hz", "output_step_v", "clock_period_us"]
 
 
 @pytest.mark.parametrize("step_at, message", [(250e-6, None), (150e-6, "only 1 of 2 whole clock periods before")])
 def test_transfer_needs_two_whole_periods_before_the_step(tmp_path, step_at, message):
     write_transfer(tmp_path, step_at=step_at, tau=2e-6)
     if message is None:
-        assert blockbench.transfer(tmp_path, VDD, 27.0, COLD)["gain_db"] == pytest.approx(40, rel=1e-7)
+        assert blockbench.transfer(tmp_path, VDD)["gain_db"] == pytest.approx(40, rel=1e-7)
     else:
         with pytest.raises(SimulationError, match=message):
-            blockbench.transfer(tmp_path, VDD, 27.0, COLD)
+            blockbench.transfer(tmp_path, VDD)
 
 
 @pytest.mark.parametrize("end, message", [(1150e-6, None), (1050e-6, "only 1 of 2 whole clock periods after")])
 def test_transfer_needs_two_whole_periods_after_the_step(tmp_path, end, message):
     write_transfer(tmp_path, step_at=850e-6, end=end, tau=2e-6)
     if message is None:
-        assert blockbench.transfer(tmp_path, VDD, 27.0, COLD)["gain_db"] == pytest.approx(40, rel=1e-7)
+        assert blockbench.transfer(tmp_path, VDD)["gain_db"] == pytest.approx(40, rel=1e-7)
     else:
         with pytest.raises(SimulationError, match=message):
-            blockbench.transfer(tmp_path, VDD, 27.0, COLD)
+            blockbench.transfer(tmp_path, VDD)
 
 
 @pytest.mark.parametrize("lead", [0.5, 0.95])
@@ -188,7 +171,7 @@ def test_output_that_moves_before_the_input_fails(tmp_path, lead):
     early = ((420e-6, 421e-6, 2e-3), (0, lead, lead))
     write_transfer(tmp_path, progress=lambda time: (1 - lead) * rise(time), bumps=(early,))
     with pytest.raises(SimulationError, match="never reaches 10 % of its step"):
-        blockbench.transfer(tmp_path, VDD, 27.0, COLD)
+        blockbench.transfer(tmp_path, VDD)
 
 
 def test_output_that_passes_90_before_10_percent_fails(tmp_path):
@@ -197,56 +180,38 @@ def test_output_that_passes_90_before_10_percent_fails(tmp_path):
     shape = (times, (0, 0.5, 0.5, 1, 1, 0, 0, 1, 1))
     write_transfer(tmp_path, progress=np.zeros_like, bumps=(shape,))
     with pytest.raises(SimulationError, match="passes 90 % .* before 10 %"):
-        blockbench.transfer(tmp_path, VDD, 27.0, COLD)
+        blockbench.transfer(tmp_path, VDD)
 
 
 def test_transfer_without_an_input_step_fails(tmp_path):
     write_transfer(tmp_path, input_levels=(2e-3, 2e-3))
     with pytest.raises(SimulationError, match="the input does not step"):
-        blockbench.transfer(tmp_path, VDD, 27.0, COLD)
+        blockbench.transfer(tmp_path, VDD)
 
 
 def test_transfer_with_a_flat_output_fails(tmp_path):
     write_transfer(tmp_path, gain=0.0, ripple=0.0)
     with pytest.raises(SimulationError, match="the gain is 0.0"):
-        blockbench.transfer(tmp_path, VDD, 27.0, COLD)
+        blockbench.transfer(tmp_path, VDD)
 
 
-# temperature correction
+# design file
 
-@pytest.mark.parametrize("coefficients, temp, factor", [
-    (COLD, -40.0, COLD_FACTOR),
-    (COLD, 125.0, 1 - 0.247 + 0.027),
-    (COLD, 27.0, 1 - 0.00494 + 0.0000108),
-    (COLD, 25.0, 1.0),
-    (Coefficients(2.47e-3, 2.7e-6, 25.0), 125.0, 1 + 0.247 + 0.027),
-    (Coefficients(2.47e-3, 2.7e-6, 25.0), -40.0, 1 - 0.16055 + 0.0114075),
-    (Coefficients(0.0, 1e-5, 27.0), -40.0, 1 + 0.04489),
-    (Coefficients(0.0, 1e-5, 27.0), 125.0, 1 + 0.09604),
-])
-def test_bandwidth_is_divided_only_where_the_factor_exceeds_one(coefficients, temp, factor):
-    assert coefficients.factor(temp) == pytest.approx(factor, rel=1e-12)
-    expected = 1000.0 / factor if factor > 1 else 1000.0
-    assert blockbench.corrected_bandwidth(1000.0, temp, coefficients) == pytest.approx(expected, rel=1e-12)
-
-
-def test_committed_design_has_the_coefficients_and_the_gain():
-    coefficients = blockbench.design_coefficients()
-    assert all(math.isfinite(value) for value in (coefficients.tc1, coefficients.tc2, coefficients.tnom))
+def test_committed_design_has_the_gain():
     assert blockbench.plan_number("gain") == 100
 
 
 @pytest.mark.parametrize("text, message", [
-    (DESIGN_TEXT.replace("res_tc2_per_k2 = 2.7e-6\n", ""), "plan.res_tc2_per_k2 is missing"),
-    (DESIGN_TEXT.replace("2.7e-6", '"2.7e-6"'), "plan.res_tc2_per_k2 is '2.7e-6', not a number"),
-    (DESIGN_TEXT.replace("[plan]", "[planned]"), "plan.res_tc1_per_k is missing"),
+    (DESIGN_TEXT.replace("gain = 100.0\n", ""), "plan.gain is missing"),
+    (DESIGN_TEXT.replace("100.0", '"100"'), "plan.gain is '100', not a number"),
+    (DESIGN_TEXT.replace("[plan]", "[planned]"), "plan.gain is missing"),
     ("[plan\n", "not valid TOML"),
 ])
 def test_broken_design_fails(tmp_path, text, message):
     design = tmp_path / "design.toml"
     design.write_text(text)
     with pytest.raises(SimulationError, match=message):
-        blockbench.design_coefficients(design)
+        blockbench.plan_number("gain", design)
 
 
 # offset
@@ -426,7 +391,7 @@ def rewrite(path, old, new):
 
 WRITERS = {"transfer": write_transfer, "offset": write_offset, "distortion": write_distortion,
            "rejection": write_rejection}
-ENVIRONMENT = {"SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "27"}
+ENVIRONMENT = {"SIGNOFF_VDD": "1.2"}
 
 
 @pytest.mark.parametrize("kind", WRITERS)
@@ -495,7 +460,6 @@ def test_time_that_runs_backwards_fails(tmp_path):
 @pytest.fixture
 def signoff_environment(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    monkeypatch.setenv("SIGNOFF_TEMP", "27")
     monkeypatch.setenv("SIGNOFF_CORNER", "typical")
 
 
@@ -521,7 +485,7 @@ def test_post_script_with_a_missing_rawfile_fails(tmp_path, signoff_environment,
     assert f"{kind}.raw: can't be read" in captured.err and not captured.out
 
 
-@pytest.mark.parametrize("name, value", [("SIGNOFF_TEMP", "27C"), ("SIGNOFF_TEMP", "nan"), ("SIGNOFF_VDD", "")])
+@pytest.mark.parametrize("name, value", [("SIGNOFF_VDD", "1.2V"), ("SIGNOFF_VDD", "nan"), ("SIGNOFF_VDD", "")])
 def test_post_script_with_a_garbled_setting_fails(tmp_path, signoff_environment, monkeypatch, capsys, name, value):
     write_transfer(tmp_path)
     monkeypatch.setenv(name, value)
@@ -543,16 +507,15 @@ def test_post_script_without_a_folder_fails(signoff_environment, monkeypatch, ca
     assert "SIGNOFF_DIR" in capsys.readouterr().err
 
 
-def test_post_script_without_the_temperature_fails(tmp_path, signoff_environment, monkeypatch, capsys):
-    monkeypatch.delenv("SIGNOFF_TEMP")
+def test_post_script_without_the_supply_fails(tmp_path, signoff_environment, monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_VDD")
     write_transfer(tmp_path)
     assert blockbench.main(["transfer", str(tmp_path)]) == 2
-    assert "SIGNOFF_TEMP" in capsys.readouterr().err
+    assert "SIGNOFF_VDD" in capsys.readouterr().err
 
 
 def test_distortion_needs_the_supply_only(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
     write_distortion(tmp_path)
     assert blockbench.main(["distortion", str(tmp_path)]) == 0
     assert "thd_db = " in capsys.readouterr().out
@@ -578,7 +541,7 @@ def test_a_voltage_far_past_a_supply_fails(tmp_path, kind, level, message):
 
 
 def test_module_exits_with_one_on_a_missing_rawfile(tmp_path):
-    environment = {"PATH": "/usr/bin:/bin", "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "27"}
+    environment = {"PATH": "/usr/bin:/bin", "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2"}
     result = subprocess.run([sys.executable, "-m", "titrello.blockbench", "offset"], cwd=ROOT, env=environment,
                             capture_output=True, text=True)
     assert result.returncode == 1

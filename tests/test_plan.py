@@ -27,10 +27,11 @@ def test_plan_prints_every_line_with_its_margin(capsys):
 
 
 def test_filter_at_slow_cold_by_hand():
-    # R x 1.15 x (1 + 2.47e-3 x 65 + 2.7e-6 x 65^2) = 1.15 x 1.1719575 = 1.347751125, C x 1.115
+    # plan.filter is simulated at 27 C, where the factor about 25 C is 0.9950708:
+    # R x 1.15 x (1 + 2.47e-3 x 65 + 2.7e-6 x 65^2) / 0.9950708 = 1.15 x 1.1719575 / 0.9950708, C x 1.115
     (r_first, _), (_, c_second) = assumed()["filter"]
-    sections = plan.corner_filter(assumed(), SPEC.corner("slow_cold"))
-    assert sections[0][0] == pytest.approx(r_first * 1.347751125)
+    sections = plan.corner_filter(assumed(), SPEC.corner("slow_cold"), 27.0)
+    assert sections[0][0] == pytest.approx(r_first * 1.347751125 / 0.9950708)
     assert sections[1][1] == pytest.approx(c_second * 1.115)
 
     r1, c1 = sections[0]
@@ -42,28 +43,34 @@ def test_filter_at_slow_cold_by_hand():
 
 
 def test_filter_at_typical_and_fast_hot_by_hand():
-    # typical: 1 - 2.47e-3 x 2 + 2.7e-6 x 2^2 = 0.9950708, about 25 C and not 27 C
-    # fast_hot: 0.85 x (1 - 2.47e-3 x 100 + 2.7e-6 x 100^2) = 0.85 x 0.78 = 0.663, C x 0.885
+    # typical: as simulated; fast_hot: 0.85 x (1 - 2.47e-3 x 100 + 2.7e-6 x 100^2) / 0.9950708
+    # = 0.85 x 0.78 / 0.9950708 = 0.663 / 0.9950708, C x 0.885
     (r_first, c_first), (r_second, c_second) = assumed()["filter"]
-    typical = plan.corner_filter(assumed(), SPEC.corner("typical"))
-    assert typical[0][0] == pytest.approx(r_first * 0.9950708)
+    typical = plan.corner_filter(assumed(), SPEC.corner("typical"), 27.0)
+    assert typical[0][0] == pytest.approx(r_first)
     assert typical[0][1] == pytest.approx(c_first)
-    fast_hot = plan.corner_filter(assumed(), SPEC.corner("fast_hot"))
-    assert fast_hot[1][0] == pytest.approx(r_second * 0.663)
+    fast_hot = plan.corner_filter(assumed(), SPEC.corner("fast_hot"), 27.0)
+    assert fast_hot[1][0] == pytest.approx(r_second * 0.663 / 0.9950708)
     assert fast_hot[1][1] == pytest.approx(c_second * 0.885)
 
 
 def test_second_order_term_counts(tmp_path):
     # tc2 of 1e-5 instead of 2.7e-6 adds 7.3e-6 x 65^2 = 0.0308425 at slow_cold
     design = edited_design(tmp_path, "plan", "res_tc2_per_k2", "1e-5")
-    sections = plan.corner_filter(assumed(design), SPEC.corner("slow_cold"))
+    sections = plan.corner_filter(assumed(design), SPEC.corner("slow_cold"), 25.0)
     assert sections[0][0] == pytest.approx(assumed()["filter"][0][0] * 1.15 * (1.1719575 + 0.0308425))
 
 
 def test_hot_resistors_fall_and_cold_ones_rise():
-    typical = plan.corner_filter(assumed(), SPEC.corner("typical"))[0][0]
-    assert plan.corner_filter(assumed(), SPEC.corner("slow_cold"))[0][0] > typical
-    assert plan.corner_filter(assumed(), SPEC.corner("fast_hot"))[0][0] < typical
+    typical = plan.corner_filter(assumed(), SPEC.corner("typical"), 27.0)[0][0]
+    assert plan.corner_filter(assumed(), SPEC.corner("slow_cold"), 27.0)[0][0] > typical
+    assert plan.corner_filter(assumed(), SPEC.corner("fast_hot"), 27.0)[0][0] < typical
+
+
+def test_plan_filter_is_taken_at_the_typical_corners_temperature():
+    assert plan.reference_temperature(SPEC.corners) == 27.0
+    with pytest.raises(plan.DesignError, match="typical corner"):
+        plan.reference_temperature([SPEC.corner("slow_cold"), SPEC.corner("fast_hot")])
 
 
 def test_bandwidth_just_under_the_limit_is_a_negative_margin():
@@ -186,23 +193,20 @@ def single_corner_plan(sections, f_ck=10e3):
 
 
 def test_bench_timing_by_hand():
-    # at typical the factor is 1 - 2.47e-3 x 2 + 2.7e-6 x 4 = 0.9950708; poles of 10 Mohm with 10 pF and
-    # 10 Mohm with 5 pF
-    factor = 1 - 2.47e-3 * 2 + 2.7e-6 * 4
-    r, c1, c2 = 10e6 * factor, 10e-12, 5e-12
+    # plan.filter holds the typical corner's values: poles of 10 Mohm with 10 pF and 10 Mohm with 5 pF
+    r, c1, c2 = 10e6, 10e-12, 5e-12
     b = r * c1 + r * c2 + r * c2
     slow = (b - math.sqrt(b * b - 4 * r * c1 * r * c2)) / (2 * r * c1 * r * c2)
     timing = plan.bench_timing(single_corner_plan([(10e6, 10e-12), (10e6, 5e-12)]), [SPEC.corner("typical")])
     assert timing.pre_rolls["typical"] == pytest.approx(8 / slow, rel=1e-9)
     assert timing.pre_roll == pytest.approx(math.ceil(8 / slow / 100e-6) * 100e-6, rel=1e-12)
-    # 8 x 10 pF x 5 Mohm x factor = 0.398 ms, in whole periods 0.4 ms
+    # 8 x 10 pF x 5 Mohm = 0.4 ms, a whole number of periods
     assert timing.hold == pytest.approx(0.4e-3, rel=1e-12)
     assert timing.start == pytest.approx(0.5e-3, rel=1e-12)
     assert timing.clock_period == pytest.approx(100e-6) and timing.ramp == plan.RAMP_S
 
 
-@pytest.mark.parametrize("capacitance, hold", [(10e-12 / (1 - 2.47e-3 * 2 + 2.7e-6 * 4), 0.4e-3),
-                                               (10.001e-12 / (1 - 2.47e-3 * 2 + 2.7e-6 * 4), 0.5e-3)])
+@pytest.mark.parametrize("capacitance, hold", [(10e-12, 0.4e-3), (10.001e-12, 0.5e-3)])
 def test_hold_on_a_period_and_just_past_it(capacitance, hold):
     timing = plan.bench_timing(single_corner_plan([(10e6, capacitance), (10e6, 5e-12)]), [SPEC.corner("typical")])
     assert timing.hold == pytest.approx(hold, rel=1e-12)
@@ -210,7 +214,7 @@ def test_hold_on_a_period_and_just_past_it(capacitance, hold):
 
 @pytest.mark.parametrize("order", [("slow_cold", "fast_hot"), ("fast_hot", "slow_cold")])
 def test_the_slowest_corner_sets_the_pre_roll_in_either_order(order):
-    corners = [SPEC.corner(name) for name in order]
+    corners = [SPEC.corner(name) for name in (*order, "typical")]
     timing = plan.bench_timing(assumed(), corners)
     assert timing.slowest == "slow_cold"
     assert timing.pre_roll >= timing.pre_rolls["slow_cold"] > timing.pre_rolls["fast_hot"]

@@ -13,19 +13,22 @@ SCHEMATIC = FOLDER / "schematic.spice"
 COMPARED = ("extracted", "dummies_reversed", "inside_high", "past_high", "inside_low", "past_low", "missing",
             "extra")
 
-# R = rsheet*leff/weff + 2*rhead0*(1 + tc1*dT + tc2*dT**2), from sky130_fd_pr__res_xhigh_po in
+# R = rsheet*(1 + tb1*dT + tb2*dT**2)*leff/weff + 2*rhead0*(1 + tc1*dT + tc2*dT**2), from sky130_fd_pr__res_xhigh_po in
 # $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_resistors.spice, which the header includes. The copy
 # under libs.tech/ngspice (libs.ref/.../sky130_fd_pr__res_xhigh_po.model.spice) has the same sheet, lengths
 # and heads.
 #   rsheet = 2000 ohm/sq, leff = l - 0.0592 um, weff = w - 0.056 um
 #   rhead0 = 188.2/(weff + 1.41) ohm for w of 0.69 um or more, heads tc1 = -4.3e-4/K and tc2 = -1.3e-5/K^2 from 25 C
-# ngspice gives the body, whose value depends on its own voltage, no temperature coefficient, and its voltage
-# coefficient moves it by a part in 1e7 at 0.1 V. A factor of 2 or w and l swapped (about 100 ohm) are far
-# outside the tolerance.
+#   body tb1 = -1.47e-3 - 5e-7*rsheet = -2.47e-3/K and tb2 = 2.7e-6/K^2 from 25 C, which ngspice leaves out of
+#   the body, whose value depends on its own voltage, and the header puts into the sheet resistance
+# The body's voltage coefficient moves it by a part in 1e7 at 0.1 V. A factor of 2 or w and l swapped (about
+# 100 ohm) are far outside the tolerance.
 RSHEET_OHM = 2000.0
 HEAD_OHM_UM = 188.2
 HEAD_TC1 = -4.3e-4
 HEAD_TC2 = -1.3e-5
+BODY_TC1 = -2.47e-3
+BODY_TC2 = 2.7e-6
 HAND_TOLERANCE = 1e-4
 
 
@@ -38,7 +41,7 @@ def hand_resistance(width, length, temp):
     leff = length - 0.0592
     rise = temp - 25.0
     head = HEAD_OHM_UM / (weff + 1.41) * (1 + HEAD_TC1 * rise + HEAD_TC2 * rise**2)
-    return RSHEET_OHM * leff / weff + 2 * head
+    return RSHEET_OHM * (1 + BODY_TC1 * rise + BODY_TC2 * rise**2) * leff / weff + 2 * head
 
 
 @pytest.fixture(scope="module")

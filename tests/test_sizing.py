@@ -357,9 +357,10 @@ def test_crossings_with_a_design_without_its_clock_stop_with_its_name(tmp_path, 
 
 # one bench with signoff
 
-# run.sp and cells.spice of the slow_cold run of signoff sim signoff/chopper_amp.toml ota --samples 0 on
-# the design and bench that tests/cases/ota_bench holds, with no layout given for ota and bias, which the
-# sizer takes as schematics, and the drawn cells from signoff extract
+# run.sp, header.spice and cells.spice of the slow_cold run of signoff sim signoff/chopper_amp.toml ota
+# --samples 0 on the design and bench that tests/cases/ota_bench holds, with no layout given for ota and
+# bias, which the sizer takes as schematics, and the drawn cells from signoff extract; run.sp names the
+# other two by the run folder's path
 SIGNOFF_RUN = ROOT / "tests" / "fixtures" / "ota_bench"
 BENCH_CASE = CASES / "ota_bench"
 # lines that signoff adds and no figure of a corner run depends on: its mismatch seed, which the corner
@@ -375,8 +376,10 @@ def logical(text, includes):
     lines = []
     for raw in text.splitlines():
         line = raw.strip()
-        if line.lower().startswith(".include ") and line.split(None, 1)[1] in includes:
-            lines += [part.strip() for part in Path(includes[line.split(None, 1)[1]]).read_text().splitlines()]
+        included = line.split(None, 1)[1] if line.lower().startswith(".include ") else None
+        if included in includes or (included and Path(included).name in includes):
+            path = includes.get(included) or includes[Path(included).name]
+            lines += [part.strip() for part in Path(path).read_text().splitlines()]
         else:
             lines.append(line)
     joined = []
@@ -426,7 +429,7 @@ def case_netlists(folder, drawn=None):
 
 def signoff_deck():
     deck = (SIGNOFF_RUN / "run.sp").read_text().split("\n", 1)[1]
-    return logical(deck, {"cells.spice": SIGNOFF_RUN / "cells.spice"})
+    return logical(deck, {"cells.spice": SIGNOFF_RUN / "cells.spice", "header.spice": SIGNOFF_RUN / "header.spice"})
 
 
 def sizer_deck(bench, netlists, body=None):
@@ -487,15 +490,19 @@ layout = ""
 
 [[bench]]
 name = "ota"
-deck = "DECK"
-post = POST
+command = COMMAND
+cell = ["ota", "bias"]
 """
+
+
+def own_text(deck, post="true"):
+    return OWN_BENCH.replace("COMMAND", json.dumps(f"{sizing.DECK_RUNNER} {deck} && {post}"))
 
 
 def own_bench(folder, post="true"):
     deck = folder / "deck.sp"
     deck.write_text("title\nxota a b c ota\nxbias a b bias\n.control\nop\n.endc\n.end\n")
-    config = write_config(folder, OWN_BENCH.replace("DECK", str(deck)).replace("POST", json.dumps(post)))
+    config = write_config(folder, own_text(deck, post))
     return sizing.signoff_bench(config)
 
 
@@ -510,20 +517,25 @@ def test_bench_takes_the_configuration_deck_and_post():
     bench = sizing.signoff_bench()
     config = tomllib.loads(sizing.CONFIG.read_text())
     entry = next(entry for entry in config["bench"] if entry["name"] == "ota")
-    assert bench.deck == ROOT / entry["deck"] and bench.post == entry["post"]
+    assert entry["command"] == f"{sizing.DECK_RUNNER} benches/ota.sp && {bench.post}"
+    assert bench.deck == ROOT / "benches" / "ota.sp" and bench.post == "build/venv/bin/python -m titrello.otabench"
+    assert sorted(bench.cells()) == sorted(entry["cell"])
 
 
 @pytest.mark.parametrize("change, words", [
     (lambda text: text + '\n[spice]\noptions = "reltol=1e-4"\n', "[spice]"),
-    (lambda text: text.replace('name = "ota"\ndeck', 'name = "other"\ndeck'), "0 [[bench]] entries"),
-    (lambda text: text.replace('post = "true"', ""), "has no post"),
+    (lambda text: text.replace('name = "ota"\ncommand', 'name = "other"\ncommand'), "0 [[bench]] entries"),
+    (lambda text: text.replace(" && true", ""), "has no command of the form"),
+    (lambda text: text.replace("python -m titrello.deck", "python -m titrello.run"), "has no command of the form"),
+    (lambda text: text.replace('cell = ["ota", "bias"]\n', ""), "lists no cell"),
+    (lambda text: text.replace('cell = ["ota", "bias"]', 'cell = ["ota"]'), "lists other cells than its deck"),
     (lambda text: text.replace('[[cell]]\nname = "bias"\nlayout = ""\n', ""), "bias of bench 'ota' have no [[cell]]"),
     (lambda text: text + "\nnot toml [", "not valid TOML"),
 ])
 def test_configuration_that_the_sizer_cannot_follow_fails(tmp_path, change, words):
     deck = tmp_path / "deck.sp"
     deck.write_text("title\nxota a b ota\nxbias a bias\n.end\n")
-    config = write_config(tmp_path, change(OWN_BENCH.replace("DECK", str(deck)).replace("POST", '"true"')))
+    config = write_config(tmp_path, change(own_text(deck)))
     with pytest.raises(sizing.SizingError, match=re.escape(words)):
         sizing.signoff_bench(config)
 

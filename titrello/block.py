@@ -7,7 +7,6 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from titrello import blockbench, netlist, ngspice, otabench, plan, theory
-from titrello.kit import Coefficients
 
 ROOT = Path(__file__).resolve().parent.parent
 SWITCH_BENCH = ROOT / "benches" / "chopper_switch.sp"
@@ -19,7 +18,7 @@ TARGET_GAIN = 100.0
 
 # the transfer bench reads the bandwidth from a rise time and the ladder leaves out the gate's
 # swing, so the filter is held this far above the row; two poles that hold 440 Hz at slow_cold
-# leave about 27 dB at f_ck at fast_hot, where R and C are low and no temperature factor applies
+# leave about 27 dB at f_ck at fast_hot, where R and C are low
 BANDWIDTH_MARGIN = 1.1
 RIPPLE_ATTENUATION_DB = 26.0
 
@@ -83,7 +82,6 @@ def unit_deck(design):
 class CornerParts:
     """What the gain and the filter depend on at one corner."""
     name: str
-    temp: float
     r1: float
     r2_intercept: float
     r2_slope: float
@@ -118,7 +116,7 @@ def corner_parts(corner, design, netlists, ota_figures, f_ck, folder):
     slope = (values["r2_long_ohm"] - values["r2_ohm"]) / SLOPE_STEP_UM
     filter_slope = (values["filter_long_ohm"] - values["filter_ohm"]) / SLOPE_STEP_UM
     return CornerParts(
-        name=corner.name, temp=corner.temp, r1=values["r1_ohm"],
+        name=corner.name, r1=values["r1_ohm"],
         r2_intercept=values["r2_ohm"] - slope * r2["l"], r2_slope=slope,
         switch=sum(switch["input_switch_ohm"]) / len(switch["input_switch_ohm"]),
         gate=max(switch["output_gate_kohm"]) * 1e3,
@@ -192,7 +190,7 @@ def filter_area(design, segments, first_units, second_units):
     return resistor + sum(count * output[name]["w"] * output[name]["l"] for name, count in units.items())
 
 
-def filter_choices(parts, design, coefficients, f_ck, bandwidth_min):
+def filter_choices(parts, design, f_ck, bandwidth_min):
     """The smallest filter of each resistor length that holds the bandwidth and the ripple at every corner."""
     counts = {name: design["output_filter"][name]["count"] for name in ("c1", "c2")}
     reference = next((corner for corner in parts if corner.name == "typical"), parts[0])
@@ -203,8 +201,7 @@ def filter_choices(parts, design, coefficients, f_ck, bandwidth_min):
                 bandwidths, attenuations = {}, {}
                 for corner in parts:
                     poles = theory.ladder_poles(sections(corner, segments, first, second, counts))
-                    bandwidths[corner.name] = blockbench.corrected_bandwidth(
-                        pole_bandwidth(poles), corner.temp, coefficients)
+                    bandwidths[corner.name] = pole_bandwidth(poles)
                     attenuations[corner.name] = 10 * sum(math.log10(1 + (f_ck / pole)**2) for pole in poles)
                 if min(bandwidths.values()) < bandwidth_min * BANDWIDTH_MARGIN:
                     continue
@@ -302,8 +299,6 @@ def size(design, specification, ota_body, offset_sigma_mv, f_ck, pool, workdir, 
     the centred R2, and the THD of the chosen filter.
     """
     workdir = Path(workdir)
-    coefficients = Coefficients(design["plan"]["res_tc1_per_k"], design["plan"]["res_tc2_per_k2"],
-                                design["plan"]["res_tc_nominal_c"])
     bandwidth_min = specification.row("bandwidth").min
     segments = design["gain_resistors"]["r2"]["segments"]
 
@@ -324,7 +319,7 @@ def size(design, specification, ota_body, offset_sigma_mv, f_ck, pool, workdir, 
         report(parts, segments, length, out)
 
     # filter: the smallest of each resistor length, then THD of each at slow_cold with a +3-sigma offset
-    choices = filter_choices(parts, design, coefficients, f_ck, bandwidth_min)
+    choices = filter_choices(parts, design, f_ck, bandwidth_min)
     slow = specification.corner("slow_cold")
     offset_v = OFFSET_SIGMAS * offset_sigma_mv * 1e-3
     thd_max = specification.row("thd").max - THD_GUARD_DB

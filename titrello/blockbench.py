@@ -2,8 +2,8 @@
 
 Run as a bench's post script: python -m titrello.blockbench KIND [FOLDER], with KIND one of transfer,
 offset, distortion and rejection, and FOLDER defaulting to $SIGNOFF_DIR. The clock threshold is VDD/2 from
-$SIGNOFF_VDD, which also bounds every voltage, and the transfer bench takes the temperature from $SIGNOFF_TEMP.
-Besides its own rawfile, each deck writes every node on a coarse grid to nodes.raw.
+$SIGNOFF_VDD, which also bounds every voltage. Besides its own rawfile, each deck writes every node on a
+coarse grid to nodes.raw.
 """
 
 import math
@@ -15,7 +15,6 @@ from pathlib import Path
 import numpy as np
 
 from titrello.checks import number, read_toml
-from titrello.kit import Coefficients
 from titrello.ngspice import SimulationError, read_raw
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -26,7 +25,7 @@ SIGNAL_HZ = 100.0
 HARMONICS = 5
 RISE_LEVELS = (0.1, 0.9)
 FOURIER_AGREEMENT_DB = 1.0
-NEEDS = {"transfer": ("SIGNOFF_VDD", "SIGNOFF_TEMP"), "offset": ("SIGNOFF_VDD",), "distortion": ("SIGNOFF_VDD",),
+NEEDS = {"transfer": ("SIGNOFF_VDD",), "offset": ("SIGNOFF_VDD",), "distortion": ("SIGNOFF_VDD",),
          "rejection": ("SIGNOFF_VDD",)}
 
 # each rejection figure, the source it divides by and its frequency; the record is one whole
@@ -98,11 +97,6 @@ def plan_number(key, design=DESIGN):
     return number(SimulationError, design, f"plan.{key}", plan[key])
 
 
-def design_coefficients(design=DESIGN):
-    """Temperature coefficients of the res_xhigh_po body, from the design's plan."""
-    return Coefficients(*(plan_number(key, design) for key in ("res_tc1_per_k", "res_tc2_per_k2", "res_tc_nominal_c")))
-
-
 def crossings(time, values, level):
     """Times at which values rise through level, linearly interpolated."""
     above = values >= level
@@ -145,17 +139,7 @@ def decibels(ratio, name):
     return 20 * math.log10(ratio)
 
 
-def corrected_bandwidth(bandwidth, temp, coefficients):
-    """The simulated bandwidth over the body's resistance factor where that factor lowers it.
-
-    ngspice applies no temperature coefficient to the res_xhigh_po body, while in silicon it is
-    higher at the cold end, which slows every RC of the block.
-    """
-    factor = coefficients.factor(temp)
-    return bandwidth / factor if factor > 1 else bandwidth
-
-
-def transfer(folder, vdd, temp, coefficients, periods=STEP_PERIODS):
+def transfer(folder, vdd, periods=STEP_PERIODS):
     time, run = read_run(folder, "transfer", ("v(clk)", "v(sp)", "v(sn)", "v(outp)", "v(outn)", "i(vdd)", "i(viref)"),
                          vdd)
     edges = clock_edges(time, run["v(clk)"], vdd)
@@ -188,10 +172,7 @@ def transfer(folder, vdd, temp, coefficients, periods=STEP_PERIODS):
     rise = times[1] - times[0]
     if not rise > 0:
         raise SimulationError(f"the output passes 90 % {-rise:g} s before 10 %")
-    simulated = math.log(9) / (2 * math.pi * rise)
-    out["bandwidth_hz"] = corrected_bandwidth(simulated, temp, coefficients)
-    out["bandwidth_simulated_hz"] = simulated
-    out["resistor_factor"] = coefficients.factor(temp)
+    out["bandwidth_hz"] = math.log(9) / (2 * math.pi * rise)
     out["output_step_v"] = high - low
     out["clock_period_us"] = (edges[-1] - edges[0]) / (len(edges) - 1) * 1e6
     return out
@@ -304,7 +285,7 @@ def figures(kind, folder, environment, design=DESIGN):
             raise SimulationError(f"{name} is {environment[name]!r}, not a finite number")
 
     if kind == "transfer":
-        out = transfer(folder, settings["SIGNOFF_VDD"], settings["SIGNOFF_TEMP"], design_coefficients(design))
+        out = transfer(folder, settings["SIGNOFF_VDD"])
     elif kind == "offset":
         out = offset(folder, settings["SIGNOFF_VDD"], plan_number("gain", design))
     elif kind == "rejection":

@@ -132,8 +132,8 @@ def _parameters(lines, source):
     return names
 
 
-def sheet_resistance(res="typical", process="tt", library=LIBRARY):
-    """Sheet resistance of res_xhigh_po in ohm per square, as the section and passive corner set it."""
+def _sheet_definition(res, process, library):
+    """The section's settings and the expression that defines the sheet resistance at a passive corner."""
     if res not in ngspice.PASSIVES:
         raise KitError(f"res corner {res!r} is not one of {', '.join(ngspice.PASSIVES)}")
     library = Path(library)
@@ -159,7 +159,29 @@ def sheet_resistance(res="typical", process="tt", library=LIBRARY):
     expression = PARAM_LINE.match(definitions[0])
     if not expression:
         raise KitError(f"{path}: can't parse {definitions[0]!r}")
-    return evaluate(expression.group(2), settings, str(path))
+    return settings, expression.group(2), path
+
+
+def sheet_resistance(res="typical", process="tt", library=LIBRARY):
+    """Sheet resistance of res_xhigh_po in ohm per square, as the section and passive corner set it."""
+    settings, expression, path = _sheet_definition(res, process, library)
+    return evaluate(expression, settings, str(path))
+
+
+def sheet_line(res, process, temp, models=RESISTOR_MODELS, library=LIBRARY):
+    """A .param line that puts the body's temperature factor into the sheet resistance at one corner.
+
+    The kit gives the body's tc1 and tc2 in a model that ngspice leaves out, because the body's value
+    is an expression. ngspice takes the last definition of a parameter that draws at random, and only
+    that kind, so the line keeps the kit's random term, which also keeps every mismatch draw in its place.
+    """
+    settings, expression, path = _sheet_definition(res, process, library)
+    nominal = re.match(r"\s*(\{[^{}]*\})(.*)$", expression)
+    if not nominal or not re.search(r"\bgauss\s*\(", nominal.group(2), re.IGNORECASE):
+        raise KitError(f"{path}: {SHEET_PARAMETER} is {expression!r}, not a braced value and a random term")
+    sheet = evaluate(nominal.group(1), settings, str(path))
+    factor = xhigh_po(res, process, models, library)["body"].factor(temp)
+    return f".param {SHEET_PARAMETER} = {{{sheet * factor:.8g}}}{nominal.group(2)}"
 
 
 def subcircuit(name=SUBCIRCUIT, models=RESISTOR_MODELS):

@@ -66,9 +66,12 @@ def model_lines(process, res="typical", cap="typical"):
 
 
 def header(corner, netlists=()):
-    """Model, supply and temperature lines for one corner of the specification."""
+    """Model, supply and temperature lines for one corner of the specification, with the res_xhigh_po
+    body's temperature factor in its sheet resistance."""
+    from titrello import kit
+
     lines = model_lines(corner.process, corner.res, corner.cap)
-    lines += [f".temp {corner.temp}", f".param vdd={corner.vdd}"]
+    lines += [f".temp {corner.temp}", f".param vdd={corner.vdd}", kit.sheet_line(corner.res, corner.process, corner.temp)]
     lines += [f".include {Path(path).resolve()}" for path in netlists]
     return "\n".join(lines) + "\n"
 
@@ -87,17 +90,18 @@ def parse_figures(text, source="ngspice output"):
     return figures
 
 
-def run(deck, folder, title="titrello run", timeout_s=600, figures_needed=True, singular_allowed=False):
-    """Runs deck text in folder and returns its figures; raises on any sign of failure.
+def execute(deck, folder, title="titrello run", timeout_s=600, singular_allowed=False, init=True):
+    """Runs deck text in folder and returns what ngspice printed; raises on any sign of failure.
 
-    A deck whose figures come from its rawfiles alone says so with figures_needed=False.
+    With init=False no start-up file is written, and the one that the environment names is read.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck_path = folder / "run.sp"
     deck_path.write_text(f"{title}\n{deck}\n.end\n")
-    # the kit's start-up settings: hsa changes how nf and w combine, by 12 % on a gate at slow_cold
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    if init:
+        # the kit's start-up settings: hsa changes how nf and w combine, by 12 % on a gate at slow_cold
+        (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
 
     try:
         result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, capture_output=True,
@@ -115,8 +119,17 @@ def run(deck, folder, title="titrello run", timeout_s=600, figures_needed=True, 
               if ERROR.search(line) and not (singular_allowed and SINGULAR.search(line))]
     if errors:
         raise SimulationError(f"{deck_path}: {errors[0].strip()}")
+    return result.stdout
 
-    figures = parse_figures(result.stdout, str(deck_path))
+
+def run(deck, folder, title="titrello run", timeout_s=600, figures_needed=True, singular_allowed=False):
+    """Runs deck text in folder and returns its figures; raises on any sign of failure.
+
+    A deck whose figures come from its rawfiles alone says so with figures_needed=False.
+    """
+    printed = execute(deck, folder, title, timeout_s, singular_allowed)
+    deck_path = Path(folder) / "run.sp"
+    figures = parse_figures(printed, str(deck_path))
     if not figures and figures_needed:
         raise SimulationError(f"{deck_path}: no figure was printed")
     return figures

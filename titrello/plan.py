@@ -23,6 +23,8 @@ BENCH_STEP_V = 2e-3
 # period; the pre-roll counts from there
 RAMP_S = 20e-6
 TIME_CONSTANTS = 8
+# the corner at which the block stage simulates plan.filter
+FILTER_CORNER = "typical"
 BENCH_PARAMETERS = "build/bench.spice"
 
 
@@ -112,14 +114,21 @@ def pair_source_gate(pair, corner, common_mode, v_fold):
     return v_sg
 
 
-def corner_filter(plan, corner):
-    """Filter sections at a corner: the kit's passive spread and the resistor's temperature coefficients."""
-    spread = {"typical": 0.0, "high": 1.0, "low": -1.0}
+def reference_temperature(corners):
+    """Temperature of the typical corner, at which the block stage simulates plan.filter."""
+    found = [corner.temp for corner in corners if corner.name == FILTER_CORNER]
+    if len(found) != 1:
+        raise DesignError(f"plan.filter is simulated at the {FILTER_CORNER} corner, which the specification lacks")
+    return found[0]
 
-    # the filter's R is the kit's value at its tnom, which ngspice gives at every temperature, so the
-    # factor is taken about tnom (25 C) and is 0.995 at 27 C rather than 1
+
+def corner_filter(plan, corner, reference_temp):
+    """Filter sections at a corner: the kit's passive spread and the resistor's temperature coefficients,
+    taken from the temperature at which plan.filter was simulated."""
+    spread = {"typical": 0.0, "high": 1.0, "low": -1.0}
     coefficients = kit.Coefficients(plan["res_tc1_per_k"], plan["res_tc2_per_k2"], plan["res_tc_nominal_c"])
-    resistance = (1 + spread[corner.res] * plan["res_spread"]) * coefficients.factor(corner.temp)
+    resistance = ((1 + spread[corner.res] * plan["res_spread"]) * coefficients.factor(corner.temp)
+                  / coefficients.factor(reference_temp))
     capacitance = 1 + spread[corner.cap] * plan["cap_spread"]
     return [(r * resistance, c * capacitance) for r, c in plan["filter"]]
 
@@ -151,7 +160,8 @@ def bench_timing(plan, corners):
     if len(plan["filter"]) < 2:
         raise DesignError("the bench start needs both sections of plan.filter")
     f_ck = plan["f_ck_hz"]
-    sections = {corner.name: corner_filter(plan, corner) for corner in corners}
+    reference = reference_temperature(corners)
+    sections = {corner.name: corner_filter(plan, corner, reference) for corner in corners}
     pre_rolls = {name: theory.pre_roll(filter_sections, TIME_CONSTANTS) for name, filter_sections in sections.items()}
     slowest = max(pre_rolls, key=lambda name: (pre_rolls[name], name))
     hold = whole_periods(max(hold_time(filter_sections) for filter_sections in sections.values()), f_ck)
@@ -271,8 +281,9 @@ def budget(spec, plan):
     lines.append(Line("clock duty cycle for the offset target", "", f"50 +/- {duty:.2%}", "", ""))
 
     # output filter
+    reference = reference_temperature(spec.corners)
     for corner in spec.corners:
-        sections = corner_filter(plan, corner)
+        sections = corner_filter(plan, corner, reference)
         poles = ", ".join(f"{pole:.0f}" for pole in theory.ladder_poles(sections))
         filter_bandwidth = theory.ladder_bandwidth(sections)
         lines.append(Line(f"filter poles {poles} Hz, bandwidth", corner.name, f"{filter_bandwidth:.0f} Hz",

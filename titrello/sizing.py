@@ -283,6 +283,8 @@ def bench_body(bench=None):
 
 # the bench as signoff runs it
 
+DECK_RUNNER = "build/venv/bin/python -m titrello.deck"
+DECK_COMMAND = re.compile(rf"^{re.escape(DECK_RUNNER)} (\S+) && (\S.*)$")
 INSTANCE = re.compile(r"^x\S*\s", re.IGNORECASE)
 CONTROL = re.compile(r"^[ \t]*\.control\b", re.IGNORECASE | re.MULTILINE)
 OWN_COPIES = re.compile(r"^[ \t]*\.(include|lib)\b", re.IGNORECASE | re.MULTILINE)
@@ -328,9 +330,9 @@ def _deck_parts(deck):
     if not end:
         raise SizingError(f"{deck}: no .end line")
     body = body[:end.start()]
-    # signoff drops a deck's own models and cells, which this path would keep
+    # titrello.deck reads a deck's own includes in place, and this path leaves them to ngspice
     if OWN_COPIES.search(body):
-        raise SizingError(f"{deck}: holds .include or .lib lines, which signoff would drop and titrello size keeps")
+        raise SizingError(f"{deck}: holds .include or .lib lines, which titrello size would leave to ngspice")
     return title, body
 
 
@@ -361,9 +363,13 @@ def signoff_bench(config_path=CONFIG, name=BENCH_NAME):
     if len(benches) != 1:
         raise SizingError(f"{config_path}: {len(benches)} [[bench]] entries are named {name!r}, not one")
     entry = benches[0]
-    for key in ("deck", "post"):
-        if not isinstance(entry.get(key), str) or not entry[key].strip():
-            raise SizingError(f"{config_path}: bench {name!r} has no {key}")
+    command = DECK_COMMAND.match(entry.get("command", "")) if isinstance(entry.get("command"), str) else None
+    if not command:
+        raise SizingError(f"{config_path}: bench {name!r} has no command of the form "
+                          f"'{DECK_RUNNER} DECK && POST', which titrello size runs as signoff does")
+    cells = entry.get("cell")
+    if not isinstance(cells, list) or not cells or not all(isinstance(cell, str) for cell in cells):
+        raise SizingError(f"{config_path}: bench {name!r} lists no cell, so signoff gives its command no netlist")
 
     library = {}
     for document in documents:
@@ -376,10 +382,14 @@ def signoff_bench(config_path=CONFIG, name=BENCH_NAME):
             for view, paths in views.items():
                 value = cell.get(view, library.get(view, ""))
                 paths[cell["name"]] = value.replace("{cell}", cell["name"]) if isinstance(value, str) else ""
-    bench = Bench(name, ROOT / entry["deck"], entry["post"], views["layout"], views["schematic"])
+    bench = Bench(name, ROOT / command.group(1), command.group(2), views["layout"], views["schematic"])
     missing = [cell for cell in bench.cells() if cell not in bench.layouts]
     if missing:
         raise SizingError(f"{config_path}: the cells {', '.join(missing)} of bench {name!r} have no [[cell]]")
+    unlisted = sorted(set(bench.cells()) ^ {cell.lower() for cell in cells})
+    if unlisted:
+        raise SizingError(f"{config_path}: bench {name!r} lists other cells than its deck instantiates: "
+                          f"{', '.join(unlisted)}")
     return bench
 
 

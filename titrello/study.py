@@ -824,10 +824,8 @@ def study(design_path, limits_path, config_path, workers, work, doc, command, no
                                  figures_needed=False, singular_allowed=True)
         ota_job = pool.submit(runs.run, "ota", header + ota_body, "OTA bench",
                               lambda folder: otabench.figures(folder, corner.vdd))
-        coefficients = blockbench.design_coefficients(design_path)
         transfer_job = pool.submit(runs.run, "transfer", header + transfer_body, "transfer bench",
-                                   bounded(lambda folder: blockbench.transfer(folder, corner.vdd, corner.temp,
-                                                                              coefficients), corner.vdd),
+                                   bounded(lambda folder: blockbench.transfer(folder, corner.vdd), corner.vdd),
                                    figures_needed=False, singular_allowed=True)
         noise_static_job = None
         if noise_module:
@@ -844,7 +842,7 @@ def study(design_path, limits_path, config_path, workers, work, doc, command, no
 
         static = static_job.result()
         transfer = transfer_job.result()
-        rise = transfer["bandwidth_simulated_hz"]
+        rise = transfer["bandwidth_hz"]
         print(f"static gain {static.gain:.4f}, B {static.bandwidth / 1e3:.2f} kHz; transfer bench gain "
               f"{transfer['gain_db']:.3f} dB, rise-time bandwidth {rise:.1f} Hz", file=out, flush=True)
 
@@ -1073,7 +1071,7 @@ def plot_bandwidth(results, path, half_power):
     axes.semilogx(frequencies, [item[1] for item in results.sines], "o-", color="black",
                   label="sine, output over input times the chopped DC gain")
     axes.axhline(HALF_POWER_DB, color="0.5", linestyle="dotted")
-    rise = results.transfer["bandwidth_simulated_hz"]
+    rise = results.transfer["bandwidth_hz"]
     axes.axvline(rise, color="tab:blue", label=f"rise-time bandwidth, {rise:.0f} Hz")
     if half_power:
         axes.axvline(half_power, color="tab:orange", linestyle="dashed", label=f"-3 dB by the sines, {half_power:.0f} Hz")
@@ -1430,7 +1428,7 @@ def bandwidth_result(results):
 
 def bandwidth_text(results):
     transfer = results.transfer
-    rise = transfer["bandwidth_simulated_hz"]
+    rise = transfer["bandwidth_hz"]
     half_power, spread, problem = bandwidth_result(results)
     poles = theory.ladder_poles(results.filter_sections)
     ladder_rise = two_pole_rise_bandwidth(poles)
@@ -1438,9 +1436,8 @@ def bandwidth_text(results):
     lines = [
         "## Bandwidth", "",
         f"The transfer bench at {results.corner.name} steps the input by 4 mV with CLK at 10 kHz and reads the "
-        f"rise-time bandwidth ln 9/(2 pi t_r) = {rise:.1f} Hz from the 10 and 90 % times of the output "
-        f"(bandwidth_hz {transfer['bandwidth_hz']:.1f} Hz after the resistor factor "
-        f"{transfer['resistor_factor']:.4f}), with a chopped gain of {transfer['gain_db']:.3f} dB. The -3 dB point "
+        f"rise-time bandwidth ln 9/(2 pi t_r) = {rise:.1f} Hz from the 10 and 90 % times of the output, "
+        f"with a chopped gain of {transfer['gain_db']:.3f} dB. The -3 dB point "
         f"is found from {len(SINE_FACTORS)} sines of {SINE_AMPLITUDE_V * 1e3:g} mV from "
         f"{SINE_FACTORS[0]:g} to {SINE_FACTORS[-1]:g} times the rise-time bandwidth, each run as the distortion "
         f"bench and read over {SINE_PERIODS} periods that follow the bench's pre-roll{_pre_roll(results)} "
@@ -1471,7 +1468,7 @@ def bandwidth_text(results):
 
 def bandwidth_misses(results):
     half_power, spread, problem = bandwidth_result(results)
-    rise = results.transfer["bandwidth_simulated_hz"]
+    rise = results.transfer["bandwidth_hz"]
     if half_power is None:
         return [Miss("bandwidth", results.corner.name, "rise-time bandwidth", f"{rise:.1f} Hz", "no figure", "",
                      problem)]
