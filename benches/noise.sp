@@ -44,19 +44,21 @@ vfout fout 0 0.1
 * admit false ones
 .nodeset v(xdut.ota_outp)={vdd/2} v(xdut.ota_outn)={vdd/2} v(xdut.xota.xp)={0.4*vdd} v(xdut.xota.xn)={0.4*vdd}
 + v(xdut.xota.fp)={0.23*vdd} v(xdut.xota.fn)={0.23*vdd} v(xdut.xota.tail)={0.6*vdd} v(xdut.xota.vtc)={0.5*vdd}
-+ v(xdut.xota.cms)={vdd/16} v(xdut.xota.yp)={0.76*vdd} v(xdut.xota.yn)={0.76*vdd} v(xdut.xota.etail)={0.53*vdd}
-+ v(xdut.xota.ea)={0.39*vdd} v(xdut.xota.eb)={0.39*vdd} v(xdut.xota.xc)={0.24*vdd} v(xdut.xota.stail)={0.58*vdd}
-+ v(xdut.xota.sd)={0.37*vdd} v(xdut.xota.sint)={0.4*vdd} v(iref)={0.48*vdd} v(xdut.vbp)={0.55*vdd}
-+ v(xdut.vbpc)={0.22*vdd} v(xdut.vbn)={0.52*vdd} v(xdut.vbnc)={0.65*vdd} v(xdut.vcmref)={vdd/16}
++ v(xdut.xota.cms)={vdd/8} v(xdut.xota.yp)={0.76*vdd} v(xdut.xota.yn)={0.76*vdd} v(xdut.xota.etail)={0.57*vdd}
++ v(xdut.xota.ea)={0.36*vdd} v(xdut.xota.eb)={0.36*vdd} v(xdut.xota.xc)={0.21*vdd} v(xdut.xota.stail)={0.54*vdd}
++ v(xdut.xota.sd)={0.3*vdd} v(xdut.xota.sint)={0.33*vdd} v(iref)={0.48*vdd} v(xdut.vbp)={0.55*vdd}
++ v(xdut.vbpc)={0.22*vdd} v(xdut.vbn)={0.52*vdd} v(xdut.vbnc)={0.61*vdd} v(xdut.vcmref)={vdd/8}
 + v(xdut.phi1)=0 v(xdut.phi1b)={vdd} v(xdut.phi2)={vdd} v(xdut.phi2b)=0
 + v(xdut.chopp)=0.2 v(xdut.chopn)=0.2 v(xdut.sump)=0.2 v(xdut.sumn)=0.2
 
 .control
 set filetype=ascii
-* the kit's resistor leaves the first matrix of the operating point singular, and gmin stepping
-* ended with the summing nodes near 3 kV, where the resistor's body is negative, so source stepping
-* follows a failed Newton instead
-option pivrel=1e-8 gminsteps=0
+* the kit's resistor leaves the first matrix of the operating point singular without a small pivot.
+* Source stepping alone settled at slow_cold on a latched point (OTA outputs at 0 V, folding nodes at
+* 1.05 V) that a transient leaves at once, because the slow common-mode path runs at 8 nA, so gmin
+* stepping is left on; it once ended with the summing nodes near 3 kV, which the bound on every node
+* would fail
+option pivrel=1e-8
 
 op
 * every node is written, so that the post script can bound the whole operating point

@@ -20,7 +20,7 @@ Xncasres nc VSS VSS ${ncasres_device} w=${ncasres_w} l=${ncasres_l}
 Xpcopy2 VBN VBP VDD VDD ${pdiode_device} w=${pdiode_w} l=${pdiode_l} nf=${pdiode_nf}
 Xsinkdiode VBN VBN VSS VSS ${sinkdiode_device} w=${sinkdiode_w} l=${sinkdiode_l} nf=${sinkdiode_nf}
 
-* VDD/16, matched to the OTA's divide-by-8 sense at VDD/2
+* VDD/8, matched to the OTA's divide-by-4 sense at VDD/2
 Xreftop VDD VCMREF VSS ${reftop_device} w=${reftop_w} l=${reftop_l}
 Xrefbottom VCMREF VSS VSS ${refbottom_device} w=${refbottom_w} l=${refbottom_l}
 

@@ -26,7 +26,7 @@ Xsource2 OUTN VBP VDD VDD ${source_device} w=${source_w} l=${source_l} nf=${sour
 Xmiller1 xp OUTP ${miller_device} w=${miller_w} l=${miller_l}
 Xmiller2 xn OUTN ${miller_device} w=${miller_w} l=${miller_l}
 
-* common-mode sense, divided by 8 so that a PMOS pair can compare it at every corner; each MIM's
+* common-mode sense, divided by 4 so that a PMOS pair can compare it at every corner; each MIM's
 * bottom plate is on its lower-impedance node
 Xsense1 SENSEP cms VSS ${sense_device} w=${sense_w} l=${sense_l}
 Xsense2 SENSEN cms VSS ${sense_device} w=${sense_w} l=${sense_l}

@@ -164,3 +164,8 @@ The OTA figures of rows 13 to 21 are those of the OTA step's design, from ``sign
      - rows left unmeasured at the slow corner, false points a little shallower taken as figures
      - The benches solve no operating point: VDD, IREF and its reference ramp from zero over 20 us under ``uic``, CLK stays low for half a period, and the outputs are held as in row 30. Every MOS has its junctions (row 22), and every node that a resistor body holds without a diffusion of each kind has a clamp of 0.42/4 (the OTA's inputs and sense node, the divided reference, both cascode bias nodes and the gain resistors' inputs). The clock's stage is made of NAND gates (row 22), and R1 is 5.73 um wide instead of 0.69 um. A run in which a written net leaves the supplies by 0.5 V is made once more at a reltol of 1e-4, and says so (``reruns``). The attempts, each over 40 seeds at slow_cold unless named: the supply ramp with an operating point at VDD = 0 lost 1 sample (an overflow in a filter body during source stepping); the ramp under ``uic`` lost 1 (the sense node at -1664 V during the ramp) and left the NOR stack node 8.9 to 11 V under VSS in 22; junction areas as well lost none at slow_cold but 1 of 40 at typical (a summing node at 3.1 kV during the ramp); clamps on the sense node, the summing nodes and the divided reference as well lost none at typical; the NAND stage removed the stack node's excursion. The distortion bench then lost 5 of 10 samples at slow_cold to steps at CLK edges that put an input of R1 at 158 V or a summing node at 24 V, and clamps on R1's inputs and the cascode bias nodes brought that to 10 of 10. Over 40 seeds, 2 distortion samples still had a summing node at 54 V or an OTA output at -0.63 V for tens of ns after a CLK edge, which R1 drawn wide removed on those seeds. With it, 1 of 40 distortion and 1 of 40 offset samples at slow_cold still jumped an OTA output to 2.2 to 2.5 V at the first step after a CLK edge. Tighter absolute tolerances (abstol 1e-13, vntol 1e-7) then lost 2 of 40 distortion samples to a time step too small, a largest step of 0.5 us lost 1 of 40, and a reltol of 1e-4 lost none in 809 s against 496 s, which is why only a run that leaves the bound is made again at 1e-4.
      - The campaigns of offset and distortion over seeds 1 to 40 at slow_cold, typical and fast_hot (every sample measured, two of them made again at 1e-4; the README gives the ranges and times), ``tests/test_blockbench.py`` for the bound on every node, and ``tests/test_plan.py`` for the single rerun block of every block bench.
+   * - 32
+     - Benches left out the resistor body's temperature factor. At 125 C and 1.08 V the common-mode loop lost range on mismatch seeds.
+     - gain and thd missed
+     - Factor in every bench, diode folding bias, trim path centred.
+     - Rows gain_hot_low_supply, thd_hot_low_supply, gain_slow_hot.

@@ -158,8 +158,8 @@ proc check_verticals {} {
     }
 }
 
-# One channel terminal on its track at y: a column or gate of a device, a
-# stack of vias at a point carried in metal 3, or a resistor end in metal 1.
+# One channel terminal on its track at y: a column or gate of a device, or
+# a stack of vias at a point carried in metal 3.
 proc connect {terminal net y} {
     lassign $terminal kind
     switch $kind {
@@ -184,12 +184,6 @@ proc connect {terminal net y} {
             rect m3 [expr {$x - 0.15}] $start [expr {$x + 0.15}] $y
             via2 $x $y
             register m3 $x $start $y $net
-        }
-        end {
-            lassign $terminal kind x top
-            rect m1 [expr {$x - 0.125}] $y [expr {$x + 0.125}] $top
-            via1 $x $y
-            register m1 $x $top $y $net
         }
     }
 }
@@ -279,7 +273,7 @@ proc vertical_constraints {upper lower} {
 }
 
 proc terminal_layer {terminal} {
-    return [expr {[lindex $terminal 0] in {column end} ? "m1" : "m3"}]
+    return [expr {[lindex $terminal 0] eq "column" ? "m1" : "m3"}]
 }
 
 proc column_stack {device index} {
@@ -306,9 +300,9 @@ proc end_metal {resistors name index} {
 # place_device measures its layers over its whole bounding box.
 set clear_y 1000
 
-# Small devices in a row, left to right from x or leftwards from it, with
-# the tops of their bounding boxes in line and the tallest one's bottom at y.
-proc small_row {entries x side y options} {
+# Small devices in a row, left to right from x, with the tops of their
+# bounding boxes in line and the tallest one's bottom at y.
+proc small_row {entries x y options} {
     global clear_y
     set devices {}
     set height 0
@@ -320,75 +314,106 @@ proc small_row {entries x side y options} {
         set right $c
         lappend devices $device
     }
-    set shift [expr {$side eq "right" ? $x - $right : 0}]
     set placed {}
     foreach device $devices {
         lassign [dict get $device bbox] a b c d
-        lappend placed [move_device $device $shift [expr {$y + $height - $d}]]
+        lappend placed [move_device $device 0 [expr {$y + $height - $d}]]
     }
     return $placed
+}
+
+# A box of the resistors' cell in the bias cell, where the cell is turned a
+# quarter clockwise with the lower left corner of its ring at x y.
+proc turned {ring x y box} {
+    lassign $ring rx0 ry0 rx1 ry1
+    lassign $box a b c d
+    return [list [expr {$b - $ry0 + $x}] [expr {$rx1 - $c + $y}] [expr {$d - $ry0 + $x}] [expr {$rx1 - $a + $y}]]
+}
+
+# Channel terminals of the turned resistors' ends, each a stack of vias on
+# the end's own metal 1, from which metal 3 rises to the channel. The nc, pc
+# and VDD stacks stand a stack pitch apart along their ends.
+set stack_pitch 0.8
+
+proc resistor_ends {ring x y ends} {
+    global stack_pitch
+    set terminals {}
+    set k 0
+    foreach net {nc pc VDD} {
+        lassign [turned $ring $x $y [dict get $ends $net]] a b c d
+        set column [grid [expr {$a + 0.18 + $k * $stack_pitch}]]
+        if {$column + 0.18 > $c} {
+            error "the end of $net has no room for its via"
+        }
+        dict lappend terminals $net [list stack $column [grid [expr {($b + $d) / 2.0}]]]
+        incr k
+    }
+    lassign [turned $ring $x $y [dict get $ends VCMREF]] a b c d
+    dict lappend terminals VCMREF [list stack [grid [expr {$c - 0.18}]] [grid [expr {($b + $d) / 2.0}]]]
+    return $terminals
 }
 
 build_cell bias {
     read_params
     set ports {IREF VBP VBPC VBN VBNC VCMREF}
 
-    # devices under the channel face up, those over it face down
+    # devices over the channel face down, the reference set under it faces up
     set up {topc 0 botc 1 viagb 100}
     set down {topc 1 botc 0 viagt 100}
     set pitch 0.7
     set tap_gap 0.2
 
-    # One array of snakes. The divider's lower part is drawn in two runs and
-    # its upper part in the count whose runs come nearest to those (31, which
-    # puts its VCMREF end at the top). The cascode resistors take the least
-    # even count of runs that are no longer.
-    set run [snake_run bias.refbottom 2]
-    set runs [dict create refbottom 2 reftop [expr {round([snake_runs bias.reftop $run])}]]
+    # The divider's lower part is one straight run of its own length, and its
+    # upper part the odd count of runs that comes nearest to it, which puts
+    # both VCMREF ends at the top. The cascode resistors take the least even
+    # count of runs that are no longer.
+    set run $param(bias.refbottom.l)
+    set count [snake_runs bias.reftop $run]
+    set runs [dict create reftop [expr {2 * round(($count - 1) / 2.0) + 1}]]
     foreach name {ncasres pcasres} {
         dict set runs $name [expr {2 * int(ceil([snake_runs bias.$name $run] / 2.0))}]
     }
-    set array {}
-    foreach name {ncasres pcasres reftop refbottom} {
-        lappend array $name [snake_entry bias.$name [dict get $runs $name]]
+    set entries {}
+    foreach name {ncasres pcasres reftop} {
+        dict set entries $name [snake_entry bias.$name [dict get $runs $name]]
     }
-    lassign [resistor_array $array 0 $resistor_spacing] resistors ring
-    lassign $ring rx0 ry0 rx1 ry1
-    set array_right [lindex [row_extent [dict values $resistors]] 2]
+    set param(bias.refbottom.segments) 1
+    dict set entries refbottom bias.refbottom
 
-    # ends: VSS onto the ring in local interconnect, VDD joined between
-    # neighbours, every other net down to the channel but the upper VCMREF end
-    foreach {name index} {ncasres 1 refbottom 1} {
+    # The resistors are drawn upright in a cell of their own, in one substrate
+    # ring, and the cell is placed turned a quarter clockwise under the
+    # reference set, so that the runs lie along the bias cell.
+    load bias_resistors
+    set x 0
+    foreach name {ncasres pcasres reftop refbottom} {
+        set resistor [place_resistor $name [dict get $entries $name] $x 0]
+        dict set resistors $name $resistor
+        set x [expr {[lindex [dict get $resistor bbox] 2] + $resistor_spacing}]
+    }
+    set ring [substrate_ring [row_extent [dict values $resistors]] 0.6 {l r}]
+    lassign $ring rx0 ry0 rx1 ry1
+
+    # VSS ends onto the ring in local interconnect, VDD ends joined at the
+    # bottom and VCMREF ends at the top
+    foreach {name index} {ncasres 1 refbottom 0} {
         lassign [dict get [lindex [dict get $resistors $name terminals] $index] contact] a b c d
         rect li $a $ry0 $c $d
     }
-    foreach {left right} {pcasres reftop} {
-        lassign [end_metal $resistors $left 1] a b c d
-        lassign [end_metal $resistors $right 0] e f g h
+    foreach {left first right second} {pcasres 1 reftop 0 reftop 1 refbottom 1} {
+        lassign [end_metal $resistors $left $first] a b c d
+        lassign [end_metal $resistors $right $second] e f g h
         rect m1 $c [expr {max($b, $f)}] $e [expr {min($d, $h)}]
     }
-    set terminals {}
-    foreach {name index net} {ncasres 0 nc pcasres 0 pc pcasres 1 VDD refbottom 0 VCMREF} {
-        lassign [end_metal $resistors $name $index] a b c d
-        dict lappend terminals $net [list end [grid [expr {($a + $c) / 2.0}]] $d]
-    }
+    set ends [dict create nc [end_metal $resistors ncasres 0] pc [end_metal $resistors pcasres 0] \
+                  VDD [end_metal $resistors pcasres 1] VCMREF [end_metal $resistors refbottom 1]]
+    load bias
 
-    # NMOS cascode diode left of the array, its ring joined to the array's
-    # left side
-    lassign [layer_bbox [list $rx0 $ry0 [expr {$rx0 + 0.6}] $ry1] m1] side_x0 side_y0 side_x1 side_y1
-    set ncas [place_device ncas bias.ncasdiode 0 $clear_y $down]
-    lassign [dict get $ncas bbox] a b c d
-    set ncas [move_device $ncas [expr {$rx0 - $tap_gap - $c}] [expr {$ry0 - $b}]]
-    lassign [ring_metal $ncas top] bottom top
-    rect m1 [lindex [dict get $ncas ring] 0] $bottom $side_x1 $top
-    dict lappend terminals VBNC [list column $ncas 0] [list gate $ncas]
-    dict lappend terminals nc [list column $ncas 1]
-
-    # PMOS set left of it: dummies outside, the diode between its copies
+    # PMOS set on the left: dummies outside, the diode between its copies
     set pset [place_set pset bias.pdiode 5 0 $clear_y $down]
     lassign [dict get $pset bbox] a b c d
-    set pset [move_device $pset [expr {[lindex [dict get $ncas bbox] 0] - $c}] [expr {$ry0 - $b}]]
+    set pset [move_device $pset [expr {-$a}] [expr {-$b}]]
     lassign [set_fingers $pset bias.pdiode 5] pdummy1 pcopy1 pdiode pcopy2 pdummy2
+    set terminals {}
     foreach device [list $pdummy1 $pdummy2] {
         column_tie_top $device left
         column_tie_top $device right
@@ -401,32 +426,32 @@ build_cell bias {
     }
     tie_between $pdummy1 $pcopy1 top
     dict lappend terminals VDD [list column $pdummy2 1]
+    lassign [dict get $pset bbox] px0 py0 px1 py1
 
-    # The clamps stand over the array, PMOS on the left and NMOS on the
-    # right, the last one's drain over the upper divider's VCMREF end. The
-    # sink and the PMOS cascode diode stand over the PMOS set.
-    lassign [end_metal $resistors reftop 1] a b c d
-    set vcmref_x [grid [expr {($a + $c) / 2.0}]]
-    set row [small_row {clampncp bias.clampp clamprefp bias.clampp clamppcn bias.clampn clamprefn bias.clampn} \
-                 $vcmref_x right [expr {$ry1 + $tap_gap}] $down]
-    set shift [expr {$vcmref_x - [lindex [dict get [lindex $row end] columns] 1]}]
-    lassign [lmap device $row {move_device $device $shift 0}] clampncp clamprefp clamppcn clamprefn
-    lassign [small_row {pcas bias.pcasdiode sink bias.sinkdiode} \
-                 [lindex [dict get $pset bbox] 2] right [lindex [dict get $pset bbox] 3] $down] pcas sink
+    # Right of it the NMOS stand with their tops in line, and over them the
+    # PMOS cascode diode and clamps with their tops in line with the set's.
+    set lower [small_row {ncas bias.ncasdiode sink bias.sinkdiode clamppcn bias.clampn clamprefn bias.clampn} \
+                   [expr {$px1 + $tap_gap}] 0 $down]
+    lassign $lower ncas sink clamppcn clamprefn
+    set upper [small_row {pcas bias.pcasdiode clampncp bias.clampp clamprefp bias.clampp} \
+                   [expr {$px1 + $tap_gap}] 0 $down]
+    set upper [lmap device $upper {move_device $device 0 [expr {$py1 - [lindex [row_extent $upper] 3]}]}]
+    lassign $upper pcas clampncp clamprefp
+    if {[lindex [row_extent $upper] 1] - [lindex [row_extent $lower] 3] < $rail_width + 1.0} {
+        error "the PMOS over the NMOS leave no room for the NMOS rail"
+    }
 
-    # Their metal 3 risers must keep clear of the PMOS set's gate risers,
-    # which pass under them, so the pair moves left in steps until they do.
-    set below [lmap device [list $pcopy1 $pdiode $pcopy2] {
+    # The upper row's metal 3 risers must keep clear of the gate risers of
+    # the NMOS under them, so the row moves right in steps until they do.
+    set below [lmap device [list $ncas $sink] {
         lassign [dict get $device gate] a b c d
         expr {($a + $c) / 2.0}
     }]
     for {set step 0} {$step <= 40} {incr step} {
         set risers [list [lindex [dict get $pcas columns] 0] [lindex [dict get $pcas columns] 1] \
-                        [lindex [dict get $sink columns] 1]]
-        foreach device [list $pcas $sink] {
-            lassign [dict get $device gate] a b c d
-            lappend risers [expr {($a + $c) / 2.0}]
-        }
+                        [lindex [dict get $clampncp columns] 0] [lindex [dict get $clamprefp columns] 0]]
+        lassign [dict get $pcas gate] a b c d
+        lappend risers [expr {($a + $c) / 2.0}]
         set clash 0
         foreach x $risers {
             foreach other $below {
@@ -439,60 +464,63 @@ build_cell bias {
             break
         }
         if {$step == 40} {
-            error "the cascode diode and the sink find no place clear of the PMOS set's gates"
+            error "the cascode diode and the clamps find no place clear of the NMOS gates"
         }
-        set pcas [move_device $pcas -0.5 0]
-        set sink [move_device $sink -0.5 0]
+        set upper [lmap device $upper {move_device $device 0.5 0}]
+        lassign $upper pcas clampncp clamprefp
     }
 
     # their ties, drains and gates
-    foreach {device net} [list $clampncp nc $clamprefp VCMREF $clamppcn pc] {
+    dict lappend terminals VBNC [list column $ncas 0] [list gate $ncas]
+    dict lappend terminals nc [list column $ncas 1]
+    column_tie_top $sink left
+    dict lappend terminals VBN [list column $sink 1] [list gate $sink]
+    foreach {device side index net} [list $clamppcn right 0 pc $clamprefn left 1 VCMREF] {
+        column_tie_top $device $side
+        gate_tie $device top
+        dict lappend terminals $net [list column $device $index]
+    }
+    foreach {device net} [list $clampncp nc $clamprefp VCMREF] {
         column_tie_top $device right
         gate_tie $device top
         dict lappend terminals $net [column_stack $device 0]
     }
-    column_tie_top $clamprefn left
-    gate_tie $clamprefn top
-    dict lappend terminals VCMREF [column_stack $clamprefn 1]
-    lassign [dict get $clamprefn diff] a b c d
-    rect m1 [expr {$vcmref_x - 0.125}] [lindex [end_metal $resistors reftop 1] 1] \
-        [expr {$vcmref_x + 0.125}] [expr {($b + $d) / 2.0}]
-    column_tie_top $sink left
-    dict lappend terminals VBN [column_stack $sink 1] [list gate $sink]
     dict lappend terminals VBPC [column_stack $pcas 0] [list gate $pcas]
     dict lappend terminals pc [column_stack $pcas 1]
 
-    # VSS: the NMOS clamps' rail runs to a strap down the array's right side,
-    # and the sink's ring reaches over the NMOS cascode diode to the array's
-    # left side
-    set vss_strap [grid [expr {$array_right + 0.6 + 0.085}]]
-    lassign [ring_metal $clamppcn top] nrail
-    rect m1 [lindex [dict get $clamppcn ring] 0] $nrail [expr {$vss_strap + 0.145}] [expr {$nrail + $rail_width}]
-    lassign [ring_metal $sink top] bottom top
-    rect m1 [lindex [dict get $sink ring] 0] $bottom $side_x1 $top
-    rect m1 $side_x0 [expr {min($bottom, $side_y1) - 0.5}] $side_x1 $top
-
-    # VDD: the PMOS clamps' rail runs left over the PMOS set to a strap down
-    # its ring's left side, which takes the cascode diode's ring on the way
-    set vdd_strap [grid [expr {[lindex [dict get $pset ring] 0] + 0.085}]]
-    lassign [ring_metal $clampncp top] prail
-    rect m1 [expr {$vdd_strap - 0.145}] $prail [lindex [dict get $clamprefp ring] 2] [expr {$prail + $rail_width}]
-    rect m1 [expr {$vdd_strap - 0.145}] [lindex [ring_metal $pset top] 0] [expr {$vdd_strap + 0.145}] $prail
-    lassign [ring_metal $pcas top] bottom top
-    rect m1 $vdd_strap $bottom [lindex [dict get $pcas ring] 2] $top
-    port_label VDD m1 [expr {$vdd_strap + 0.3}] [expr {$prail + $rail_width / 2.0}]
+    # VDD: one rail over the set and the PMOS beside it
+    lassign [ring_metal $pset top] prail
+    foreach device $upper {
+        if {abs([lindex [ring_metal $device top] 0] - $prail) > 0.01} {
+            error "[dict get $device name] has its ring's top out of line with the PMOS set's"
+        }
+    }
+    rect m1 [lindex [dict get $pset ring] 0] $prail [lindex [dict get $clamprefp ring] 2] [expr {$prail + $rail_width}]
+    port_label VDD m1 [expr {[lindex [dict get $pset ring] 0] + 0.5}] [expr {$prail + $rail_width / 2.0}]
     rect nwell {*}[dict get $pset bbox]
-    rect nwell {*}[dict get $pcas bbox]
-    # one well under the cascode diode and the PMOS set, which would stand under 1.27 um apart
-    lassign [dict get $pcas bbox] a b c d
-    rect nwell $a [lindex [dict get $pset bbox] 3] $c $b
-    rect nwell {*}[row_extent [list $clampncp $clamprefp]]
+    set well [row_extent $upper]
+    rect nwell {*}$well
+    # one well under the set and the PMOS beside it, which would stand under 1.27 um apart
+    rect nwell $px1 [lindex $well 1] [lindex $well 0] [lindex $well 3]
+
+    # VSS: the NMOS rail runs to a strap down the right side
+    set vss_strap [grid [expr {[lindex [row_extent $lower] 2] + 0.3 + 0.145}]]
+    lassign [ring_metal $clamprefn top] nrail
+    rect m1 [lindex [dict get $ncas ring] 0] $nrail [expr {$vss_strap + 0.145}] [expr {$nrail + $rail_width}]
 
     # Reference set under the channel, its ring's right side under the
-    # array's. It is lowered once the channel's depth is known.
+    # strap. It is lowered once the channel's depth is known.
     set nset [place_set nset bias.ref 5 0 $clear_y $up]
     set nset [move_device $nset [expr {$vss_strap - ([lindex [dict get $nset ring] 2] - 0.085)}] 0]
     set bottom_terminals [reference_terminals [set_fingers $nset bias.ref 5]]
+
+    # The resistors lie under the set, their VCMREF riser 1 um right of its
+    # ring so that it passes clear of the set.
+    lassign [turned $ring 0 0 [dict get $ends VCMREF]] a b c d
+    set resistors_x [expr {[lindex [dict get $nset ring] 2] + 1.0 - [grid [expr {$c - 0.18}]]}]
+    dict for {net items} [resistor_ends $ring $resistors_x 0 $ends] {
+        dict lappend bottom_terminals $net {*}$items
+    }
 
     # channel tracks, from the top row down
     set spans {}
@@ -510,7 +538,7 @@ build_cell bias {
     }
     set tracks [channel_tracks $spans [vertical_constraints $terminals $bottom_terminals] 0.4]
     set count [expr {[tcl::mathfunc::max {*}[dict values $tracks]] + 1}]
-    set top [expr {$ry0 - 0.6 - $track_width / 2.0}]
+    set top [expr {$py0 - 0.6 - $track_width / 2.0}]
     set lowest [expr {$top - ($count - 1) * $pitch}]
 
     # reference set under the lowest track, sources and dummies tied
@@ -530,11 +558,33 @@ build_cell bias {
     lassign [ring_metal $nset bottom] rail_bottom rail_top
     lassign [dict get $nset bbox] nx0 ny0 nx1 ny1
     rect m1 $nx0 [expr {$rail_top - $rail_width}] $nx1 $rail_top
+    port_label VSS m1 [expr {$nx0 + 0.5}] [expr {$rail_top - $rail_width / 2.0}]
 
-    # VSS strap from the clamps' rail to the reference set's rail
+    # VSS strap from the NMOS rail to the reference set's rail
     rect m1 [expr {$vss_strap - 0.145}] [expr {$rail_top - $rail_width}] [expr {$vss_strap + 0.145}] \
         [expr {$nrail + $rail_width}]
     register m1 $vss_strap $rail_top $nrail VSS
+
+    # Resistors under the set, their ring 0.4 um from its ring and joined to
+    # its rail in metal 1. The cell is placed clear of everything first and
+    # then moved by its ring, since its box reaches past the ring.
+    set resistors_y [expr {[lindex [dict get $nset ring] 1] - 0.4 - ($rx1 - $rx0)}]
+    box values $resistors_x [expr {$resistors_y - 100}] $resistors_x [expr {$resistors_y - 100}]
+    getcell bias_resistors 90
+    identify resistors
+    select cell resistors
+    set area [box values]
+    expand
+    lassign [layer_bbox $area psd] a b c d
+    select cell resistors
+    move e [grid [expr {$resistors_x - $a}]]um
+    move n [grid [expr {$resistors_y - $b}]]um
+    select clear
+    lassign [turned $ring $resistors_x $resistors_y $ring] a b c d
+    rect m1 [expr {max($a, $nx0)}] [expr {$d - 0.3}] [expr {min($c, $nx1)}] [expr {$rail_top - $rail_width}]
+    dict for {net items} [resistor_ends $ring $resistors_x $resistors_y $ends] {
+        dict lappend bottom_terminals $net {*}$items
+    }
 
     dict for {net index} $tracks {
         set y [expr {$top - $index * $pitch}]

@@ -471,10 +471,11 @@ proc place_resistors {x y} {
     return [list $ring $terminals]
 }
 
-# Capacitors left to right, ending at x1, with their bottoms at y; the trim
-# capacitor is four units. Returns their boxes and their terminals, which
-# go down, the bottom plate's in metal 3 and the top plate's in metal 4.
-proc place_capacitors {x1 y} {
+# Capacitors left to right, ending at x1 or starting at x0 if they would
+# reach left of it, with their bottoms at y; the trim capacitor is four
+# units. Returns their boxes and their terminals, which go down, the bottom
+# plate's in metal 3 and the top plate's in metal 4.
+proc place_capacitors {x0 x1 y} {
     global param capacitor_entries
     foreach key {miller sensecap dividecap} {
         set param(ota.$key.count) 1
@@ -488,7 +489,8 @@ proc place_capacitors {x1 y} {
     foreach {name key columns top bottom} $entries {
         set width [expr {$width + $columns * ($param($key.w) + 1.86) + ($columns - 1) * 1.2 + $gap}]
     }
-    set x [expr {$x1 - $width}]
+    set x [expr {max($x0, $x1 - $width)}]
+    set x1 [expr {$x + $width}]
 
     set boxes {}
     set terminals {}
@@ -529,10 +531,8 @@ build_cell ota {
         {mos steerdiode ota.steerdiode vtc VDD vtc}
         {mos cmtail ota.cmtail VBP VDD etail}
         {mos trimtail ota.trimtail VBP VDD stail}
-        {mos trimpair2 ota.trimpair VCMREF sint stail}
         {mos cmpair2 ota.cmpair VCMREF etail eb}
         {mos cmpair1 ota.cmpair cms etail ea}
-        {mos trimpair1 ota.trimpair cms sd stail}
         {mos clampcmsp ota.clampp VDD cms VDD}
     }
     # The pair's fingers are drawn in halves on two rows, so that no point
@@ -561,13 +561,24 @@ build_cell ota {
         {mos clampcmsn ota.clampn VSS cms VSS}]
     set nmos_lower [list \
         [list matched sinkb ota.sink $sink_b $sink_a VBN VBN fp fn VSS VSS] \
-        {mos trimload1 ota.trimload sd VSS sd} \
-        {mos trimload2 ota.trimload sd VSS sint} \
         {mos trim ota.trim sint VSS xc} \
         {mos cmmirror ota.cmmirror eb VSS xc} \
         {mos cmload2 ota.cmload eb VSS eb} \
         {mos cmload1 ota.cmload ea VSS ea}]
-    set rows [list $pmos_row $pair_row $pair_lower $nmos_upper $nmos_lower]
+    # The trim pair and its loads are matched in common centroid, each side
+    # split into an even number of fingers, in a row of their own under the
+    # pair. Side A takes the outer fingers, so the dummies sit on sint, which
+    # holds the trim capacitor, and not on the diode node sd.
+    foreach key {trimpair trimload} {
+        set split($key) [expr {$param(ota.$key.nf) + $param(ota.$key.nf) % 2}]
+        set finger($key) [grid [expr {double($param(ota.$key.w)) / $split($key)}]]
+    }
+    set trim_row [list \
+        [list matched trimload ota.trimload $split(trimload) $split(trimload) \
+             sd sd sint sd VSS VSS $finger(trimload)] \
+        [list matched trimpair ota.trimpair $split(trimpair) $split(trimpair) \
+             VCMREF cms sint sd stail VDD $finger(trimpair)]]
+    set rows [list $pmos_row $pair_row $pair_lower $trim_row $nmos_upper $nmos_lower]
     # The capacitors lie over the pair's rows. Over the sinks, their bottom
     # plates coupled the outputs onto VBN and took 6 degrees off the
     # common-mode loop after extraction.
@@ -628,19 +639,37 @@ build_cell ota {
         set all_devices [concat $all_devices $devices]
         lassign [row_extent $devices] dx0 dy0 dx1 dy1
         lappend row_boxes [list $dx0 $dy0 $dx1 $dy1]
-        if {[string match *pfet* $param([lindex [lindex $entries 0] 2].device)]} {
-            rect nwell $dx0 $dy0 $dx1 $dy1
+        lappend row_devices $devices
+
+        # one well over each run of PMOS in the row
+        set group {}
+        foreach entry $entries device $devices {
+            if {[string match *pfet* $param([lindex $entry 2].device)]} {
+                lappend group $device
+                continue
+            }
+            if {[llength $group]} {
+                rect nwell {*}[row_extent $group]
+            }
+            set group {}
         }
+        if {[llength $group]} {
+            rect nwell {*}[row_extent $group]
+        }
+
         incr index
         if {$index == 3} {
-            lassign [place_resistors [expr {$dx1 + 2.0}] $dy0] ring resistor_terminals
+            # The resistors reach up beside the PMOS row, so they stand right
+            # of its devices as well as of the pair.
+            set x [expr {max($dx1, [lindex [row_extent [lindex $row_devices 0]] 2]) + 2.0}]
+            lassign [place_resistors $x $dy0] ring resistor_terminals
             lappend passives $ring
             set terminals [concat $terminals $resistor_terminals]
         }
         if {$index == $capacitor_row} {
             # the capacitors may also lie over the resistors, which no rule forbids
             set right [expr {max([lindex $row_boxes end 2], [lindex $row_boxes end-1 2], [lindex $ring 2])}]
-            lassign [place_capacitors $right $dy0] boxes capacitor_terminals
+            lassign [place_capacitors [lindex $row_boxes end 0] $right $dy0] boxes capacitor_terminals
             set passives [concat $passives $boxes]
             set terminals [concat $terminals $capacitor_terminals]
         }
@@ -691,15 +720,20 @@ build_cell ota {
         lassign $section tracks members
         dict for {net y} $tracks {
             set xs {}
+            set pads {}
             foreach terminal $members {
                 if {[lindex $terminal 0] eq $net} {
                     connect_terminal $terminal $y
                     lappend xs [lindex $terminal 2]
+                    if {[lindex $terminal 4] eq "m1"} {
+                        lappend pads [lindex $terminal 2]
+                    }
                 }
             }
-            # a stub and a riser of one net that meet the track side by side
-            # share one pad of metal 1
-            set sorted [lsort -real $xs]
+            # A stub and a riser of one net that meet the track side by side
+            # share one pad of metal 1. Plate stubs have no such pad, and one
+            # drawn to them can reach a neighbour's metal 1.
+            set sorted [lsort -real $pads]
             foreach left [lrange $sorted 0 end-1] right [lrange $sorted 1 end] {
                 if {$right - $left < 0.8} {
                     rect m1 [expr {$left - 0.18}] [expr {$y - 0.13}] [expr {$right + 0.18}] [expr {$y + 0.13}]

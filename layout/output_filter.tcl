@@ -5,13 +5,22 @@ build_cell output_filter {
 
     # Capacitors over the snakes, in two columns with the buses between
     # them. Each entry is name, key, columns of units and plate nets (top
-    # first, as the schematic has them).
-    set first_column {
-        c2dn output_filter.c2d 3 OUTN OUTP
-        c2dp output_filter.c2d 3 OUTP OUTN
-        c1dn output_filter.c1d 3 MIDN MIDP
-        c1dp output_filter.c1d 3 MIDP MIDN
+    # first, as the schematic has them). A differential block takes the
+    # largest count of columns up to five that its units fill.
+    foreach key {c1d c2d} {
+        set count $param(output_filter.$key.count)
+        set block_columns($key) 1
+        for {set k 2} {$k <= 5} {incr k} {
+            if {$count % $k == 0} {
+                set block_columns($key) $k
+            }
+        }
     }
+    set first_column [list \
+        c2dn output_filter.c2d $block_columns(c2d) OUTN OUTP \
+        c2dp output_filter.c2d $block_columns(c2d) OUTP OUTN \
+        c1dn output_filter.c1d $block_columns(c1d) MIDN MIDP \
+        c1dp output_filter.c1d $block_columns(c1d) MIDP MIDN]
     set second_column {
         c2p output_filter.c2 1 OUTP VSS
         c2n output_filter.c2 1 OUTN VSS

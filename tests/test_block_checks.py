@@ -96,8 +96,6 @@ def formula_gain_db(runs):
     return 20 * math.log10(block.corner_gain(runs["parts"], r2["segments"], r2["l"]))
 
 
-@pytest.mark.xfail(reason="listed miss: on the committed design the transfer bench reads 39.94 dB at typical "
-                          "against 40.06 dB from the formula, 0.12 dB apart", strict=False)
 def test_gain_against_the_closed_loop_formula(runs):
     assert runs["transfer"]["gain_db"] == pytest.approx(formula_gain_db(runs), abs=GAIN_TOLERANCE_DB)
 

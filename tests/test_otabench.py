@@ -738,9 +738,9 @@ def test_module_exits_non_zero_without_the_supply(tmp_path):
     assert result.returncode == 2
 
 
-# listed miss: at 50 kHz the small groups move with the layout's asymmetric coupling, the cascodes by
-# +6.1 %, the second stage by +14.5 %, the bias and the common-mode loop from under 1e-3 to 0.29 and
-# 0.05 nV/rtHz, each under 2 % of the input noise density; pair, sinks and loads stay within 0.1 %
+# listed miss: at 50 kHz the small groups move with the layout's asymmetric coupling, the bias and the
+# common-mode loop from under 1e-3 to 0.99 and 0.74 nV/rtHz, each under 5 % of the input noise
+# density; pair, sinks and cascode sources stay within 0.1 %
 @pytest.mark.xfail(reason="small noise groups of the extracted OTA move by more than 5 % at 50 kHz", strict=True)
 @pytest.mark.skipif(not EXTRACTED_OTA.exists(), reason="the OTA is not drawn yet, so signoff extract has no netlist of it")
 def test_extracted_ota_noise_groups_are_the_schematic(cells, tmp_path):

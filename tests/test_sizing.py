@@ -20,7 +20,7 @@ PASSING = {
     "loop_phase_margin_deg": 79.0, "cmfb_phase_margin_deg": 65.0, "closed_loop_bandwidth_khz": 190.0,
     "open_loop_gain_db": 100.0, "output_swing_v": 0.8, "supply_current_ua": 33.0, "input_noise_nv": 22.0,
     "flicker_corner_khz": 1.8, "input_offset_mv": 0.0, "output_cm_error_mv": 5.0, "noise_gain": 96.7,
-    "pair_headroom": 0.2, "steer_headroom": 0.1, "sink_headroom": 0.05,
+    "pair_headroom": 0.2, "steer_headroom": 0.1, "sink_headroom": 0.05, "trim_share": 0.5,
 }
 CORNERS = ("typical", "slow_cold", "fast_hot")
 
@@ -40,7 +40,8 @@ def test_passing_candidate_meets_every_check():
     checks = found(corners())
     assert all(check.met for check in checks.values())
     assert {"ota_loop_phase_margin", "ota_offset", "alpha_spread_db", "output_cm_error_mv",
-            "pair_headroom_at_0.1v", "tail_headroom_at_0.25v", "sink_headroom"} <= set(checks)
+            "pair_headroom_at_0.1v", "tail_headroom_at_0.25v", "sink_headroom", "trim_share_min",
+            "trim_share_max"} <= set(checks)
 
 
 @pytest.mark.parametrize("row, figure, inside, outside", [
@@ -54,6 +55,8 @@ def test_passing_candidate_meets_every_check():
     ("ota_flicker_corner", "flicker_corner_khz", 2.499, 2.501),
     ("output_cm_error_mv", "output_cm_error_mv", -49.9, -50.1),
     ("sink_headroom", "sink_headroom", 0.0001, -0.0001),
+    ("trim_share_min", "trim_share", 0.3001, 0.2999),
+    ("trim_share_max", "trim_share", 0.6999, 0.7001),
     # headrooms simulated at 0.2 V, moved to 0.1 V for the pair and to 0.25 V for the tail
     ("pair_headroom_at_0.1v", "pair_headroom", 0.1001, 0.0999),
     ("tail_headroom_at_0.25v", "steer_headroom", 0.0501, 0.0499),

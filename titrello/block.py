@@ -17,10 +17,12 @@ LOAD_F = 2e-12
 TARGET_GAIN = 100.0
 
 # the transfer bench reads the bandwidth from a rise time and the ladder leaves out the gate's
-# swing, so the filter is held this far above the row; two poles that hold 440 Hz at slow_cold
-# leave about 27 dB at f_ck at fast_hot, where R and C are low
+# swing, so the filter is held this far above the row. Two poles that hold 440 Hz at slow_cold, where
+# R and C are high and the resistor body 18 % up, leave at most 23.3 dB at f_ck at fast_hot, where
+# they are low and the body 20 % down. No row reads the ripple, which every bench averages over
+# whole clock periods or, at 10 kHz, leaves out of its harmonics
 BANDWIDTH_MARGIN = 1.1
-RIPPLE_ATTENUATION_DB = 26.0
+RIPPLE_ATTENUATION_DB = 23.0
 
 # THD of the +3-sigma case is held this far under the row. The seeds of thd_mismatch spread around
 # it, and with a settled record the worst of ten lay 4.2 dB above the case, so the target is the

@@ -47,6 +47,9 @@ GUARDS = {
 }
 ALPHA_SPREAD_DB = 0.15
 CM_ERROR_MV = 50.0
+# the slow common-mode path's share of the current at xc, at every corner; it can take current out
+# only down to none, and a share near zero left the loop without range on mismatch samples at 125 C
+TRIM_SHARE = (0.3, 0.7)
 PENALTY = 1000.0
 
 # input common mode of benches/ota.sp; the window checks shift its headrooms to the ends of the range
@@ -57,9 +60,16 @@ PMOS_UNIT = {"w": 16.0, "l": 4.0}
 STEER_UNIT = {"w": 4.0, "l": 2.0}
 NMOS_CASCODE = {"w": 10.0, "l": 1.0}
 PMOS_CASCODE = {"w": 4.0, "l": 2.0}
+# the folding nodes sit a V_GS difference and a resistor's drop under VBNC. The drop alone fell
+# by a fifth at 125 C with the body's temperature factor and took the sinks out of saturation; a
+# diode ten times denser than the cascodes adds a part that rises with temperature
+FOLD_DIODE = {"w": 1.0, "l": 1.0}
 FIXED_TAIL_UA = 4
 TOP_BRANCH_UA = 2
-SENSE_UNIT_UM = 34.0
+# the sense and the reference divide by 4 in runs of one length: 6 runs a sense resistor, 7 above VCMREF
+SENSE_UNIT_UM = 68.0
+SENSE_RUNS = 6
+REFERENCE_RUNS = 7
 FINGER_TARGET_UM = 50.0
 # the clamps are the narrowest finger, off the 0.05 um grid of the others
 CLAMP = {"w": 0.42, "l": 4.0, "nf": 1}
@@ -80,7 +90,7 @@ VARIABLES = (
     Variable("pair_l", 1.0, 4.0, False, "length of the input devices"),
     Variable("sink_finger_w", 1.5, 6.0, False, "finger width of the folding sinks, 1 uA a finger"),
     Variable("sink_l", 4.0, 20.0, False, "length of the folding sinks"),
-    Variable("fold_res_l", 25.0, 50.0, False, "length of the resistor that sets the folding nodes"),
+    Variable("fold_res_l", 10.0, 40.0, False, "length of the resistor that sets the folding nodes"),
     Variable("stage2_current_ua", 2, 5, True, "current of each second-stage branch"),
     Variable("drive_w", 3.0, 20.0, False, "width of the second-stage NMOS, at 1 um"),
     # the kit's MIM generator draws at most 30 um a side
@@ -117,7 +127,6 @@ def entries(values):
     sink_w = _grid(values["sink_finger_w"])
     pair_fingers = max(1, round(values["pair_w"] / FINGER_TARGET_UM))
     cmpair_fingers = max(1, math.ceil(values["cmpair_w"] / 20.0))
-    divide_side = _grid(math.sqrt(14 * 36.0))
     ota = {
         "pair": _mos(p, values["pair_w"], values["pair_l"], pair_fingers),
         "tail": _mos(p, FIXED_TAIL_UA * unit_w, unit_l, FIXED_TAIL_UA),
@@ -130,22 +139,26 @@ def entries(values):
         "drive": _mos(n, values["drive_w"], 1.0, max(1, math.ceil(values["drive_w"] / 10.0))),
         "source": _mos(p, stage2_ua * unit_w, unit_l, stage2_ua),
         "miller": _passive(cap, _grid(values["miller_side"]), values["miller_side"]),
-        "sense": _passive(res, 0.35, 14 * SENSE_UNIT_UM),
+        "sense": _passive(res, 0.35, SENSE_RUNS * SENSE_UNIT_UM),
         "divide": _passive(res, 0.35, SENSE_UNIT_UM),
-        # 8 um, because output gates three times wider took the CMFB margin at 6 um from 61 to 57 degrees
-        "sensecap": _passive(cap, 8.0, 8.0),
-        "dividecap": _passive(cap, divide_side, divide_side),
-        "cmtail": _mos(p, 2 * unit_w, unit_l, 2),
+        # the sense capacitors' share of the network lies well above the resistors' 1/4, a lead that
+        # the common-mode loop's margin needs at fast_hot
+        "sensecap": _passive(cap, 12.0, 12.0),
+        "dividecap": _passive(cap, 13.0, 13.0),
+        "cmtail": _mos(p, unit_w, unit_l, 1),
         "cmpair": _mos(p, values["cmpair_w"], 2.0, cmpair_fingers),
         "cmload": _mos(n, 8.0, 4.0, 1),
         "cmmirror": _mos(n, 7.2, 4.0, 1),
         "cmcas": _mos(n, NMOS_CASCODE["w"], NMOS_CASCODE["l"], 1),
         "steerdiode": _mos(p, STEER_UNIT["w"], STEER_UNIT["l"], 1),
-        "trimtail": _mos(p, 3.2, unit_l, 1),
-        "trimpair": _mos(p, 8.0, 8.0, 1),
-        "trimload": _mos(n, 2.0, 4.0, 1),
+        # the slow path's amplifier runs at about 8 nA a side, so that a trim device that carries half
+        # of xc keeps it well under the fast path; its pair and loads are large for their offset, which
+        # the sense multiplies by 4 at the outputs
+        "trimtail": _mos(p, 0.5, 8.0, 1),
+        "trimpair": _mos(p, 16.0, 16.0, 1),
+        "trimload": _mos(n, 4.0, 16.0, 1),
         "trimcap": _passive(cap, _grid(values["trimcap_side"] / 2), values["trimcap_side"] / 2),
-        "trim": _mos(n, 2.0, 4.0, 1),
+        "trim": _mos(n, 17.0, 4.0, 2),
         "clampn": {"device": n, **CLAMP},
         "clampp": {"device": p, **CLAMP},
     }
@@ -154,10 +167,10 @@ def entries(values):
         "pdiode": _mos(p, unit_w, unit_l, 1),
         "pcasres": _passive(res, 0.35, 40.0),
         "pcasdiode": _mos(p, PMOS_CASCODE["w"], PMOS_CASCODE["l"], 1),
-        "ncasdiode": _mos(n, NMOS_CASCODE["w"], NMOS_CASCODE["l"], 1),
+        "ncasdiode": _mos(n, FOLD_DIODE["w"], FOLD_DIODE["l"], 1),
         "ncasres": _passive(res, 0.35, values["fold_res_l"]),
         "sinkdiode": _mos(n, sink_w, values["sink_l"], 1),
-        "reftop": _passive(res, 0.35, 15 * SENSE_UNIT_UM),
+        "reftop": _passive(res, 0.35, REFERENCE_RUNS * SENSE_UNIT_UM),
         "refbottom": _passive(res, 0.35, SENSE_UNIT_UM),
         "clampn": {"device": n, **CLAMP},
         "clampp": {"device": p, **CLAMP},
@@ -256,6 +269,7 @@ let pair_headroom = v(xota.tail) - v(xota.fp) - abs(@m.xota.xpair1.msky130_fd_pr
 let steer_headroom = v(vdd) - v(xota.tail) - abs(@m.xota.xsteer.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let sink_headroom = v(xota.fp) - abs(@m.xota.xsink1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 let v_sd_tail = abs(@m.xota.xsteer.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let trim_share = @m.xota.xtrim.msky130_fd_pr__nfet_01v8_lvt[id]/(@m.xota.xtrim.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xota.xcmmirror.msky130_fd_pr__nfet_01v8_lvt[id])
 echo "gm_pair = $&gm_pair"
 echo "gm_sink = $&gm_sink"
 echo "gm_load = $&gm_load"
@@ -265,6 +279,7 @@ echo "pair_headroom = $&pair_headroom"
 echo "steer_headroom = $&steer_headroom"
 echo "sink_headroom = $&sink_headroom"
 echo "v_sd_tail = $&v_sd_tail"
+echo "trim_share = $&trim_share"
 """
 
 
@@ -613,6 +628,9 @@ def checks(per_corner, offset_sigma_mv, rows, f_ck, signal_v, common_mode_v):
     corner, value = worst({name: {"cm": abs(figures["output_cm_error_mv"])} for name, figures in per_corner.items()},
                           "cm", "max")
     found.append(Check("output_cm_error_mv", value, CM_ERROR_MV, "max", corner))
+    for sense, limit in zip(("min", "max"), TRIM_SHARE):
+        corner, value = worst(per_corner, "trim_share", sense)
+        found.append(Check(f"trim_share_{sense}", value, limit, sense, corner))
     low, high = common_mode_v
     if low > BENCH_COMMON_MODE_V or high < BENCH_COMMON_MODE_V:
         raise SizingError(f"the common-mode range {low:g} to {high:g} V does not hold the bench's "
@@ -817,7 +835,7 @@ def starting_point(corner):
             break
         finger += 0.25
     return {"pair_current_ua": pair_ua, "pair_w": pair_w, "pair_l": pair_l, "sink_finger_w": finger,
-            "sink_l": sink_l, "fold_res_l": 38.0, "stage2_current_ua": 3, "drive_w": 10.0, "miller_side": side,
+            "sink_l": sink_l, "fold_res_l": 20.0, "stage2_current_ua": 3, "drive_w": 10.0, "miller_side": side,
             "cmpair_w": 40.0, "trimcap_side": 60.0}
 
 

@@ -48,10 +48,10 @@ cloadp filtp 0 2p
 cloadn filtn 0 2p
 
 .nodeset v(ota_outp)={vdd/2} v(ota_outn)={vdd/2} v(xota.xp)={0.4*vdd} v(xota.xn)={0.4*vdd}
-+ v(xota.fp)={0.23*vdd} v(xota.fn)={0.23*vdd} v(xota.tail)={0.6*vdd} v(xota.vtc)={0.5*vdd} v(xota.cms)={vdd/16}
-+ v(xota.yp)={0.76*vdd} v(xota.yn)={0.76*vdd} v(xota.etail)={0.53*vdd} v(xota.ea)={0.39*vdd} v(xota.eb)={0.39*vdd}
-+ v(xota.xc)={0.24*vdd} v(xota.stail)={0.58*vdd} v(xota.sd)={0.37*vdd} v(xota.sint)={0.4*vdd}
-+ v(iref)={0.48*vdd} v(vbp)={0.55*vdd} v(vbpc)={0.22*vdd} v(vbn)={0.52*vdd} v(vbnc)={0.65*vdd} v(vcmref)={vdd/16}
++ v(xota.fp)={0.23*vdd} v(xota.fn)={0.23*vdd} v(xota.tail)={0.6*vdd} v(xota.vtc)={0.5*vdd} v(xota.cms)={vdd/8}
++ v(xota.yp)={0.76*vdd} v(xota.yn)={0.76*vdd} v(xota.etail)={0.57*vdd} v(xota.ea)={0.36*vdd} v(xota.eb)={0.36*vdd}
++ v(xota.xc)={0.21*vdd} v(xota.stail)={0.54*vdd} v(xota.sd)={0.3*vdd} v(xota.sint)={0.33*vdd}
++ v(iref)={0.48*vdd} v(vbp)={0.55*vdd} v(vbpc)={0.22*vdd} v(vbn)={0.52*vdd} v(vbnc)={0.61*vdd} v(vcmref)={vdd/8}
 + v(fp)={vdd/2} v(fn)={vdd/2} v(midp)={vdd/2} v(midn)={vdd/2} v(filtp)={vdd/2} v(filtn)={vdd/2}
 + v(c)=0.2 v(d)=0.2 v(ginn)=0.2 v(ginp)=0.2 v(otainp)=0.2
 

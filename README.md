@@ -36,22 +36,33 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | CLK | chopping clock at f_ck = 10 kHz, 0 to VDD, 50 % duty cycle within 50 +/- 0.90 % |
 | IREF | 1 uA sunk from a source tied to VDD |
 
-The OTA, the bias, R2 and the filter come from `titrello size --seed 1 --evaluations 288 --population 24` at commit 90df62c, whose guards come from the extraction of the drawn OTA and bias (see The tool). It centred each R2 on one snake of six runs of 99.5 um and chose a filter whose resistors are each one snake of 16 runs of 113 um (13.3 Mohm). A snake is one res_xhigh_po device, so no node of the block is held by two resistor bodies alone (see below). The output gates (n 180/0.35, p 360/0.5) and R1 (5.73 um by 113.55 um) are entries of the design file that `titrello size` keeps as they are, chosen for the reasons of review rows 25 and 31. The figures below are from `signoff run signoff/chopper_amp.toml` at commit 63705aa, run on the eight cores of this machine, where its spec group took 488 s. Every cell but the top level is drawn, and the rows of the choppers, the clock and the OTA read the extracted cells. The block's rows still hold the schematic, because the top level is not drawn yet (see Layout).
+The OTA, the bias, R2 and the filter come from `titrello size --seed 1 --evaluations 288 --population 24`, whose benches give the resistor body its temperature factor (see below) and whose guards come from the extraction of the OTA and bias drawn at commit 2b889ea (see The tool). It centred each R2 on one snake of six runs of 99.45 um and chose a filter whose resistors are each one snake of 12 runs of 113 um (9.95 Mohm at typical), with 10 and 8 differential units in its two sections. A snake is one res_xhigh_po device, so no node of the block is held by two resistor bodies alone (see below). The output gates (n 180/0.35, p 360/0.5) and R1 (5.73 um by 113.55 um) are entries of the design file that `titrello size` keeps as they are, chosen for the reasons of review rows 25 and 31. The figures below are from `signoff run signoff/chopper_amp.toml` on the eight cores of this machine, where its spec group took 541 s. Every cell but the top level is drawn, and the rows of the choppers, the clock and the OTA read the extracted cells. The block's rows still hold the schematic, because the top level is not drawn yet (see Layout).
 
 | figure | typical | slow_cold | fast_hot | row |
 | --- | --- | --- | --- | --- |
-| gain (dB) | 39.93 | 39.94 | 39.85 | 39.5 to 40.5 |
-| supply current (uA) | 26.4 | 24.9 | 27.4 | <= 50 |
-| bandwidth, after the resistor's temperature factor (Hz) | 659 | 442 | 865 | >= 400 |
-| input noise, 10 to 100 Hz (nV/rtHz) | 49.8 | 46.0 | 55.3 | <= 80 |
-| THD at 100 Hz (dB) | -95.3 | -75.9 | -78.3 | <= -60 |
-| output amplitude of the THD run (mVpp) | 638 | 634 | 635 | >= 600 |
-| CMRR at 100 Hz (dB) | 257.2 | 247.8 | 247.1 | >= 100, stretch |
-| PSRR at 200 Hz (dB) | 234.7 | 228.8 | 230.5 | >= 90, stretch |
+| gain (dB) | 40.01 | 40.08 | 39.80 | 39.5 to 40.5 |
+| supply current (uA) | 29.0 | 27.4 | 30.0 | <= 50 |
+| bandwidth (Hz) | 673 | 444 | 1117 | >= 400 |
+| input noise, 10 to 100 Hz (nV/rtHz) | 47.5 | 46.5 | 49.4 | <= 80 |
+| THD at 100 Hz (dB) | -93.7 | -75.7 | -80.1 | <= -60 |
+| output amplitude of the THD run (mVpp) | 644 | 640 | 633 | >= 600 |
+| CMRR at 100 Hz (dB) | 214.5 | 180.1 | 254.2 | >= 100, stretch |
+| PSRR at 200 Hz (dB) | 200.7 | 167.7 | 238.2 | >= 90, stretch |
 
-The residual input offset over 30 mismatch samples at typical is |mean| + 3 sigma = 0.66 uV against a row of 100 uV. The ten slow_cold samples of thd_mismatch give -74.5 to -79.5 dB. With mismatch, CMRR at typical is 122.3 to 136.5 dB and PSRR 115.4 to 132.0 dB over 10 samples, while the corners read the floor of identical halves. Every sample of the run was measured.
+The residual input offset over 30 mismatch samples at typical is |mean| + 3 sigma = 0.67 uV against a row of 100 uV. The ten slow_cold samples of thd_mismatch give -75.7 to -74.5 dB. With mismatch, CMRR at typical is 120.8 to 135.3 dB and PSRR 111.2 to 129.4 dB over 10 samples, while the corners read the floor of identical halves. Every sample of the run was measured.
 
-On the design before this one (commit 94e1c8e), the benches were also run over seeds 1 to 40 at every corner (`signoff sim signoff/chopper_amp.toml BENCH --schematic --corner CORNER --samples 40 -j 7`, on eight cores), and every sample gave a value. One offset and one distortion sample at slow_cold were made again at the tighter reltol.
+The same run holds gain and THD on 10 mismatch samples at fast_hot with VDD at 1.08 V, where the resistor body is 20 % down with low passives, and gain on 10 samples at slow_cold at 125 C.
+
+| row | samples | row's limit |
+| --- | --- | --- |
+| gain, fast_hot at 1.08 V (dB) | 39.656 to 39.734 | 39.5 to 40.5 |
+| THD, fast_hot at 1.08 V (dB) | -99.6 to -86.6 | <= -60 |
+| THD level, fast_hot at 1.08 V (mVpp) | 622 to 628 | >= 600 |
+| gain, slow_cold at 125 C (dB) | 39.656 to 39.739 | 39.5 to 40.5 |
+
+The transfer bench without mismatch at every supply (1.08 and 1.32 V) and temperature (-40 and 125 C) at each corner's process and passives (`signoff sim signoff/chopper_amp.toml transfer --corner typical,slow_cold,fast_hot --at vdd=1.08,1.32 --at temp=-40,125 --samples 0`) gives 39.72 dB (slow_cold's process at 125 C and 1.08 V) to 40.16 dB (fast_hot's process at -40 C and 1.32 V). The gain falls about 0.35 dB from -40 C to 125 C, mostly because R1 falls with the body while the 1 kohm source and the switch in series with it do not, and partly because B and the loop gain fall.
+
+On the design of commit 94e1c8e, before the benches gave the resistor body its temperature factor, the benches were also run over seeds 1 to 40 at every corner (`signoff sim signoff/chopper_amp.toml BENCH --schematic --corner CORNER --samples 40 -j 7`, on eight cores), and every sample gave a value. One offset and one distortion sample at slow_cold were made again at the tighter reltol.
 
 | campaign | typical | slow_cold | fast_hot | wall time |
 | --- | --- | --- | --- | --- |
@@ -75,7 +86,7 @@ The schematic clock on the same bench gives 36.4 to 100.1 ns of non-overlap, edg
 
 | bench | method | figures |
 | --- | --- | --- |
-| `transfer` | DC input stepped from -2 mV to +2 mV one pre-roll after the release, and one pre-roll after the step in all; means over the last two whole clock periods before the step and at the end | `gain_db` with its sign, `supply_current_ua`, `bandwidth_hz` from the 10 to 90 % time, divided by the resistor's temperature factor where it exceeds 1 |
+| `transfer` | DC input stepped from -2 mV to +2 mV one pre-roll after the release, and one pre-roll after the step in all; means over the last two whole clock periods before the step and at the end | `gain_db` with its sign, `supply_current_ua`, `bandwidth_hz` from the 10 to 90 % time |
 | `offset` | zero input, 30 fixed mismatch seeds at typical, 2 ms; mean over the last five clock periods divided by the design's gain of 100 | `input_offset_uv` |
 | `distortion` | a 100 Hz sine of 3.25 mV peak from t = 0, recorded over one whole period that starts one pre-roll after the release; Fourier integrals over that period on the simulator's own points, held within 1 dB of ngspice's `fourier` on the same run | `thd_db` from harmonics 2 to 5, `output_mvpp` |
 | `noise` | static case with CLK held: `.noise` at the OTA outputs and at the block outputs, `.ac` of the signal and of a current across each resistor, and the resistors alone by `.op`; the post script `titrello.noisebench` folds the spectrum at the OTA outputs with the odd harmonics of f_ck, adds the noise after the demodulator unfolded and divides by the chopped gain | `inband_noise_nv`, the mean power from 10 to 100 Hz referred to the input |
@@ -86,7 +97,20 @@ Every transient of the block starts from zero and solves no operating point (`ui
 
 The kit's res_xhigh_po body falls to zero and then turns negative some hundreds of volts across it, and the schematic's MOS had no junctions, so Newton could settle, or step at a CLK edge, where a node held only by resistor bodies and gates sat at tens of volts to kilovolts. The design therefore gives every MOS its junction areas, as the kit's symbols compute them, and puts small clamp devices (0.42/4) on every node that a resistor body holds without a diffusion of each kind: the OTA's inputs and common-mode sense node, the divided reference and both cascode bias nodes of the bias cell, and the inputs of the gain resistors. R1 is drawn 5.73 um wide and 113.55 um long, where 0.69 um by 12.7 um gave the same 40 kohm but turned its body to zero at about 100 V, and single steps at CLK edges put its ends 50 to 80 V apart. The clock's cross-coupled stage is made of NAND gates, because the series PMOS of a NOR left a stack node that floated for half a period and went 2 to 11 V under VSS. Each deck writes every node on a 20 us grid to `nodes.raw` besides its own nets at every point, and `titrello.blockbench` fails a run in which any of them lies more than 0.5 V past a supply, naming the node furthest out. The noise and OTA benches write their whole operating point and are held to the same bound. Review rows 22, 23, 30 and 31 give the runs behind each choice.
 
-The noise row is computed from `.noise`, because trnoise does not repeat between runs. ngspice gives the res_xhigh_po body no thermal noise, so `titrello.noisebench` drives an `.ac` current across R1, R2 and each filter resistor and weights each transfer with 4kT/R, R from a lone copy of each resistor cell by `.op`. The devices and resistors ahead of the demodulator are folded from the odd harmonics of f_ck into the baseband with |C_k|^2, those after it are added unfolded, and the sum is divided by the squared chopped gain, the static gain times alpha from the static response. The resistor bodies give 39 of the 48 nV/rtHz at typical.
+The noise row is computed from `.noise`, because trnoise does not repeat between runs. ngspice gives the res_xhigh_po body no thermal noise, so `titrello.noisebench` drives an `.ac` current across R1, R2 and each filter resistor and weights each transfer with 4kT/R, R from a lone copy of each resistor cell by `.op`. The devices and resistors ahead of the demodulator are folded from the odd harmonics of f_ck into the baseband with |C_k|^2, those after it are added unfolded, and the sum is divided by the squared chopped gain, the static gain times alpha from the static response. The resistor bodies give 38.8 of the 47.5 nV/rtHz at typical.
+
+### The resistor body at temperature
+
+The kit gives the res_xhigh_po body tc1 = -1.47e-3 - 5e-7 R_s per K and tc2 = 2.7e-6 per K^2 about 25 C, with R_s the sheet resistance of the passive corner, in a resistor model that ngspice 45 leaves out because the body's value is an expression of its own voltage. Every simulation of the project therefore puts the factor into the kit's sheet resistance, `sw_sky130_fd_pr__res_xhigh_po_rs`, by one `.param` line after the kit's models. ngspice keeps the last definition only of a parameter that draws at random, so the line keeps the kit's random term, which also leaves every mismatch draw in place.
+
+| corner | R_s at 25 C (ohm/sq) | factor | R_s at temperature (ohm/sq) |
+| --- | --- | --- | --- |
+| typical, 27 C | 2000 | 0.9951 | 1990.1 |
+| slow_cold, -40 C | 2300 | 1.1817 | 2717.9 |
+| fast_hot, 125 C | 1700 | 0.7950 | 1351.5 |
+| slow_cold at 125 C | 2300 | 0.7650 | 1759.5 |
+
+The factor depends on the passive corner, and a deck that `signoff` runs itself is told only the supply and the temperature. The benches that hold resistor bodies (`ota`, `transfer`, `offset`, `distortion`, `noise` and `rejection`) therefore run as `signoff` commands through `titrello.deck`, which takes the header and the cells that `signoff` gives, adds the line for the corner's process, passive corner and temperature, runs the deck in the run folder and prints what ngspice printed. The bench's post script follows it in the same command. The switch and clock benches hold no resistor body and stay plain decks. `tests/test_deck.py` holds a body at 125 C with low passives to 0.795 of its value at 25 C and one at -40 C with high passives to 1.1817, and two mismatched bodies to the same ratio with and without the line.
 
 ### Noise by device
 
@@ -110,20 +134,34 @@ A device that no rule takes stops either script with its name, as does a noise c
 
 ## The OTA
 
-The amplifier between the choppers is a folded-cascode OTA with a PMOS input pair (bulk at VDD), NMOS folding sinks and cascodes, a Miller-compensated NMOS second stage, and a common-mode loop with a fast path that steers the pair's tail and a slow integrating path that removes its static error. The bias cell makes every bias from IREF, and the common-mode reference VDD/16 is compared with the outputs through a resistive divide-by-8. The figures below are from the same `signoff run`, on the extracted OTA and bias, in the block's loop with its own R1, R2, output chopper and filter, all extracted.
+The amplifier between the choppers is a folded-cascode OTA with a PMOS input pair (bulk at VDD), NMOS folding sinks and cascodes, a Miller-compensated NMOS second stage, and a common-mode loop with a fast path that steers the pair's tail and a slow integrating path that removes its static error. The bias cell makes every bias from IREF, and the common-mode reference VDD/8 is compared with the outputs through a resistive divide-by-4. The sense and the reference are drawn in runs of one length, 6 runs a sense resistor and 1 for the divide resistor, 7 above VCMREF and 1 below it.
+
+The NMOS cascodes' gate VBNC is a diode of 1/1 at 1 uA over a resistor of about 20 um (148 kohm at typical), so the folding nodes lie the resistor's drop and a V_GS difference under it. The drop falls with the resistor body, by a fifth at fast_hot, where the sinks need the most headroom, so the diode is ten times denser than the cascodes and adds a part that rises with temperature. The sized OTA's folding nodes lie at 0.287, 0.253 and 0.225 V at slow_cold, typical and fast_hot (the sizer's probe).
+
+The fast common-mode amplifier (its tail a single unit of 1 uA) and the slow path share the current at xc, which the steering diode mirrors into the tail. The slow path's amplifier runs at about 8 nA a side from a tail of 0.5/8, and its trim device (17/4) carries half of xc, so the loop can take current out of the tail as well as add it, as mismatch and the hot corners ask of it. `titrello size` holds the trim device's share of xc between 0.3 and 0.7 at every corner. The slow path's pair (16/16) and loads (4/16) are large for their offset, which the divide-by-4 multiplies at the outputs. The sense capacitors (12 um) and the divide capacitor (13 um) give the network a capacitive share of about 0.6 against the resistors' 1/4, a lead that the loop's margin needs at fast_hot. The figures below are from the same `signoff run`, on the extracted OTA and bias, in the block's loop with its own R1, R2, output chopper and filter, all extracted.
 
 | figure | typical | slow_cold | fast_hot | row |
 | --- | --- | --- | --- | --- |
-| loop phase margin (deg) | 77.3 | 77.5 | 76.7 | >= 60 |
-| CMFB phase margin (deg) | 71.7 | 75.9 | 69.0 | >= 60 |
-| closed-loop bandwidth B (kHz) | 110.5 | 102.9 | 112.7 | >= 100 |
-| open-loop gain (dB) | 102.5 | 103.9 | 88.7 | >= 80 |
-| output swing, differential peak (V) | 0.945 | 0.873 | 0.736 | >= 0.55 |
-| supply current, OTA and bias (uA) | 26.3 | 24.8 | 27.4 | <= 40 |
-| input noise, 20 to 100 kHz (nV/rtHz) | 27.5 | 24.2 | 32.7 | <= 40 |
-| flicker corner (kHz) | 0.97 | 1.14 | 0.75 | <= 2.5 |
+| loop phase margin (deg) | 80.1 | 79.1 | 81.2 | >= 60 |
+| CMFB phase margin (deg) | 62.8 | 69.6 | 62.1 | >= 60 |
+| closed-loop bandwidth B (kHz) | 115.2 | 111.9 | 106.4 | >= 100 |
+| open-loop gain (dB) | 102.8 | 106.0 | 86.9 | >= 80 |
+| output swing, differential peak (V) | 0.945 | 0.877 | 0.708 | >= 0.55 |
+| supply current, OTA and bias (uA) | 29.0 | 27.3 | 30.0 | <= 40 |
+| input noise, 20 to 100 kHz (nV/rtHz) | 24.4 | 21.0 | 29.3 | <= 40 |
+| flicker corner (kHz) | 1.52 | 1.76 | 1.18 | <= 2.5 |
 
-The input offset is 0.515 mV sigma over 30 mismatch samples at typical, against a row of 0.7 mV. Over the same seeds the output common mode lies 3.8 mV from VDD/2 on average with 33.8 mV sigma (-68.8 to +62.1 mV), and the swing falls to 0.840 V. The OTA's inputs and its common-mode sense node each carry an NMOS and a PMOS clamp of 0.42/4, whose junctions keep Newton off the resistor body's negative region (review row 31). On the design before this one, at fast_hot the PMOS clamp leaked 1.0 nA into its node and the NMOS 11 pA out of it (one `.op` of the pair at 0.2 V). At the inputs that current is chopped away like the OTA's offset, and at the sense node and at the divided reference it moves the output common mode by about 2 mV each, in opposite senses.
+The input offset is 0.445 mV sigma over 30 mismatch samples at typical, against a row of 0.7 mV. Over the same seeds and at the hot corners (`signoff sim signoff/chopper_amp.toml ota --corner CORNER --samples 30`, with `--at vdd=1.08` or `--at temp=125` for the crossings) the OTA's figures move as below. B and the common-mode margin are rows of the corners without mismatch, and over 30 seeds at fast_hot their lowest samples lie just under them (`signoff/pending`).
+
+| over 30 seeds | typical | fast_hot | fast_hot at 1.08 V | slow_cold at 125 C |
+| --- | --- | --- | --- | --- |
+| output common mode from VDD/2, mean and sigma (mV) | +3.2, 7.7 | +4.3, 8.1 | +7.9, 6.8 | +5.7, 7.0 |
+| output common mode from VDD/2, range (mV) | -11.4 to +22.3 | -10.4 to +23.7 | -6.5 to +23.6 | -7.2 to +23.3 |
+| B (kHz) | 106.5 to 123.1 | 99.4 to 115.0 | 95.7 to 110.7 | 82.0 to 92.7 |
+| CMFB phase margin (deg) | 60.2 to 66.3 | 59.9 to 65.2 | 66.1 to 70.1 | 63.5 to 69.5 |
+| output swing (V) | 0.915 to 0.962 | 0.666 to 0.733 | 0.441 to 0.503 | 0.674 to 0.730 |
+
+The OTA's inputs and its common-mode sense node each carry an NMOS and a PMOS clamp of 0.42/4, whose junctions keep Newton off the resistor body's negative region (review row 31). On the design of commit 2b889ea, at fast_hot the PMOS clamp leaked 1.0 nA into its node and the NMOS 11 pA out of it (one `.op` of the pair at 0.2 V). At the inputs that current is chopped away like the OTA's offset, and at the sense node and at the divided reference it moved the output common mode by about 2 mV each, in opposite senses, through the divide-by-8 of that design.
 
 ## Layout
 
@@ -135,9 +173,9 @@ Each drawn cell is a Magic script in `layout/` that reads the sizes from `build/
 | `output_chopper` | 4467 | 1036 | four transmission gates, PMOS row over NMOS row |
 | `clock_phases` | 2510 | 308 | one row of 46 devices, phi1's half mirroring phi2's about the input inverter, a five-track channel above |
 | `gain_resistors` | 3358 | 19 | R1a, dummy, R2a, R2b, dummy, R1b in one substrate ring, PMOS clamps above |
-| `output_filter` | 8331 | 459 | four snakes under a MIM array of two columns |
-| `ota` | 32496 | 4250 | five device rows joined by channels and metal 3 lanes, the pair in two rows of half fingers, MIM over the pair and the sense resistors beside it |
-| `bias` | 2438 | 171 | the reference set and the PMOS set each in one ring with dummies, the resistor snakes in one ring |
+| `output_filter` | 11573 | 644 | four snakes under a MIM array of two columns |
+| `ota` | 37769 | 3974 | six device rows joined by channels and metal 3 lanes, the pair in two rows of half fingers, the slow common-mode path's pair and loads in a row of their own, MIM over the pair and the sense resistors beside it |
+| `bias` | 3086 | 167 | the reference set and the PMOS set each in one ring with dummies, the resistor snakes in one ring under the reference set |
 
 Every MOS is drawn with its own guard ring, a well tie for each PMOS and a substrate tie for each NMOS. In the clock this keeps a tie next to each stack node that floats between edges (review row 22). Supply sources tie to their own ring, and stack nodes and facing drains are joined by metal 1 across the rings.
 
@@ -147,32 +185,32 @@ The output filter's MIM units lie over its four snakes. No rule of either deck k
 
 The extracted netlist holds no node inside a resistor body, so the coupling of the plates to the snakes' bodies does not appear in it. Between the plates and the snakes' end nets it holds 4.5 fF from MIDN to OUTP, 1.5 fF from MIDP to OUTN and 1.7 fF from MIDP to OUTP. It also adds 203 fF between MIDP and MIDN and 135 fF between OUTP and OUTN, 5.4 % of the differential units. Magic adds about that share to every MIM: the generator's 3-by-2 array of 10 um units, with no wiring of the project, extracts with 19.4 fF beside each column of two units (4.7 %). Since the kit's MIM model already holds the plate capacitance, this reads as counted twice, and the block's bandwidth after extraction carries it (below).
 
-The OTA is five rows of devices, each under a channel of metal 2 tracks: the PMOS devices, the pair in two rows, and two NMOS rows. The pair's fingers (20 a side of 50.8 um) are drawn in halves of 25.4 um, so that no point of the diffusion lies 15 um or more from a tap (LU.3), on two rows of 40 live fingers each with a shorted dummy at both ends. Fingers that share a drain belong to one side, so each row holds pairs of fingers between source columns and one single finger at each end, ordered so that the two sides' centroids come together (within 0.04 finger pitches for an odd count a side, which the lower row's swapped sides cancel). The sinks (7 fingers a side) take two rows of 4 and 3 fingers, and the loads one row as A B B A, both with shorted end dummies. LVS drops a dummy whose gate, source and drain are one net, and the extracted netlist keeps it, so `titrello.otabench` classes it as a dummy (0.001 nV/rtHz at 50 kHz). Each channel gives a net one track. A gate stub coming down from the row above ends above any riser of another net coming up under it, and nets that no other channel holds share tracks where they fit. The nets that span channels, and the ports, run to metal 3 lanes right of the rows, where the ports are labelled.
+The OTA is six rows of devices, each under a channel of metal 2 tracks: the PMOS devices, the pair in two rows, the slow common-mode path's pair and loads, and two NMOS rows. The pair's fingers (14 a side of 51 um) are drawn in halves of 25.5 um, so that no point of the diffusion lies 15 um or more from a tap (LU.3), on two rows of 28 live fingers each with a shorted dummy at both ends. Fingers that share a drain belong to one side, so each row holds pairs of fingers between source columns and one single finger at each end, ordered so that the two sides' centroids come together (within 0.04 finger pitches for an odd count a side, which the lower row's swapped sides cancel). The sinks (8 fingers a side) take two rows of 4 fingers a side, and the loads one row as A B B A, both with shorted end dummies. The slow path's pair (16/16 a side) and loads (4/16 a side) are each split into two fingers a side as A B B A, with shorted end dummies on sint rather than on the diode node sd. LVS drops a dummy whose gate, source and drain are one net, and the extracted netlist keeps it, so `titrello.otabench` classes it as a dummy (0.001 nV/rtHz at 50 kHz). Each channel gives a net one track. A gate stub coming down from the row above ends above any riser of another net coming up under it, and nets that no other channel holds share tracks where they fit. The nets that span channels, and the ports, run to metal 3 lanes right of the rows, where the ports are labelled.
 
-Two choices came from the common-mode loop after extraction. The bias nets run between VSS and VDD in every channel and among the lanes, away from the signals. On the design before this one (commit 2b889ea), with the MIM over the sinks, the Miller capacitors' bottom plates (the outputs) coupled onto VBN, and the common-mode margin at typical read 58.1 degrees against 67.0 on the schematic. With the MIM over the pair it read 63.7. Each MIM has its bottom plate on the lower-impedance node: the output for the Miller and sense capacitors, VSS for the divide and trim capacitors. The sense resistors are snakes of 14 runs, each as long as the divide resistor, which stands straight between them. The kit's MIM generator draws at most 30 um a side, so the trim capacitor is four units of half its side, in the schematic as in the layout.
+Two choices came from the common-mode loop after extraction. The bias nets run between VSS and VDD in every channel and among the lanes, away from the signals. On the design before this one (commit 2b889ea), with the MIM over the sinks, the Miller capacitors' bottom plates (the outputs) coupled onto VBN, and the common-mode margin at typical read 58.1 degrees against 67.0 on the schematic. With the MIM over the pair it read 63.7. Each MIM has its bottom plate on the lower-impedance node: the output for the Miller and sense capacitors, VSS for the divide and trim capacitors. The sense resistors are snakes of 6 runs, each as long as the divide resistor (68 um), which stands straight between them. The kit's MIM generator draws at most 30 um a side, so the trim capacitor is four units of half its side, in the schematic as in the layout.
 
-The bias draws its reference device and its two copies as one ring of five whole devices with a dummy at each end, and the PMOS diode and its two copies likewise. Its resistors are snakes in one substrate ring, the divided reference's two parts of run lengths 0.25 % apart.
+The bias draws its reference device and its two copies as one ring of five whole devices with a dummy at each end, and the PMOS diode and its two copies likewise. Its resistors lie in one substrate ring, turned under the reference set: the divided reference's lower part is one straight run of 68 um and its upper part a snake of 7 runs of 67.72 um (0.4 % apart, so that Magic's count of the bends gives the design's length), and the two cascode resistors are snakes of two runs. Above the channel come the PMOS set, then a row of the NMOS cascode diode, the sink diode and the NMOS clamps, with the PMOS cascode diode and the PMOS clamps on the set's VDD rail.
 
 ### Resistors after extraction
 
-LVS does not compare resistor bodies, so `make resistance` extracts `ota`, `bias`, `gain_resistors` and `output_filter` with `signoff extract` and `titrello resistance` holds each resistor to the schematic within 0.5 %. The values are ngspice's at typical.
+LVS does not compare resistor bodies, so `make resistance` extracts `ota`, `bias`, `gain_resistors` and `output_filter` with `signoff extract` and `titrello resistance` holds each resistor to the schematic within 0.5 %. The values are ngspice's at typical, with the body's factor at 27 C.
 
 | cell | instances | design (ohm) | extracted (ohm) | deviation |
 | --- | --- | --- | --- | --- |
-| `gain_resistors` | Xr1a_1, Xr1b_1 | 40056.9 | 40056.9 | 0.000 % |
-| `gain_resistors` | Xr2a, Xr2b | 4403221.3 | 4404032.5 | +0.018 % |
-| `gain_resistors` | Xdummy1_1, Xdummy2_1 | 729635.9 | 729635.9 | 0.000 % |
-| `output_filter` | Xr1p, Xr1n, Xr2p, Xr2n | 13335480.7 | 13319769.9 | -0.118 % |
-| `ota` | Xsense1, Xsense2 | 3510732.9 | 3507524.4 | -0.091 % |
-| `ota` | Xdivide | 250568.8 | 250568.8 | 0.000 % |
-| `bias` | Xpcasres | 294824.4 | 294750.7 | -0.025 % |
-| `bias` | Xncasres | 257575.9 | 257575.9 | 0.000 % |
-| `bias` | Xreftop | 3761514.8 | 3762178.6 | +0.018 % |
-| `bias` | Xrefbottom | 250568.8 | 250495.0 | -0.029 % |
+| `gain_resistors` | Xr1a_1, Xr1b_1 | 39859.7 | 39859.7 | 0.000 % |
+| `gain_resistors` | Xr2a, Xr2b | 4379316.1 | 4380123.5 | +0.018 % |
+| `gain_resistors` | Xdummy1_1, Xdummy2_1 | 726040.5 | 726040.5 | 0.000 % |
+| `output_filter` | Xr1p, Xr1n, Xr2p, Xr2n | 9952258.7 | 9943377.8 | -0.089 % |
+| `ota` | Xsense1, Xsense2 | 2994337.5 | 2995144.8 | +0.027 % |
+| `ota` | Xdivide | 498880.5 | 498880.5 | 0.000 % |
+| `bias` | Xpcasres | 293372.3 | 293298.9 | -0.025 % |
+| `bias` | Xncasres | 147681.6 | 147681.6 | 0.000 % |
+| `bias` | Xreftop | 3493428.9 | 3493575.6 | +0.004 % |
+| `bias` | Xrefbottom | 498880.5 | 498880.5 | 0.000 % |
 
 ### Block with extracted passives
 
-The transfer and distortion benches were run with the extracted `gain_resistors` and `output_filter` in place of their schematics and every other cell as schematic (`signoff sim signoff/chopper_amp.toml BENCH --schematic --samples 0` on a copy of the project whose `build/netlist` held the two extracted netlists).
+On the design of commit 0641042, before the benches gave the resistor body its temperature factor, the transfer and distortion benches were run with the extracted `gain_resistors` and `output_filter` in place of their schematics and every other cell as schematic (`signoff sim signoff/chopper_amp.toml BENCH --schematic --samples 0` on a copy of the project whose `build/netlist` held the two extracted netlists).
 
 | figure | typical | slow_cold | fast_hot | schematic | row |
 | --- | --- | --- | --- | --- | --- |
@@ -192,13 +230,13 @@ The area row allows 50000 um2 for the block. Every cell but the top level is dra
 | input and output choppers | 4599 |
 | clock_phases | 2510 |
 | gain_resistors | 3358 |
-| output_filter | 8331 |
-| ota | 35432 |
-| bias | 2438 |
-| top-level routing and rings | 5667 |
-| total | 62335 |
+| output_filter | 11573 |
+| ota | 37769 |
+| bias | 3086 |
+| top-level routing and rings | 6290 |
+| total | 69185 |
 
-So the block exceeds the area row by about 25 %. The OTA takes 57 % of the cells. Its devices, each drawn alone with its ring, come to about 17500 um2, and its channels, which give every net a track to the lanes, take about a third of its height.
+So the block exceeds the area row by about 38 %. The OTA takes 60 % of the cells. Its devices, each drawn alone with its ring, come to about 16400 um2 (`make floorplan`), and its channels, which give every net a track to the lanes, take about a third of its height. The slow common-mode path's row, whose pair and loads are 16 um long, sets the OTA's width of 219 um.
 
 ## The tool
 
@@ -217,11 +255,11 @@ So the block exceeds the area row by about 25 %. The OTA takes 57 % of the cells
 
 `titrello plan --spec FILE` takes another limits file. A bad design or limits file stops every command with a message that names the file and the key, and a non-zero exit.
 
-`titrello size --seed N --evaluations E --population P` runs E candidates in generations of P (E a multiple of P, P at least 5), each through the `ota` bench at every corner, with `--workers` ngspice runs at once in their own folders under `build/size`. The cost is the largest supply current over the corners; the constraints are the OTA's rows of `signoff/chopper_amp.toml` at their worst corner, a spread of alpha of at most 0.15 dB, an output common mode within 50 mV of VDD/2, and saturated sinks, a saturated pair at the low end and a saturated tail at the high end of the input common-mode range of `[plan]`. Each row is held within a guard, in the row's unit, that `GUARDS` in `titrello/sizing.py` adds to a lower limit or takes off an upper one. The guards stand for the wiring of the drawn OTA and bias. Each is the largest move of its row over the three corners from the schematic to the extraction of commit 2b889ea, rounded up (2 degrees of loop margin, 3.5 degrees of common-mode margin, 5 kHz of B, 0.1 dB of gain, 0.2 uA, 0.3 nV/rtHz, 0.01 kHz of flicker corner, and none on the swing, which rose). The offset's guard is 0.105 mV (15 % of its row), because the sigma of 30 samples scatters by about 13 %. The bench runs at 0.2 V, and the pair and tail headrooms are moved to each end by the full change of the common mode. The offset row is held by an estimate from the device tables, which `offset_estimate` raises by 16 % because it read 14 to 16 % under the sigma of 30 samples on three sized designs. The swing requirement, `[plan.simulated]` and the block stage all take the raised estimate. The same seed and count give the same file. The first line of the design file names the command that wrote it. The switches, the clock, R1, the gain resistors' clamps and `[plan]` are kept as they were, except the filter sections of `[plan]`, which the block stage rewrites. A candidate whose run fails numerically (time step too small, no convergence, a value out of range, a node past a supply), or whose run the post script refuses, counts as infeasible, and the summary gives their number. Any other failed run stops the search with the run's deck named and leaves the design file as it was.
+`titrello size --seed N --evaluations E --population P` runs E candidates in generations of P (E a multiple of P, P at least 5), each through the `ota` bench at every corner, with `--workers` ngspice runs at once in their own folders under `build/size`. The cost is the largest supply current over the corners; the constraints are the OTA's rows of `signoff/chopper_amp.toml` at their worst corner, a spread of alpha of at most 0.15 dB, an output common mode within 50 mV of VDD/2, a share of 0.3 to 0.7 of the current at xc in the slow common-mode path's trim device, and saturated sinks, a saturated pair at the low end and a saturated tail at the high end of the input common-mode range of `[plan]`. Each row is held within a guard, in the row's unit, that `GUARDS` in `titrello/sizing.py` adds to a lower limit or takes off an upper one. The guards stand for the wiring of the drawn OTA and bias. Each is the largest move of its row over the three corners from the schematic to the extraction of commit 2b889ea, rounded up (2 degrees of loop margin, 3.5 degrees of common-mode margin, 5 kHz of B, 0.1 dB of gain, 0.2 uA, 0.3 nV/rtHz, 0.01 kHz of flicker corner, and none on the swing, which rose). On the OTA and bias drawn for the present design, B at fast_hot moved by 7.3 kHz, more than its guard, and the common-mode margin at typical by 3.5 degrees. The offset's guard is 0.105 mV (15 % of its row), because the sigma of 30 samples scatters by about 13 %. The bench runs at 0.2 V, and the pair and tail headrooms are moved to each end by the full change of the common mode. The offset row is held by an estimate from the device tables, which `offset_estimate` raises by 16 % because it read 14 to 16 % under the sigma of 30 samples on three sized designs. The swing requirement, `[plan.simulated]` and the block stage all take the raised estimate. The same seed and count give the same file. The first line of the design file names the command that wrote it. The switches, the clock, R1, the gain resistors' clamps and `[plan]` are kept as they were, except the filter sections of `[plan]`, which the block stage rewrites. A candidate whose run fails numerically (time step too small, no convergence, a value out of range, a node past a supply), or whose run the post script refuses, counts as infeasible, and the summary gives their number. Any other failed run stops the search with the run's deck named and leaves the design file as it was.
 
-The search and `titrello crossings` run the bench as `signoff run` does. The deck and the post script are those of the `[[bench]]` named `ota` in `signoff/chopper_amp.toml`, the deck is run unchanged with the kit's models of the corner, and the post script is started from the project's root with `SIGNOFF_DIR` and `SIGNOFF_VDD` set, so the figures are the digits that it prints. Every drawn cell of the bench (the input and output choppers, the gain resistors and the output filter) is taken from `signoff extract`, which runs once at the start into `build/size/extracted`, and the OTA and the bias are the candidate's schematics. The search stops where a drawn cell of the design file differs from its netlist in `build/netlist`, because that netlist is what the layout was matched to, so `make` must run after the design changes. The operating-point probe of the sizer (gm of the pair, sinks and loads, and the headrooms) is a separate `op` run of the bench's circuit. With the schematic choppers in their place, the sizer read a CMFB margin of 60.2 degrees at slow_cold on the design of commit 40e7752 where `signoff run` read 59.8. The extracted output chopper holds 432 transistors, one for each finger, against 8 in the schematic, so a bench run at typical takes 21 s in place of 2.5 s. The search holds the rows with the design file's own R2 and filter. The block stage then runs the OTA bench on the schematics of every cell, with the probe in the same deck, because it changes R2 and the filter, and `signoff run` takes the new ones only after `make` has drawn them.
+The search and `titrello crossings` run the bench as `signoff run` does. The deck and the post script are those of the command of the `[[bench]]` named `ota` in `signoff/chopper_amp.toml`, the deck is run unchanged with the kit's models of the corner and the sheet resistance at its temperature, as `titrello.deck` runs it, and the post script is started from the project's root with `SIGNOFF_DIR` and `SIGNOFF_VDD` set, so the figures are the digits that it prints. Every drawn cell of the bench (the input and output choppers, the gain resistors and the output filter) is taken from `signoff extract`, which runs once at the start into `build/size/extracted`, and the OTA and the bias are the candidate's schematics. The search stops where a drawn cell of the design file differs from its netlist in `build/netlist`, because that netlist is what the layout was matched to, so `make` must run after the design changes. The operating-point probe of the sizer (gm of the pair, sinks and loads, and the headrooms) is a separate `op` run of the bench's circuit. With the schematic choppers in their place, the sizer read a CMFB margin of 60.2 degrees at slow_cold on the design of commit 40e7752 where `signoff run` read 59.8. The extracted output chopper holds 432 transistors, one for each finger, against 8 in the schematic, so a bench run at typical takes 21 s in place of 2.5 s. The search holds the rows with the design file's own R2 and filter. The block stage then runs the OTA bench on the schematics of every cell, with the probe in the same deck, because it changes R2 and the filter, and `signoff run` takes the new ones only after `make` has drawn them.
 
-The block stage follows the search. At each corner it runs the OTA bench with the sized OTA, a deck that measures each resistor segment and capacitor unit, and the chopper switch bench. R2's segment length is then set so that the gain R2/(R1 + R_s + R_sw) alpha (1 - 1/T), with alpha from the simulated B and T the simulated loop gain, lies midway in dB between its lowest and highest corner. This is done twice, because R2 moves B and T a little. For each resistor length of the filter, the stage takes the smallest capacitors whose two poles hold 440 Hz at every corner after the resistor's temperature factor (10 % over the row) and at least 26 dB of attenuation at f_ck. It then runs the distortion bench at slow_cold for each of these filters, with the bench start of that filter and an ideal source of +3 sigma of OTA offset at the OTA's input. The smallest filter whose THD is 15 dB under the row (-75 dB) is kept, or the one with the lowest THD when none is, because the worst of ten mismatch seeds lay 4.2 dB above the +3-sigma case. A filter whose run fails, or leaves a node past a supply, is left out and named.
+The block stage follows the search. At each corner it runs the OTA bench with the sized OTA, a deck that measures each resistor segment and capacitor unit, and the chopper switch bench. R2's segment length is then set so that the gain R2/(R1 + R_s + R_sw) alpha (1 - 1/T), with alpha from the simulated B and T the simulated loop gain, lies midway in dB between its lowest and highest corner. This is done twice, because R2 moves B and T a little. For each resistor length of the filter, the stage takes the smallest capacitors whose two poles hold 440 Hz at every corner (10 % over the row) and at least 23 dB of attenuation at f_ck. That is about the most that 440 Hz at slow_cold leaves at fast_hot, where R and C are low and the resistor body 20 % down, and no row reads the ripple at f_ck. It then runs the distortion bench at slow_cold for each of these filters, with the bench start of that filter and an ideal source of +3 sigma of OTA offset at the OTA's input. The smallest filter whose THD is 15 dB under the row (-75 dB) is kept, or the one with the lowest THD when none is, because the worst of ten mismatch seeds lay 4.2 dB above the +3-sigma case. A filter whose run fails, or leaves a node past a supply, is left out and named.
 
 ## Device tables
 
@@ -234,7 +272,7 @@ The block stage follows the search. At each corner it runs the OTA bench with th
 | `design/chopper_amp.toml` | device sizes, one entry for each switch instance and for each matched group of the OTA and the bias |
 | `cells/` | SPICE templates of the cells |
 | `layout/` | Magic scripts, one for each drawn cell, `common.tcl` shared by them, and `device_area.tcl` for the floorplan |
-| `benches/` | ngspice testbenches; `ota.sp` holds the OTA and the bias in the block's loop, with `titrello.otabench` as its post script, `transfer.sp`, `offset.sp`, `distortion.sp` and `rejection.sp` hold the whole block, with `titrello.blockbench`, and `noise.sp` holds it with CLK held, with `titrello.noisebench` |
+| `benches/` | ngspice testbenches; `ota.sp` holds the OTA and the bias in the block's loop, with `titrello.otabench` as its post script, `transfer.sp`, `offset.sp`, `distortion.sp` and `rejection.sp` hold the whole block, with `titrello.blockbench`, and `noise.sp` holds it with CLK held, with `titrello.noisebench`; `titrello.deck` runs each of them for `signoff` |
 | `titrello/` | the Python package |
 | `signoff/` | sign-off configuration, the locked specification and the pending list |
 | `tests/` | pytest; `tests/cases/` holds inputs written for the tests |
