@@ -32,7 +32,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | --- | --- |
 | VDD, VSS | 1.2 V supply, from 1.08 V to 1.32 V, and ground |
 | INP, INN | input, common mode from 0.1 V to 0.25 V |
-| OUTP, OUTN | filtered output, common mode near VDD/2 |
+| OUTP, OUTN | filtered output through two filter resistors in series (19.9 Mohm at typical), common mode near VDD/2, for 2 pF to VSS and no DC load (a resistive load lowers the gain) |
 | CLK | chopping clock at f_ck = 10 kHz, 0 to VDD, 50 % duty cycle within 50 +/- 0.90 % |
 | IREF | 1 uA sunk from a source tied to VDD |
 
