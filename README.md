@@ -33,7 +33,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | VDD, VSS | 1.2 V supply, from 1.08 V to 1.32 V, and ground |
 | INP, INN | input, common mode from 0.1 V to 0.25 V |
 | OUTP, OUTN | filtered output through two filter resistors in series (19.9 Mohm at typical), common mode near VDD/2, for 2 pF to VSS and no DC load (a resistive load lowers the gain) |
-| CLK | chopping clock at f_ck = 10 kHz, 0 to VDD, 50 % duty cycle within 50 +/- 0.90 % |
+| CLK | chopping clock at f_ck = 10 kHz, 0 to VDD, 50 % duty cycle within 50 +/- 0.86 % (the bound of `titrello plan` for the offset target) |
 | IREF | 1 uA sunk from a source tied to VDD |
 
 The OTA, the bias, R2 and the filter come from `titrello size --seed 1 --evaluations 288 --population 24`, whose benches give the resistor body its temperature factor (see below) and whose guards come from the extraction of the OTA and bias drawn at commit 2b889ea (see The tool). It centred each R2 on one snake of six runs of 99.45 um and chose a filter whose resistors are each one snake of 12 runs of 113 um (9.95 Mohm at typical), with 10 and 8 differential units in its two sections. A snake is one res_xhigh_po device, so no node of the block is held by two resistor bodies alone (see below). The output gates (n 180/0.35, p 360/0.5) and R1 (5.73 um by 113.55 um) are entries of the design file that `titrello size` keeps as they are, chosen for the reasons of review rows 25 and 31. The figures below are from `signoff run signoff/chopper_amp.toml` on the eight cores of this machine, where its spec group took 541 s. Every cell but the top level is drawn, and the rows of the choppers, the clock and the OTA read the extracted cells. The block's rows still hold the schematic, because the top level is not drawn yet (see Layout).
