@@ -1,10 +1,19 @@
 import math
 import tomllib
+from pathlib import Path
 
 
 def is_number(value):
     """A finite int or float; bools and NaN are not numbers here."""
     return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value)
+
+
+def read_text(error, path):
+    """The file's text, or error naming it when it can't be read."""
+    try:
+        return Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as failure:
+        raise error(f"{path}: can't be read ({getattr(failure, 'strerror', None) or failure})") from failure
 
 
 def read_toml(error, path):

@@ -12,6 +12,7 @@ import sys
 from pathlib import Path
 
 from titrello import kit, ngspice
+from titrello.checks import read_text
 
 ROOT = Path(__file__).resolve().parent.parent
 NEEDS = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_PROCESS", "SIGNOFF_RES", "SIGNOFF_TEMP")
@@ -34,11 +35,7 @@ def deck_body(path, chain=()):
     path = Path(path)
     if path.resolve() in chain:
         raise DeckError(f"{path}: includes itself")
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise DeckError(f"{path}: can't be read ({getattr(error, 'strerror', None) or error})") from error
-    lines = text.splitlines()
+    lines = read_text(DeckError, path).splitlines()
     if not chain:
         if not lines:
             raise DeckError(f"{path}: no title line")
@@ -101,17 +98,11 @@ def compose(deck, environment):
     if res not in PASSIVES:
         raise DeckError(f"SIGNOFF_RES is {res!r}, not one of {', '.join(PASSIVES)}")
     netlist_path = Path(environment["SIGNOFF_NETLIST"])
-    try:
-        netlist = netlist_path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise DeckError(f"{netlist_path}: can't be read ({getattr(error, 'strerror', None) or error})") from error
+    netlist = read_text(DeckError, netlist_path)
     header = Path(environment["SIGNOFF_HEADER"])
     if not header.is_file():
         raise DeckError(f"{header}: no such header")
-    try:
-        title = Path(deck).read_text().partition("\n")[0]
-    except (OSError, UnicodeDecodeError) as error:
-        raise DeckError(f"{deck}: can't be read ({getattr(error, 'strerror', None) or error})") from error
+    title = read_text(DeckError, deck).partition("\n")[0]
     lines = [f".include {header.resolve()}",
              kit.sheet_line(PASSIVES[res], environment["SIGNOFF_PROCESS"], temp),
              f".include {netlist_path.resolve()}",

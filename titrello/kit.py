@@ -8,6 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from titrello import ngspice
+from titrello.checks import read_text
 
 LIBRARY = ngspice.MODEL_LIBRARY
 RESISTOR_MODELS = LIBRARY.parent / "continuous" / "models_resistors.spice"
@@ -47,10 +48,7 @@ class Coefficients:
 
 
 def _read(path):
-    try:
-        return Path(path).read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise KitError(f"{path}: can't be read ({getattr(error, 'strerror', None) or error})") from error
+    return read_text(KitError, path)
 
 
 def numbered_lines(text):
@@ -180,7 +178,7 @@ def sheet_line(res, process, temp, models=RESISTOR_MODELS, library=LIBRARY):
     if not nominal or not re.search(r"\bgauss\s*\(", nominal.group(2), re.IGNORECASE):
         raise KitError(f"{path}: {SHEET_PARAMETER} is {expression!r}, not a braced value and a random term")
     sheet = evaluate(nominal.group(1), settings, str(path))
-    factor = xhigh_po(res, process, models, library)["body"].factor(temp)
+    factor = _coefficients(evaluate(expression, settings, str(path)), models)["body"].factor(temp)
     return f".param {SHEET_PARAMETER} = {{{sheet * factor:.8g}}}{nominal.group(2)}"
 
 
@@ -230,7 +228,11 @@ def model_parameters(lines, name, source):
 
 def xhigh_po(res="typical", process="tt", models=RESISTOR_MODELS, library=LIBRARY):
     """Coefficients of the body and of the heads at the section's sheet resistance."""
-    names = {SHEET_PARAMETER: sheet_resistance(res, process, library)}
+    return _coefficients(sheet_resistance(res, process, library), models)
+
+
+def _coefficients(sheet, models):
+    names = {SHEET_PARAMETER: sheet}
     lines = subcircuit(SUBCIRCUIT, models)
     source = f"{models} subcircuit {SUBCIRCUIT}"
     result = {}
