@@ -276,7 +276,10 @@ def signature_noise(devices):
         if noisy(device):
             shared.setdefault(signature(device), []).append(device)
     contributions = {}
-    for index, key in enumerate(sorted(shared, key=lambda key: (shorted(key), repr(key)))):
+    # a channel's nets are sorted, because a set's order, and so its repr, follows the hash seed
+    order = sorted(shared, key=lambda key: (shorted(key),
+                                             repr((*key[:2], sorted(key[2])) if isinstance(key, tuple) else key)))
+    for index, key in enumerate(order):
         for device in shared[key]:
             if device.kind == "r":
                 name = f"onoise_{device.name}"

@@ -365,9 +365,11 @@ def signature_noise(devices, frequency=NOISE_FREQUENCY):
     for device in devices.values():
         if device.nets_in("ota") is not None and noisy(device):
             shared.setdefault(signature(device, device.nets_in("ota")), []).append(device)
-    # the layout's shorted end fingers come last, so that the others keep the schematic's densities
+    # the layout's shorted end fingers come last, so that the others keep the schematic's densities. The
+    # channel's nets are sorted, because a set's order, and so its repr, follows the hash seed
     inputs = {}
-    for index, key in enumerate(sorted(shared, key=lambda key: (len(set(key[1]) | key[2]) == 1, repr(key)))):
+    order = sorted(shared, key=lambda key: (len(set(key[1]) | key[2]) == 1, key[0], key[1], sorted(key[2])))
+    for index, key in enumerate(order):
         density = (1 + index) * 1e-9 / math.sqrt(len(shared[key]))
         inputs |= {contribution_name(device): np.full_like(frequency, density) for device in shared[key]}
     return with_total(inputs, 100.0, frequency)
